@@ -1,0 +1,208 @@
+namespace eval bench {
+    variable root [file dirname [file dirname [file normalize [info script]]]]
+    variable ports {vdd vcore vss inp inn outp outn ibias}
+    variable portmap {vdd vdd vcore vcore vss 0 inp inp inn inn outp outp outn outn ibias ibias}
+}
+
+# SIGNOFF ENVIRONMENT
+
+proc bench::environment {} {
+    set found {}
+    foreach name {header netlist dir corner} {
+        set variable SIGNOFF_[string toupper $name]
+        if {![info exists ::env($variable)] || $::env($variable) eq ""} {
+            error "\$$variable is not set; run the bench through signoff"
+        }
+        dict set found $name $::env($variable)
+    }
+    foreach name {header netlist dir} {
+        if {![file exists [dict get $found $name]]} {
+            error "\$SIGNOFF_[string toupper $name] names [dict get $found $name], which does not exist"
+        }
+    }
+    return $found
+}
+
+proc bench::input_params {} {
+    variable root
+    return [stimulus::input_params [file join $root benches input.spice]]
+}
+
+proc bench::driver_netlist {path} {
+    variable portmap
+    return [measure::read_netlist $path csc_driver xdut $portmap]
+}
+
+# DECK PARTS
+
+proc bench::deck_head {title environment} {
+    variable root
+    return [join [list "* $title" \
+        ".include \"[dict get $environment header]\"" \
+        ".include \"[dict get $environment netlist]\"" \
+        ".include \"[file join $root benches input.spice]\"" ""] \n]
+}
+
+# The driver with its loads and input source; vinp and vinn are the source
+# texts of the two halves, about the common mode.
+proc bench::driver_circuit {vinp vinn} {
+    return [join [list \
+        "Vcm cm 0 {vin_cm}" \
+        "Vinp sp cm $vinp" \
+        "Vinn sn cm $vinn" \
+        "Rsp sp inp {rsource_side}" \
+        "Rsn sn inn {rsource_side}" \
+        "Xdut vdd vcore 0 inp inn outp outn ibias csc_driver" \
+        "Rlp outp vdd {rload}" \
+        "Rln outn vdd {rload}" \
+        "Clp outp 0 {cload}" \
+        "Cln outn 0 {cload}" ""] \n]
+}
+
+# Every node that the measures need, for save and wrdata.
+proc bench::saved_nodes {found} {
+    set nodes {outp outn inp inn vdd vcore ibias}
+    foreach device [dict get $found mos] {
+        foreach key {d g s b} {
+            lappend nodes [dict get $device $key]
+        }
+    }
+    foreach resistor [dict get $found resistors] {
+        lappend nodes [dict get $resistor a] [dict get $resistor b]
+    }
+    return [lsearch -all -inline -not -exact [lsort -unique $nodes] 0]
+}
+
+proc bench::save_lines {nodes currents file} {
+    set vectors {}
+    foreach node $nodes {
+        lappend vectors "v($node)"
+    }
+    lappend vectors {*}$currents
+    set lines {}
+    foreach vector $vectors {
+        lappend lines "save $vector"
+    }
+    return [dict create save [join $lines \n] \
+        write "set wr_singlescale\nset wr_vecnames\nwrdata $file [join $vectors]"]
+}
+
+# NGSPICE
+
+# Runs a deck in batch in its own folder. Any error line or a non-zero exit
+# fails the bench. Returns the log's text.
+proc bench::ngspice {deck log} {
+    set deck [file normalize $deck]
+    set log [file normalize $log]
+    set here [pwd]
+    set status 0
+    cd [file dirname $deck]
+    try {
+        exec ngspice -b [file tail $deck] >& $log
+    } trap CHILDSTATUS {message options} {
+        set status [lindex [dict get $options -errorcode] 2]
+    } trap POSIX {message} {
+        error "ngspice did not start: $message"
+    } trap NONE {message} {
+    } finally {
+        cd $here
+    }
+    set handle [open $log]
+    set text [read $handle]
+    close $handle
+    set pattern {^\s*((Error|ERROR|Fatal|FATAL)\M|error:)|simulation\(s\) aborted|Timestep too small|no such command|is not a valid .* line, ignored|^Undefined parameter|Unable to open|no such vector|failed!|doAnalyses:}
+    foreach line [split $text \n] {
+        if {[regexp $pattern $line]} {
+            error "ngspice: [string trim $line]; see $log"
+        }
+    }
+    if {$status != 0} {
+        error "ngspice exited with $status; see $log"
+    }
+    if {![regexp {Total analysis time \(seconds\) = ([0-9.eE+-]+)} $text]} {
+        error "ngspice ran no analysis; see $log"
+    }
+    return $text
+}
+
+# CPU seconds of the analyses, as ngspice counts them.
+proc bench::analysis_seconds {text} {
+    set total 0.0
+    foreach {all seconds} [regexp -all -inline {Total analysis time \(seconds\) = ([0-9.eE+-]+)} $text] {
+        set total [expr {$total + $seconds}]
+    }
+    return $total
+}
+
+proc bench::write_file {path text} {
+    set handle [open $path w]
+    puts -nonewline $handle $text
+    close $handle
+}
+
+# SEGMENT RESISTANCE
+
+# One instance of each kind of res_high_po segment, alone at 1 V under the
+# corner's header, gives its resistance at this corner and temperature.
+proc bench::segment_resistances {resistors environment folder} {
+    set keys [lsort -unique [lmap resistor $resistors {dict get $resistor key}]]
+    if {![llength $keys]} {
+        return {}
+    }
+    set lines [list "* res_high_po segments at [dict get $environment corner]" \
+        ".include \"[dict get $environment header]\""]
+    set k 0
+    foreach key $keys {
+        lappend lines "Vseg$k seg$k 0 1" "Xseg$k seg$k 0 0 $key"
+        incr k
+    }
+    lappend lines .op .control run
+    for {set k 0} {$k < [llength $keys]} {incr k} {
+        lappend lines "print i(vseg$k)"
+    }
+    lappend lines "rusage time" .endc .end
+    set deck [file join $folder segments.sp]
+    write_file $deck [join $lines \n]\n
+    set text [ngspice $deck [file join $folder segments.log]]
+    set resistance {}
+    set table {}
+    set k 0
+    foreach key $keys {
+        if {![regexp -line "^i\\(vseg$k\\) = (\\S+)\\s*$" $text -> amps] || ![string is double -strict $amps] || !($amps < 0)} {
+            error "the segment '$key' gave no current; see [file join $folder segments.log]"
+        }
+        set ohms [expr {-1.0 / $amps}]
+        dict set resistance $key $ohms
+        lappend table "$ohms $key"
+        incr k
+    }
+    write_file [file join $folder segments.txt] [join $table \n]\n
+    return $resistance
+}
+
+proc bench::read_resistances {path} {
+    if {![file readable $path]} {
+        error "no segment resistances at $path"
+    }
+    set handle [open $path]
+    set text [read $handle]
+    close $handle
+    set resistance {}
+    foreach line [split [string trim $text] \n] {
+        if {![regexp {^(\S+) (.+)$} $line -> ohms key] || ![string is double -strict $ohms]} {
+            error "$path: cannot read '$line'"
+        }
+        dict set resistance $key $ohms
+    }
+    return $resistance
+}
+
+# REPORT
+
+proc bench::figure {name value} {
+    puts [format "%s = %.6g" $name $value]
+}
+
+proc bench::note {text} {
+    puts "info: $text"
+}

@@ -1,0 +1,650 @@
+namespace eval measure {
+    variable mos_model {^sky130_fd_pr__([np])fet_01v8(_lvt|_hvt)?$}
+    variable poly_model {^sky130_fd_pr__res_high_po(?:_([0-9]+)p([0-9]+))?$}
+    variable kit_model {^sky130_fd_pr__}
+    variable mos_pairs {gs {g s} gd {g d} ds {d s} gb {g b} db {d b} sb {s b}}
+}
+
+proc measure::spice_number {word} {
+    set scales {t 1e12 g 1e9 meg 1e6 k 1e3 m 1e-3 u 1e-6 n 1e-9 p 1e-12 f 1e-15 a 1e-18 {} 1}
+    set word [string trim [string tolower $word] "{}'\""]
+    if {![regexp {^([-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:e[-+]?[0-9]+)?)(meg|[tgkmunpfa]?)[a-z]*$} $word -> mantissa scale]} {
+        error "not a number: '$word'"
+    }
+    return [expr {$mantissa * [dict get $scales $scale]}]
+}
+
+# NETLIST
+
+# Whole lines in lower case, without comments, continuations joined.
+proc measure::netlist_lines {path} {
+    if {![file readable $path]} {
+        error "no netlist at $path"
+    }
+    set handle [open $path]
+    set text [read $handle]
+    close $handle
+    set lines {}
+    foreach raw [split $text \n] {
+        set line [string trim [regsub {(\s\$\s.*|;.*)$} $raw ""]]
+        if {$line eq "" || [string index $line 0] eq "*"} {
+            continue
+        }
+        if {[string index $line 0] eq "+"} {
+            if {![llength $lines]} {
+                error "$path begins with a continuation line"
+            }
+            lset lines end "[lindex $lines end] [string range $line 1 end]"
+            continue
+        }
+        lappend lines $line
+    }
+    if {![llength $lines]} {
+        error "$path holds no netlist"
+    }
+    return [string tolower $lines]
+}
+
+# Words of an element line: name, nodes, model and parameters. The model is the
+# last word that is not a parameter, as in an X or M line.
+proc measure::element_words {line} {
+    regsub -all {\s*=\s*} $line = line
+    set words [regexp -all -inline {\S+} $line]
+    set params {}
+    set plain {}
+    foreach word $words {
+        if {[string first = $word] > 0} {
+            lassign [split $word =] key value
+            dict set params $key $value
+        } else {
+            lappend plain $word
+        }
+    }
+    if {[llength $plain] < 3} {
+        error "cannot read the element line '$line'"
+    }
+    return [list [lindex $plain 0] [lrange $plain 1 end-1] [lindex $plain end] $params]
+}
+
+proc measure::read_subcircuits {path} {
+    set cells {}
+    set globals {}
+    set inside ""
+    foreach line [netlist_lines $path] {
+        set words [regexp -all -inline {\S+} $line]
+        set first [lindex $words 0]
+        switch -glob -- $first {
+            .subckt {
+                if {$inside ne ""} {
+                    error "$path: .subckt [lindex $words 1] opens inside $inside"
+                }
+                set inside [lindex $words 1]
+                set ports {}
+                foreach word [lrange $words 2 end] {
+                    if {[string first = $word] >= 0 || $word eq "params:"} {
+                        break
+                    }
+                    lappend ports $word
+                }
+                dict set cells $inside [dict create ports $ports lines {}]
+            }
+            .ends {
+                if {$inside eq ""} {
+                    error "$path: .ends outside a subcircuit"
+                }
+                set inside ""
+            }
+            .global {
+                lappend globals {*}[lrange $words 1 end]
+            }
+            .param - .option - .options - .end {}
+            default {
+                if {$inside eq ""} {
+                    error "$path: cannot read '$line' outside a subcircuit"
+                }
+                dict with cells $inside {
+                    lappend lines $line
+                }
+            }
+        }
+    }
+    if {$inside ne ""} {
+        error "$path: .subckt $inside has no .ends"
+    }
+    return [dict create cells $cells globals $globals]
+}
+
+# Every 1.8 V MOS device and res_high_po segment under one instance of cell,
+# with its nodes named as ngspice names them in the bench: a port by the bench
+# net in portmap, an inner node as instance.node, ground as 0.
+proc measure::read_netlist {path cell instance portmap} {
+    set circuit [read_subcircuits $path]
+    set cells [dict get $circuit cells]
+    if {![dict exists $cells $cell]} {
+        error "$path has no .subckt $cell"
+    }
+    set ports [dict get $cells $cell ports]
+    if {[lsort [dict keys $portmap]] ne [lsort $ports]} {
+        error "$path: $cell has the ports {$ports}, the bench connects {[dict keys $portmap]}"
+    }
+    set found [dict create mos {} resistors {} others {}]
+    flatten $cells $cell $instance $portmap [dict get $circuit globals] found {}
+    if {![llength [dict get $found mos]]} {
+        error "$path: $cell holds no 1.8 V MOS device"
+    }
+    return $found
+}
+
+proc measure::node_name {node prefix nodemap globals} {
+    if {[dict exists $nodemap $node]} {
+        return [dict get $nodemap $node]
+    }
+    if {$node in {0 gnd}} {
+        return 0
+    }
+    if {$node in $globals} {
+        return $node
+    }
+    return $prefix.$node
+}
+
+proc measure::flatten {cells cell prefix nodemap globals foundName above} {
+    variable mos_model
+    variable poly_model
+    variable kit_model
+    upvar 1 $foundName found
+    if {$cell in $above} {
+        error "subcircuit $cell contains itself"
+    }
+    set ports [dict get $cells $cell ports]
+    foreach line [dict get $cells $cell lines] {
+        set letter [string index $line 0]
+        if {$letter in {r c}} {
+            continue
+        }
+        if {$letter ni {x m d}} {
+            error "$cell: cannot read '$line'"
+        }
+        lassign [element_words $line] name nodes model params
+        set names {}
+        foreach node $nodes {
+            lappend names [node_name $node $prefix $nodemap $globals]
+        }
+        set path $prefix.$name
+        if {$letter eq "x" && [dict exists $cells $model]} {
+            set inner [dict get $cells $model ports]
+            if {[llength $inner] != [llength $nodes]} {
+                error "$cell: '$line' gives [llength $nodes] nodes to $model, which has [llength $inner]"
+            }
+            set map {}
+            foreach port $inner net $names {
+                dict set map $port $net
+            }
+            flatten $cells $model $path $map $globals found [linsert $above end $cell]
+        } elseif {$letter in {x m} && [regexp $mos_model $model -> type]} {
+            if {[llength $names] != 4} {
+                error "$cell: '$line' has [llength $names] nodes, a MOS device has 4"
+            }
+            lassign $names d g s b
+            set device [dict create name $path type $type model $model d $d g $g s $s b $b]
+            foreach key {w l} {
+                if {[dict exists $params $key] && ![catch {spice_number [dict get $params $key]} value]} {
+                    dict set device $key $value
+                }
+            }
+            dict lappend found mos $device
+        } elseif {$letter eq "x" && [regexp $poly_model $model -> whole fraction]} {
+            if {[llength $names] != 3} {
+                error "$cell: '$line' has [llength $names] nodes, a res_high_po has 3"
+            }
+            if {$whole ne ""} {
+                set width [expr {double("$whole.$fraction")}]
+                if {[dict exists $params w]} {
+                    error "$cell: '$line' gives a width to a fixed-width resistor"
+                }
+            } elseif {[dict exists $params w]} {
+                set width [spice_number [dict get $params w]]
+            } else {
+                error "$cell: '$line' gives no width"
+            }
+            if {![dict exists $params l]} {
+                error "$cell: '$line' gives no length"
+            }
+            spice_number [dict get $params l]
+            # One instance is simulated alone for its resistance, with the same
+            # model and parameters but for m, which only sets parallel copies.
+            set key $model
+            foreach {name value} [lsort -stride 2 [dict remove $params m]] {
+                append key " $name=$value"
+            }
+            lassign $names a b body
+            dict lappend found resistors [dict create name $path model $model a $a b $b body $body width $width key $key]
+        } elseif {[regexp $kit_model $model]} {
+            dict lappend found others [dict create name $path model $model]
+        } else {
+            error "$cell: '$line' uses $model, which is neither a subcircuit here nor a kit device"
+        }
+    }
+}
+
+# WAVEFORMS
+
+# Reads ngspice wrdata output (wr_singlescale, wr_vecnames): a header of vector
+# names, then one row of numbers per time point. Files hold hundreds of columns
+# and thousands of rows, so rows are not kept: each pair {a b} of node names is
+# tracked as the extremes of V(a) - V(b), and only the columns in keep are
+# returned whole. Node 0 is ground.
+proc measure::read_waves {path pairs keep} {
+    if {![file readable $path]} {
+        error "no waveform file at $path"
+    }
+    set handle [open $path]
+    try {
+        set header ""
+        while {[gets $handle header] >= 0 && [string trim $header] eq ""} {}
+        if {[string trim $header] eq ""} {
+            error "$path is empty"
+        }
+        set names [regexp -all -inline {\S+} [string tolower $header]]
+        if {[lindex $names 0] ne "time"} {
+            error "$path: the header begins with '[lindex $names 0]', not time"
+        }
+        set columns [llength $names]
+        set column {}
+        set k 0
+        foreach name $names {
+            if {[dict exists $column $name]} {
+                error "$path: the column $name appears twice"
+            }
+            dict set column $name $k
+            incr k
+        }
+        # Ground reads from an extra constant column after the file's own.
+        dict set column v(0) $columns
+
+        set index {}
+        set tracked {}
+        foreach pair $pairs {
+            lassign $pair a b
+            set key [pair_key $a $b]
+            if {[dict exists $tracked $key]} {
+                continue
+            }
+            lassign $key a b
+            foreach node [list $a $b] {
+                if {![dict exists $column v($node)]} {
+                    error "$path has no column v($node)"
+                }
+            }
+            dict set tracked $key [expr {[llength $index] / 2}]
+            lappend index [dict get $column v($a)] [dict get $column v($b)]
+        }
+        set count [expr {[llength $index] / 2}]
+        set high [lrepeat $count -Inf]
+        set low [lrepeat $count Inf]
+        set high_time [lrepeat $count 0.0]
+        set low_time [lrepeat $count 0.0]
+
+        set kept {}
+        foreach name [linsert $keep 0 time] {
+            if {![dict exists $column $name] || $name eq "v(0)"} {
+                error "$path has no column $name"
+            }
+            lappend kept [dict get $column $name]
+        }
+        set series [lrepeat [llength $kept] {}]
+
+        set rows 0
+        set line_number 1
+        set previous -Inf
+        while {[gets $handle line] >= 0} {
+            incr line_number
+            if {[string trim $line] eq ""} {
+                continue
+            }
+            if {[catch {llength $line} fields] || $fields != $columns} {
+                error "$path line $line_number: expected $columns numbers"
+            }
+            if {[catch {list [::tcl::mathfunc::max {*}$line] [::tcl::mathfunc::min {*}$line]} range]
+                    || [lindex $range 0] > 1e300 || [lindex $range 1] < -1e300} {
+                error "$path line $line_number: not a row of finite numbers"
+            }
+            set row $line
+            lappend row 0.0
+            set time [lindex $row 0]
+            if {$time < $previous} {
+                error "$path line $line_number: time runs back from $previous to $time"
+            }
+            set previous $time
+            set k 0
+            foreach {ia ib} $index {
+                set difference [expr {[lindex $row $ia] - [lindex $row $ib]}]
+                if {$difference > [lindex $high $k]} {
+                    lset high $k $difference
+                    lset high_time $k $time
+                }
+                if {$difference < [lindex $low $k]} {
+                    lset low $k $difference
+                    lset low_time $k $time
+                }
+                incr k
+            }
+            set k 0
+            foreach i $kept {
+                lset series $k end+1 [lindex $row $i]
+                incr k
+            }
+            incr rows
+        }
+    } finally {
+        close $handle
+    }
+    if {$rows < 2} {
+        error "$path holds $rows rows of data"
+    }
+    set extremes {}
+    dict for {key k} $tracked {
+        dict set extremes $key [list [lindex $high $k] [lindex $high_time $k] [lindex $low $k] [lindex $low_time $k]]
+    }
+    set kept_series {}
+    foreach name [linsert $keep 0 time] values $series {
+        dict set kept_series $name $values
+    }
+    return [dict create rows $rows extremes $extremes series $kept_series]
+}
+
+proc measure::pair_key {a b} {
+    if {[string compare $a $b] > 0} {
+        return [list $b $a]
+    }
+    return [list $a $b]
+}
+
+# Largest and smallest V(a) - V(b) over the run, with their times.
+proc measure::pair_extremes {waves a b} {
+    set key [pair_key $a $b]
+    if {![dict exists $waves extremes $key]} {
+        error "the pair $a $b was not tracked"
+    }
+    lassign [dict get $waves extremes $key] high high_time low low_time
+    if {$key ne [list $a $b]} {
+        return [list [expr {-$low}] $low_time [expr {-$high}] $high_time]
+    }
+    return [list $high $high_time $low $low_time]
+}
+
+proc measure::series {waves name} {
+    if {![dict exists $waves series $name]} {
+        error "the column $name was not kept"
+    }
+    return [dict get $waves series $name]
+}
+
+# STRESS
+
+proc measure::device_pairs {devices} {
+    variable mos_pairs
+    set pairs {}
+    foreach device $devices {
+        foreach {label terminals} $mos_pairs {
+            lassign $terminals first second
+            lappend pairs [list [dict get $device $first] [dict get $device $second]]
+        }
+    }
+    return $pairs
+}
+
+# The largest absolute voltage between any two terminals of any device.
+proc measure::pair_max {devices waves} {
+    variable mos_pairs
+    set worst [dict create value -Inf]
+    foreach device $devices {
+        foreach {label terminals} $mos_pairs {
+            lassign $terminals first second
+            lassign [pair_extremes $waves [dict get $device $first] [dict get $device $second]] high high_time low low_time
+            if {$high >= -$low} {
+                set value $high
+                set time $high_time
+            } else {
+                set value [expr {-$low}]
+                set time $low_time
+            }
+            if {$value > [dict get $worst value]} {
+                set worst [dict create value $value device [dict get $device name] pair $label time $time]
+            }
+        }
+    }
+    if {![dict exists $worst device]} {
+        error "no MOS device to measure"
+    }
+    return $worst
+}
+
+# Each body junction as {label anode cathode}. An nfet whose body is not
+# ground sits in an isolated p-well over a deep n-well at vdd.
+proc measure::junctions {device vdd ground} {
+    set d [dict get $device d]
+    set s [dict get $device s]
+    set b [dict get $device b]
+    if {[dict get $device type] eq "n"} {
+        set found [list [list bs $b $s] [list bd $b $d]]
+        if {$b ne $ground} {
+            lappend found [list bw $b $vdd]
+        }
+        return $found
+    }
+    return [list [list sb $s $b] [list db $d $b]]
+}
+
+proc measure::body_pairs {devices vdd ground} {
+    set pairs {}
+    foreach device $devices {
+        foreach junction [junctions $device $vdd $ground] {
+            lappend pairs [lrange $junction 1 2]
+        }
+    }
+    return $pairs
+}
+
+# The largest forward bias of any body junction: anode above cathode.
+proc measure::forward_bias {devices waves vdd ground} {
+    set worst [dict create value -Inf]
+    foreach device $devices {
+        foreach junction [junctions $device $vdd $ground] {
+            lassign $junction label anode cathode
+            lassign [pair_extremes $waves $anode $cathode] high high_time
+            if {$high > [dict get $worst value]} {
+                set worst [dict create value $high device [dict get $device name] junction $label time $high_time]
+            }
+        }
+    }
+    if {![dict exists $worst device]} {
+        error "no MOS device to measure"
+    }
+    return $worst
+}
+
+# POLY CURRENT DENSITY
+
+proc measure::resistor_pairs {resistors} {
+    set pairs {}
+    foreach resistor $resistors {
+        lappend pairs [list [dict get $resistor a] [dict get $resistor b]]
+    }
+    return $pairs
+}
+
+# Largest current per um of width in uA/um; resistance holds the ohms of one
+# instance for each resistor key.
+proc measure::poly_density {resistors waves resistance} {
+    set worst [dict create value -Inf]
+    foreach resistor $resistors {
+        set key [dict get $resistor key]
+        if {![dict exists $resistance $key]} {
+            error "no resistance for '$key'"
+        }
+        set ohms [dict get $resistance $key]
+        if {!($ohms > 0)} {
+            error "the resistance of '$key' is $ohms ohm"
+        }
+        lassign [pair_extremes $waves [dict get $resistor a] [dict get $resistor b]] high high_time low low_time
+        if {$high >= -$low} {
+            set volts $high
+            set time $high_time
+        } else {
+            set volts [expr {-$low}]
+            set time $low_time
+        }
+        set density [expr {$volts / $ohms / [dict get $resistor width] * 1e6}]
+        if {$density > [dict get $worst value]} {
+            set worst [dict create value $density resistor [dict get $resistor name] time $time]
+        }
+    }
+    if {![dict exists $worst resistor]} {
+        error "no res_high_po segment to measure"
+    }
+    return $worst
+}
+
+# TIME SERIES
+
+# Index i with time(i) <= t < time(i+1), by bisection.
+proc measure::locate {times t} {
+    set low 0
+    set high [expr {[llength $times] - 1}]
+    if {$t < [lindex $times 0] || $t > [lindex $times $high]} {
+        error "time $t lies outside the run, [lindex $times 0] to [lindex $times $high]"
+    }
+    while {$high - $low > 1} {
+        set middle [expr {($low + $high) / 2}]
+        if {[lindex $times $middle] <= $t} {
+            set low $middle
+        } else {
+            set high $middle
+        }
+    }
+    return $low
+}
+
+proc measure::value_at {times values t} {
+    set i [locate $times $t]
+    set t0 [lindex $times $i]
+    set t1 [lindex $times $i+1]
+    set v0 [lindex $values $i]
+    if {$t1 == $t0} {
+        return $v0
+    }
+    return [expr {$v0 + ([lindex $values $i+1] - $v0) * ($t - $t0) / ($t1 - $t0)}]
+}
+
+# Time average from start to stop, trapezoidal between the samples.
+proc measure::average {times values start stop} {
+    if {!($stop > $start)} {
+        error "an average needs stop after start, not $start to $stop"
+    }
+    set first [locate $times $start]
+    set last [locate $times $stop]
+    set area 0.0
+    set t_prev $start
+    set v_prev [value_at $times $values $start]
+    for {set i [expr {$first + 1}]} {$i <= $last} {incr i} {
+        set t [lindex $times $i]
+        set v [lindex $values $i]
+        set area [expr {$area + ($t - $t_prev) * ($v + $v_prev) / 2.0}]
+        set t_prev $t
+        set v_prev $v
+    }
+    set v [value_at $times $values $stop]
+    set area [expr {$area + ($stop - $t_prev) * ($v + $v_prev) / 2.0}]
+    return [expr {$area / ($stop - $start)}]
+}
+
+# First time after start, up to stop, where values crosses level, or "".
+proc measure::crossing {times values level start stop} {
+    set i [locate $times $start]
+    set t_prev $start
+    set v_prev [expr {[value_at $times $values $start] - $level}]
+    set count [llength $times]
+    for {incr i} {$i < $count} {incr i} {
+        set t [lindex $times $i]
+        set v [expr {[lindex $values $i] - $level}]
+        if {$t > $stop} {
+            set t $stop
+            set v [expr {[value_at $times $values $stop] - $level}]
+        }
+        if {($v_prev < 0 && $v >= 0) || ($v_prev > 0 && $v <= 0)} {
+            if {$v == $v_prev} {
+                return $t
+            }
+            return [expr {$t_prev + ($t - $t_prev) * $v_prev / ($v_prev - $v)}]
+        }
+        if {$t >= $stop} {
+            break
+        }
+        set t_prev $t
+        set v_prev $v
+    }
+    return ""
+}
+
+# SWING
+
+# Mean differential level at the centres of 1 bits minus that at 0 bits, over
+# bits first .. first + count - 1. Bit k starts with the input edge whose middle
+# is at first_edge + k * period. The output delay is the mean time from each
+# input edge in the window to the next crossing of the output's mean level.
+proc measure::swing {times diff bits timing first count} {
+    set period [dict get $timing period]
+    set first_edge [dict get $timing first_edge]
+    if {$first < 1 || $first + $count > [llength $bits]} {
+        error "bits $first to [expr {$first + $count - 1}] are not all in the pattern of [llength $bits] bits"
+    }
+    set start [expr {$first_edge + $first * $period}]
+    set stop [expr {$first_edge + ($first + $count) * $period}]
+    set level [average $times $diff $start $stop]
+
+    set delays {}
+    set edges 0
+    for {set k $first} {$k < $first + $count} {incr k} {
+        if {[lindex $bits $k] == [lindex $bits $k-1]} {
+            continue
+        }
+        incr edges
+        set edge [expr {$first_edge + $k * $period}]
+        set found [crossing $times $diff $level $edge [expr {$edge + $period}]]
+        if {$found ne ""} {
+            lappend delays [expr {$found - $edge}]
+        }
+    }
+    if {$edges == 0} {
+        error "the window holds no input edge"
+    }
+    if {2 * [llength $delays] < $edges} {
+        error "the output crosses its mean level after only [llength $delays] of $edges input edges"
+    }
+    set delay [expr {[::tcl::mathop::+ {*}$delays] / [llength $delays]}]
+
+    set sums {0 0.0 1 0.0}
+    set counts {0 0 1 0}
+    for {set k $first} {$k < $first + $count} {incr k} {
+        set bit [lindex $bits $k]
+        set centre [expr {$first_edge + ($k + 0.5) * $period + $delay}]
+        dict set sums $bit [expr {[dict get $sums $bit] + [value_at $times $diff $centre]}]
+        dict incr counts $bit
+    }
+    if {[dict get $counts 0] == 0 || [dict get $counts 1] == 0} {
+        error "the window needs both 1 and 0 bits"
+    }
+    set ones [expr {[dict get $sums 1] / [dict get $counts 1]}]
+    set zeros [expr {[dict get $sums 0] / [dict get $counts 0]}]
+    return [dict create swing [expr {$ones - $zeros}] ones $ones zeros $zeros delay $delay level $level \
+        edges $edges crossings [llength $delays]]
+}
+
+# Differential series a - b, element by element.
+proc measure::difference {a b} {
+    if {[llength $a] != [llength $b]} {
+        error "series of [llength $a] and [llength $b] samples"
+    }
+    return [lmap x $a y $b {expr {$x - $y}}]
+}

@@ -1,0 +1,182 @@
+set here [file dirname [file normalize [info script]]]
+source [file join $here stimulus.tcl]
+source [file join $here measure.tcl]
+source [file join $here bench.tcl]
+
+namespace eval powerup {
+    # Each case starts from the operating point at the start levels (1 is the
+    # supply's nominal level or the full reference current, 0 is off). Events are
+    # {time level ramp}. inputs is cm, or low for both inputs pulled to 0 V.
+    variable cases {
+        vdd_first_slow {
+            stop 1.6e-6 max_step 2e-9 start {vdd 0 vcore 0 ibias 0} inputs cm
+            vdd {{10e-9 1 1e-6}} vcore {{1.1e-6 1 100e-9}} ibias {{1.3e-6 1 100e-9}}
+        }
+        vdd_first_fast {
+            stop 600e-9 max_step 1e-9 start {vdd 0 vcore 0 ibias 0} inputs cm
+            vdd {{10e-9 1 10e-9}} vcore {{200e-9 1 10e-9}} ibias {{400e-9 1 10e-9}}
+        }
+        vcore_first {
+            stop 600e-9 max_step 1e-9 start {vdd 0 vcore 0 ibias 0} inputs cm
+            vcore {{10e-9 1 10e-9}} vdd {{200e-9 1 10e-9}} ibias {{400e-9 1 10e-9}}
+        }
+        ibias_open {
+            stop 400e-9 max_step 1e-9 start {vdd 0 vcore 0 ibias 0} inputs cm
+            vdd {{10e-9 1 10e-9}} vcore {{200e-9 1 10e-9}}
+        }
+        powerdown_vdd_first {
+            stop 450e-9 max_step 1e-9 start {vdd 1 vcore 1 ibias 1} inputs cm
+            vdd {{50e-9 0 10e-9}} vcore {{250e-9 0 10e-9}} ibias {{250e-9 0 10e-9}}
+        }
+        powerdown_vcore_first {
+            stop 450e-9 max_step 1e-9 start {vdd 1 vcore 1 ibias 1} inputs cm
+            vcore {{50e-9 0 10e-9}} ibias {{50e-9 0 10e-9}} vdd {{250e-9 0 10e-9}}
+        }
+        fault_inputs_low {
+            stop 300e-9 max_step 1e-9 start {vdd 1 vcore 1 ibias 1} inputs low
+        }
+        fault_tail_lost {
+            stop 300e-9 max_step 1e-9 start {vdd 1 vcore 1 ibias 1} inputs cm
+            ibias {{20e-9 0 10e-9}}
+        }
+    }
+    variable inputs_drop {20e-9 1e-9}
+}
+
+proc powerup::nominal {environment params} {
+    set levels [dict create ibias [dict get $params ibias_ref]]
+    foreach name {vdd vcore} {
+        set variable SIGNOFF_[string toupper $name]
+        if {![info exists ::env($variable)] || ![string is double -strict $::env($variable)]} {
+            error "\$$variable does not give the corner's $name"
+        }
+        dict set levels $name $::env($variable)
+    }
+    return $levels
+}
+
+proc powerup::source_pwl {case name nominal} {
+    set full [dict get $nominal $name]
+    set events {}
+    if {[dict exists $case $name]} {
+        foreach event [dict get $case $name] {
+            lassign $event time level ramp
+            lappend events [list $time [expr {$level * $full}] $ramp]
+        }
+    }
+    set start [expr {[dict get $case start $name] * $full}]
+    return [stimulus::pwl_text [stimulus::ramp_pwl $start $events]]
+}
+
+proc powerup::simulate {name case environment found nominal params} {
+    variable inputs_drop
+    set folder [dict get $environment dir]
+    set nodes [bench::saved_nodes $found]
+    set vectors [bench::save_lines $nodes {} $name.txt]
+    if {[dict get $case inputs] eq "low"} {
+        lassign $inputs_drop time ramp
+        set low [stimulus::pwl_text [stimulus::ramp_pwl 0 [list [list $time [expr {-[dict get $params vin_cm]}] $ramp]]]]
+        set circuit [bench::driver_circuit $low $low]
+    } else {
+        set circuit [bench::driver_circuit "dc 0" "dc 0"]
+    }
+    set deck [bench::deck_head "csc_driver power-up case $name at [dict get $environment corner]" $environment]
+    append deck "\n* SUPPLIES\n" \
+        "Vvdd vdd 0 [source_pwl $case vdd $nominal]\n" \
+        "Vvcore vcore 0 [source_pwl $case vcore $nominal]\n" \
+        "Iref vdd ibias [source_pwl $case ibias $nominal]\n"
+    append deck "\n* DRIVER\n" $circuit
+    append deck "\n.tran 1e-10 [dict get $case stop] 0 [dict get $case max_step]\n"
+    append deck ".control\n" [dict get $vectors save] "\nrun\n" [dict get $vectors write] "\nrusage time\n.endc\n.end\n"
+    bench::write_file [file join $folder $name.sp] $deck
+    set text [bench::ngspice [file join $folder $name.sp] [file join $folder $name.log]]
+    return [bench::analysis_seconds $text]
+}
+
+proc powerup::measure_case {folder name devices} {
+    set pairs [concat [measure::device_pairs $devices] [measure::body_pairs $devices vdd 0]]
+    set waves [measure::read_waves [file join $folder $name.txt] $pairs {}]
+    return [dict create stress [measure::pair_max $devices $waves] body [measure::forward_bias $devices $waves vdd 0]]
+}
+
+# Measures the finished cases in folder, from its cells.spice and one waveform
+# file per case: all cases, or those named.
+proc powerup::measure_run {folder seconds names} {
+    variable cases
+    if {![llength $names]} {
+        set names [dict keys $cases]
+    }
+    set found [bench::driver_netlist [file join $folder cells.spice]]
+    set devices [dict get $found mos]
+    set results {}
+    foreach name $names {
+        if {![dict exists $cases $name]} {
+            error "no case $name; the cases are [dict keys $cases]"
+        }
+        dict set results $name [measure_case $folder $name $devices]
+    }
+    set worst {}
+    foreach kind {stress body} {
+        set worst_case ""
+        dict for {name result} $results {
+            if {$worst_case eq "" || [dict get $result $kind value] > [dict get $results $worst_case $kind value]} {
+                set worst_case $name
+            }
+        }
+        dict set worst $kind $worst_case
+    }
+    bench::figure vpair_max [dict get $results [dict get $worst stress] stress value]
+    bench::figure vbody_fwd_max [dict get $results [dict get $worst body] body value]
+    dict for {name result} $results {
+        bench::figure vpair_max_$name [dict get $result stress value]
+        bench::figure vbody_fwd_max_$name [dict get $result body value]
+    }
+    foreach kind {stress body} figure {vpair_max vbody_fwd_max} {
+        bench::note "$figure set by case [dict get $worst $kind]"
+    }
+    dict for {name result} $results {
+        set stress [dict get $result stress]
+        set body [dict get $result body]
+        set line [format "%s: vpair %.4g V at %s %s, %.4g ns; body %.4g V at %s %s, %.4g ns" $name \
+            [dict get $stress value] [dict get $stress device] [string toupper [dict get $stress pair]] \
+            [expr {[dict get $stress time] * 1e9}] \
+            [dict get $body value] [dict get $body device] [dict get $body junction] \
+            [expr {[dict get $body time] * 1e9}]]
+        if {[dict exists $seconds $name]} {
+            append line [format ", %.3g s of ngspice analysis CPU" [dict get $seconds $name]]
+        }
+        bench::note $line
+    }
+}
+
+proc powerup::main {arguments} {
+    variable cases
+    if {[lindex $arguments 0] eq "--measure" && [llength $arguments] >= 2} {
+        measure_run [lindex $arguments 1] {} [lrange $arguments 2 end]
+        return
+    }
+    if {[llength $arguments]} {
+        error "usage: tclsh benches/powerup.tcl, or tclsh benches/powerup.tcl --measure FOLDER \[CASE ...\]"
+    }
+    set environment [bench::environment]
+    set folder [dict get $environment dir]
+    set params [bench::input_params]
+    set nominal [nominal $environment $params]
+    set found [bench::driver_netlist [dict get $environment netlist]]
+    if {[file normalize [dict get $environment netlist]] ne [file normalize [file join $folder cells.spice]]} {
+        file copy -force [dict get $environment netlist] [file join $folder cells.spice]
+    }
+    set started [clock milliseconds]
+    set seconds {}
+    dict for {name case} $cases {
+        dict set seconds $name [simulate $name $case $environment $found $nominal $params]
+    }
+    measure_run $folder $seconds {}
+    bench::note [format "all cases: %.3g s of ngspice analysis CPU, %.3g s elapsed" \
+        [::tcl::mathop::+ {*}[dict values $seconds]] [expr {([clock milliseconds] - $started) / 1e3}]]
+}
+
+if {[catch {powerup::main $argv} message]} {
+    puts stderr "powerup: $message"
+    exit 1
+}

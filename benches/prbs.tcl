@@ -1,0 +1,142 @@
+set here [file dirname [file normalize [info script]]]
+source [file join $here stimulus.tcl]
+source [file join $here measure.tcl]
+source [file join $here bench.tcl]
+
+namespace eval prbs {
+    variable rate 2e9
+    variable edge 50e-12
+    # Bits before the measured PRBS7 period, to leave the operating point, and after it.
+    variable lead 8
+    variable length 127
+    variable tail 2
+    variable step 5e-12
+    variable max_step 10e-12
+    variable currents {i(vvdd) i(vvcore)}
+}
+
+proc prbs::pattern {} {
+    variable lead
+    variable length
+    variable tail
+    return [stimulus::prbs7 [expr {$lead + $length + $tail}]]
+}
+
+proc prbs::timing {} {
+    variable rate
+    variable edge
+    return [stimulus::bit_timing [expr {1.0 / $rate}] $edge]
+}
+
+# SIMULATION
+
+proc prbs::simulate {environment found} {
+    variable step
+    variable max_step
+    variable currents
+    set folder [dict get $environment dir]
+    set params [bench::input_params]
+    set bits [pattern]
+    set timing [timing]
+    set positive [stimulus::differential_pwl $bits $timing [dict get $params vin_diff_pp]]
+    set negative [lmap {time value} $positive {list $time [expr {-$value}]}]
+    set stop [expr {[llength $bits] * [dict get $timing period]}]
+
+    set nodes [bench::saved_nodes $found]
+    set vectors [bench::save_lines $nodes $currents waves.txt]
+    set deck [bench::deck_head "csc_driver prbs at [dict get $environment corner]" $environment]
+    append deck "\n* SUPPLIES\nVvdd vdd 0 {vdd}\nVvcore vcore 0 {vcore}\nIref vdd ibias {ibias_ref}\n"
+    append deck "\n* DRIVER\n" [bench::driver_circuit \
+        [stimulus::pwl_text $positive] [stimulus::pwl_text [concat {*}$negative]]]
+    append deck "\n.tran $step $stop 0 $max_step\n"
+    append deck ".control\n" [dict get $vectors save] "\nrun\n" [dict get $vectors write] "\nrusage time\n.endc\n.end\n"
+    bench::write_file [file join $folder prbs.sp] $deck
+    set text [bench::ngspice [file join $folder prbs.sp] [file join $folder prbs.log]]
+    return [dict create seconds [bench::analysis_seconds $text] nodes [llength $nodes]]
+}
+
+# MEASURES
+
+# Measures a finished run in folder: its netlist cells.spice, waveforms
+# waves.txt and segment resistances segments.txt.
+proc prbs::measure_run {folder} {
+    variable lead
+    variable length
+    variable currents
+    set found [bench::driver_netlist [file join $folder cells.spice]]
+    set devices [dict get $found mos]
+    set resistors [dict get $found resistors]
+    set resistance [bench::read_resistances [file join $folder segments.txt]]
+
+    set pairs [concat [measure::device_pairs $devices] \
+        [measure::body_pairs $devices vdd 0] [measure::resistor_pairs $resistors]]
+    set waves [measure::read_waves [file join $folder waves.txt] $pairs [concat v(outp) v(outn) $currents]]
+
+    set times [measure::series $waves time]
+    set diff [measure::difference [measure::series $waves v(outp)] [measure::series $waves v(outn)]]
+    set timing [timing]
+    set swing [measure::swing $times $diff [pattern] $timing $lead $length]
+    set start [expr {[dict get $timing first_edge] + $lead * [dict get $timing period]}]
+    set stop [expr {$start + $length * [dict get $timing period]}]
+    set idd 0.0
+    foreach current $currents {
+        set idd [expr {$idd - [measure::average $times [measure::series $waves $current] $start $stop]}]
+    }
+    set stress [measure::pair_max $devices $waves]
+    set body [measure::forward_bias $devices $waves vdd 0]
+    if {![llength $resistors]} {
+        error "the netlist holds no res_high_po segment, so the pull-up density cannot be measured"
+    }
+    set poly [measure::poly_density $resistors $waves $resistance]
+
+    bench::figure swing_vppd [dict get $swing swing]
+    bench::figure vpair_max [dict get $stress value]
+    bench::figure idd_ma [expr {$idd * 1e3}]
+    bench::figure jpoly_max_ua_um [dict get $poly value]
+    bench::figure vbody_fwd_max [dict get $body value]
+    set pfets [lmap device $devices {expr {[dict get $device type] eq "p" ? $device : [continue]}}]
+    if {[llength $pfets]} {
+        set pbody [measure::forward_bias $pfets $waves vdd 0]
+        bench::figure vbody_fwd_pfet_max [dict get $pbody value]
+        bench::note "vbody_fwd_pfet_max set by [dict get $pbody device] junction [dict get $pbody junction]"
+    }
+    bench::note [format "swing: 1 bits at %.4g V, 0 bits at %.4g V, output delay %.4g ps, %d of %d edges crossed" \
+        [dict get $swing ones] [dict get $swing zeros] [expr {[dict get $swing delay] * 1e12}] \
+        [dict get $swing crossings] [dict get $swing edges]]
+    bench::note [format "vpair_max set by %s pair %s at %.4g ns" \
+        [dict get $stress device] [string toupper [dict get $stress pair]] [expr {[dict get $stress time] * 1e9}]]
+    bench::note [format "vbody_fwd_max set by %s junction %s at %.4g ns" \
+        [dict get $body device] [dict get $body junction] [expr {[dict get $body time] * 1e9}]]
+    bench::note [format "jpoly_max_ua_um set by %s at %.4g ns" \
+        [dict get $poly resistor] [expr {[dict get $poly time] * 1e9}]]
+    bench::note "[llength $devices] MOS devices, [llength $resistors] res_high_po segments,\
+        [llength [dict get $found others]] other kit devices, [dict get $waves rows] time points"
+}
+
+proc prbs::main {arguments} {
+    if {[lindex $arguments 0] eq "--measure" && [llength $arguments] == 2} {
+        measure_run [lindex $arguments 1]
+        return
+    }
+    if {[llength $arguments]} {
+        error "usage: tclsh benches/prbs.tcl, or tclsh benches/prbs.tcl --measure FOLDER"
+    }
+    set environment [bench::environment]
+    set folder [dict get $environment dir]
+    set found [bench::driver_netlist [dict get $environment netlist]]
+    if {[file normalize [dict get $environment netlist]] ne [file normalize [file join $folder cells.spice]]} {
+        file copy -force [dict get $environment netlist] [file join $folder cells.spice]
+    }
+    set started [clock milliseconds]
+    set run [simulate $environment $found]
+    set elapsed [expr {([clock milliseconds] - $started) / 1e3}]
+    bench::segment_resistances [dict get $found resistors] $environment $folder
+    measure_run $folder
+    bench::note [format "transient: %.3g s of ngspice analysis CPU, %.3g s elapsed, %d nodes saved" \
+        [dict get $run seconds] $elapsed [dict get $run nodes]]
+}
+
+if {[catch {prbs::main $argv} message]} {
+    puts stderr "prbs: $message"
+    exit 1
+}

@@ -1,0 +1,638 @@
+namespace eval layout {
+    variable space_m3 0.45
+    variable space_m4 0.45
+    variable trunk_least 0.4
+    variable search_step 0.1
+}
+
+proc layout::overlaps {a b space} {
+    lassign $a ax0 ay0 ax1 ay1
+    lassign $b bx0 by0 bx1 by1
+    return [expr {$ax0 - $space < $bx1 && $bx0 < $ax1 + $space &&
+                  $ay0 - $space < $by1 && $by0 < $ay1 + $space}]
+}
+
+# The net of the first shape of another net too close to the box, or "".
+proc layout::blocked {shapes net box space} {
+    foreach shape $shapes {
+        lassign $shape other rect
+        if {$other ne $net && [overlaps $box $rect $space]} {
+            return $other
+        }
+    }
+    return ""
+}
+
+proc layout::shifted {pin dx dy} {
+    lassign [dict get $pin box] x0 y0 x1 y1
+    dict set pin box [list [expr {$x0 + $dx}] [expr {$y0 + $dy}] \
+                          [expr {$x1 + $dx}] [expr {$y1 + $dy}]]
+    set slots {}
+    foreach slot [dict get $pin slots] {
+        lappend slots [expr {$slot + $dx}]
+    }
+    dict set pin slots $slots
+    return $pin
+}
+
+# Depth of trunk overlap that holds the via3 cuts a drop needs.
+proc layout::via3_depth {width current} {
+    variable jcut
+    set need [expr {max(1, int(ceil($current / [dict get $jcut via3])))}]
+    set across [expr {int(($width - 0.08 - 0.32) / 0.4 + 1e-6) + 1}]
+    set rows [expr {int(ceil($need / double($across)))}]
+    return [expr {0.2 + ($rows - 1) * 0.4 + 0.12 + 0.08 + 0.01}]
+}
+
+# PLACEMENT
+# Tiles go into rows, with a routing channel under each row and one above
+# the top row. A strap that faces up is reached from the channel above its
+# row, one that faces down from the channel below. Rows are chosen by
+# annealing (fixed seed) so that each net, weighted by its current, spans
+# few channels, within a width limit per row.
+proc layout::footprint {tile} {
+    lassign [dict get $tile extent] x0 y0 x1 y1
+    set halo [dict get $tile halo]
+    return [list [expr {$x1 - $x0 + 2 * $halo}] [expr {$y1 - $y0 + 2 * $halo}]]
+}
+
+proc layout::spread {names tiles rows} {
+    set uses [dict create]
+    foreach name $names {
+        set row [dict get $rows $name]
+        foreach pin [dict get $tiles $name pins] {
+            set channel [expr {[dict get $pin side] eq "up" ? $row + 1 : $row}]
+            set weight [expr {0.2 + [dict get $pin current] * [llength [dict get $pin slots]]}]
+            dict lappend uses [dict get $pin net] [list $channel $weight]
+        }
+    }
+    set cost 0.0
+    dict for {net list} $uses {
+        set list [lsort -integer -index 0 $list]
+        set sum 0.0
+        foreach use $list {
+            set sum [expr {$sum + [lindex $use 1]}]
+        }
+        set run 0.0
+        foreach use $list {
+            set run [expr {$run + [lindex $use 1]}]
+            if {$run >= $sum / 2.0} {
+                set middle [lindex $use 0]
+                break
+            }
+        }
+        foreach use $list {
+            lassign $use channel weight
+            set cost [expr {$cost + $weight * abs($channel - $middle)}]
+        }
+    }
+    return $cost
+}
+
+proc layout::overflow {names tiles rows limit} {
+    set widths [dict create]
+    foreach name $names {
+        set row [dict get $rows $name]
+        set width [lindex [footprint [dict get $tiles $name]] 0]
+        if {[dict exists $widths $row]} {
+            set width [expr {$width + [dict get $widths $row]}]
+        }
+        dict set widths $row $width
+    }
+    set over 0.0
+    dict for {row width} $widths {
+        set over [expr {$over + max(0.0, $width - $limit)}]
+    }
+    return $over
+}
+
+proc layout::assign_rows {names tiles} {
+    set area 0.0
+    set widest 0.0
+    set total 0.0
+    foreach name $names {
+        lassign [footprint [dict get $tiles $name]] w h
+        set area [expr {$area + $w * $h}]
+        set widest [expr {max($widest, $w)}]
+        set total [expr {$total + $w}]
+    }
+    set limit [expr {max($widest, 1.2 * sqrt($area))}]
+    set count [expr {int(ceil($total / $limit)) + 1}]
+
+    set rows [dict create]
+    set row 0
+    set width 0.0
+    foreach name $names {
+        set w [lindex [footprint [dict get $tiles $name]] 0]
+        if {$width > 0 && $width + $w > $limit} {
+            incr row
+            set width 0.0
+        }
+        dict set rows $name $row
+        set width [expr {$width + $w}]
+    }
+
+    expr {srand(1)}
+    set cost [expr {[spread $names $tiles $rows] + 100.0 * [overflow $names $tiles $rows $limit]}]
+    set steps 6000
+    for {set step 0} {$step < $steps} {incr step} {
+        set heat [expr {20.0 * pow(0.0005, double($step) / $steps)}]
+        set trial $rows
+        set name [lindex $names [expr {int(rand() * [llength $names])}]]
+        if {rand() < 0.5} {
+            dict set trial $name [expr {int(rand() * $count)}]
+        } else {
+            set other [lindex $names [expr {int(rand() * [llength $names])}]]
+            dict set trial $name [dict get $rows $other]
+            dict set trial $other [dict get $rows $name]
+        }
+        set next [expr {[spread $names $tiles $trial] + 100.0 * [overflow $names $tiles $trial $limit]}]
+        if {$next <= $cost || rand() < exp(($cost - $next) / $heat)} {
+            set rows $trial
+            set cost $next
+        }
+    }
+
+    # drop empty rows
+    set used [lsort -integer -unique [dict values $rows]]
+    set packed [dict create]
+    foreach name $names {
+        dict set packed $name [lsearch $used [dict get $rows $name]]
+    }
+    return $packed
+}
+
+# Within a row, tiles are ordered by the mean x of the straps they join in
+# other rows, a few sweeps, so that connected tiles stand over each other.
+proc layout::row_positions {order tiles} {
+    set centres [dict create]
+    foreach row $order {
+        set x 0.0
+        foreach name $row {
+            set w [lindex [footprint [dict get $tiles $name]] 0]
+            dict set centres $name [expr {$x + $w / 2.0}]
+            set x [expr {$x + $w}]
+        }
+    }
+    return $centres
+}
+
+proc layout::order_rows {names tiles rows} {
+    set count [expr {[tcl::mathfunc::max {*}[dict values $rows]] + 1}]
+    set order {}
+    for {set row 0} {$row < $count} {incr row} {
+        set list {}
+        foreach name $names {
+            if {[dict get $rows $name] == $row} {
+                lappend list $name
+            }
+        }
+        lappend order $list
+    }
+    set weights [dict create]
+    foreach name $names {
+        foreach pin [dict get $tiles $name pins] {
+            set weight [expr {0.2 + [dict get $pin current] * [llength [dict get $pin slots]]}]
+            dict lappend weights [dict get $pin net] [list $name $weight]
+        }
+    }
+    for {set sweep 0} {$sweep < 6} {incr sweep} {
+        set centres [row_positions $order $tiles]
+        set next {}
+        foreach list $order {
+            set keyed {}
+            foreach name $list {
+                set sum 0.0
+                set mass 0.0
+                foreach pin [dict get $tiles $name pins] {
+                    foreach use [dict get $weights [dict get $pin net]] {
+                        lassign $use other weight
+                        if {[dict get $rows $other] != [dict get $rows $name]} {
+                            set sum [expr {$sum + $weight * [dict get $centres $other]}]
+                            set mass [expr {$mass + $weight}]
+                        }
+                    }
+                }
+                set key [expr {$mass > 0 ? $sum / $mass : [dict get $centres $name]}]
+                lappend keyed [list $key $name]
+            }
+            set sorted {}
+            foreach item [lsort -real -index 0 $keyed] {
+                lappend sorted [lindex $item 1]
+            }
+            lappend next $sorted
+        }
+        set order $next
+    }
+    return $order
+}
+
+# ROUTING
+# Each channel holds met4 tracks: nets reached only from the row below lie
+# lowest, nets reached only from the row above highest. Of the nets reached
+# from both sides, the one with the most current gets one track in the
+# middle; the others get a lower track for the row below and an upper one
+# for the row above, nested around it, so no drop crosses a track that
+# drops of another net end on. Vertical met3 drops join each strap to its
+# track. A net in more than one channel gets a met3 spine left of the
+# tiles that joins all its tracks; the split tracks of any other net are
+# joined by a met3 bridge. Vias are cut only where met3 of a net meets its
+# own strap or track, so no two nets can touch.
+proc layout::track_width {current} {
+    variable trunk_least
+    return [grid [expr {max($trunk_least, [width_for m4 $current]) + 0.004}]]
+}
+
+proc layout::channels {pins} {
+    set reach [dict create]
+    set total [dict create]
+    foreach pin $pins {
+        set net [dict get $pin net]
+        set current [expr {[dict get $pin current] * [llength [dict get $pin slots]]}]
+        if {[dict exists $total $net]} {
+            set current_total [expr {[dict get $total $net] + $current}]
+        } else {
+            set current_total $current
+        }
+        dict set total $net $current_total
+        set key [list [dict get $pin channel] $net]
+        if {![dict exists $reach $key]} {
+            dict set reach $key {below 0.0 above 0.0 from_below 0 from_above 0}
+        }
+        set part [expr {[dict get $pin side] eq "up" ? "below" : "above"}]
+        dict set reach $key $part [expr {[dict get $reach $key $part] + $current}]
+        dict set reach $key from_$part 1
+    }
+
+    set plan [dict create]
+    set groups [dict create]
+    dict for {key use} $reach {
+        lassign $key channel net
+        set half [expr {[dict get $total $net] / 2.0}]
+        set below [expr {min($half, [dict get $use below])}]
+        set above [expr {min($half, [dict get $use above])}]
+        if {![dict get $use from_above]} {
+            dict lappend groups $channel [list 0 $net $below]
+        } elseif {![dict get $use from_below]} {
+            dict lappend groups $channel [list 4 $net $above]
+        } else {
+            dict lappend groups $channel [list 2 $net [expr {min($half, $below + $above)}] $below $above]
+        }
+    }
+    dict for {channel list} $groups {
+        set tracks {}
+        foreach rank {0 2 4} {
+            set members [lsort -index 1 [lsearch -all -inline -index 0 $list $rank]]
+            if {$rank != 2} {
+                foreach member $members {
+                    lassign $member - net current
+                    lappend tracks [list $net all [track_width $current] $current]
+                }
+                continue
+            }
+            set members [lsort -real -decreasing -index 2 $members]
+            set lower {}
+            set upper {}
+            foreach member [lrange $members 1 end] {
+                lassign $member - net - below above
+                set lower [linsert $lower 0 [list $net lower [track_width $below] $below]]
+                lappend upper [list $net upper [track_width $above] $above]
+            }
+            lappend tracks {*}$lower
+            if {[llength $members]} {
+                lassign [lindex $members 0] - net current
+                lappend tracks [list $net all [track_width $current] $current]
+            }
+            lappend tracks {*}$upper
+        }
+        dict set plan $channel $tracks
+    }
+    return [list $plan $total]
+}
+
+proc layout::channel_height {list} {
+    variable space_m4
+    set height 0.6
+    foreach track $list {
+        set height [expr {$height + [lindex $track 2] + $space_m4 + 0.05}]
+    }
+    return $height
+}
+
+# A vertical met3 piece of the given width spanning y0..y1, at the free x
+# nearest to the first candidate. Returns its box or "".
+proc layout::free_column {m3 net width y0 y1 candidates} {
+    variable space_m3
+    foreach centre $candidates {
+        set x0 [grid [expr {$centre - $width / 2.0}]]
+        set box [list $x0 $y0 [expr {$x0 + $width}] $y1]
+        if {[blocked $m3 $net $box $space_m3] eq ""} {
+            return $box
+        }
+    }
+    return ""
+}
+
+proc layout::route {pins plan total layout_left layout_right} {
+    variable space_m3
+    variable space_m4
+    variable search_step
+
+    # x span of the straps behind each track
+    set span [dict create]
+    foreach pin $pins {
+        set channel [dict get $pin channel]
+        set net [dict get $pin net]
+        set part [track_part $plan $channel $net [dict get $pin side]]
+        set key [list $channel $net $part]
+        lassign [dict get $pin box] x0 - x1
+        if {[dict exists $span $key]} {
+            lassign [dict get $span $key] a b
+            set x0 [expr {min($a, $x0)}]
+            set x1 [expr {max($b, $x1)}]
+        }
+        dict set span $key [list $x0 $x1]
+    }
+
+    # spines
+    set channels_of [dict create]
+    dict for {channel list} [dict get $plan tracks] {
+        foreach track $list {
+            set net [lindex $track 0]
+            if {![dict exists $channels_of $net] ||
+                [lsearch [dict get $channels_of $net] $channel] < 0} {
+                dict lappend channels_of $net $channel
+            }
+        }
+    }
+    set spines [dict create]
+    set cursor [expr {$layout_left - 0.6}]
+    foreach net [lsort [dict keys $channels_of]] {
+        set list [lsort -integer [dict get $channels_of $net]]
+        if {[llength $list] < 2} {
+            continue
+        }
+        set below 0.0
+        set cut 0.0
+        set net_total [dict get $total $net]
+        foreach channel [lrange $list 0 end-1] {
+            foreach track [dict get $plan tracks $channel] {
+                if {[lindex $track 0] eq $net} {
+                    set below [expr {$below + [lindex $track 3]}]
+                }
+            }
+            set cut [expr {max($cut, min($below, $net_total - $below))}]
+        }
+        set width [grid [expr {max(0.4, [width_for m3 $cut]) + 0.004}]]
+        dict set spines $net [list [expr {$cursor - $width}] $cursor $cut]
+        set cursor [expr {$cursor - $width - $space_m3 - 0.1}]
+    }
+
+    # tracks
+    set tracks [dict create]
+    set carried [dict create]
+    dict for {channel list} [dict get $plan tracks] {
+        set y [expr {[dict get $plan bottom $channel] + 0.3}]
+        foreach track $list {
+            lassign $track net part width current
+            set key [list $channel $net $part]
+            if {[dict exists $span $key]} {
+                lassign [dict get $span $key] x0 x1
+            } else {
+                lassign [dict get $span [list $channel $net all]] x0 x1
+            }
+            if {[dict exists $spines $net]} {
+                set x0 [lindex [dict get $spines $net] 0]
+            }
+            if {$x1 - $x0 < 1.0} {
+                set x1 [expr {$x0 + 1.0}]
+            }
+            dict set tracks $key [list $x0 $y $x1 [expr {$y + $width}]]
+            dict set carried $key $current
+            set y [expr {$y + $width + $space_m4 + 0.05}]
+        }
+    }
+
+    set m3 {}
+    set cuts {}
+    dict for {net spine} $spines {
+        lassign $spine sx0 sx1 cut
+        set low {}
+        set high {}
+        dict for {key box} $tracks {
+            if {[lindex $key 1] ne $net} {
+                continue
+            }
+            lassign $box - ty0 - ty1
+            set low [expr {$low eq "" ? $ty0 : min($low, $ty0)}]
+            set high [expr {$high eq "" ? $ty1 : max($high, $ty1)}]
+            lappend cuts [list via3 $sx0 $ty0 $sx1 $ty1 [expr {min($cut, [dict get $carried $key])}]]
+        }
+        lappend m3 [list $net [list $sx0 $low $sx1 $high]]
+    }
+
+    # drops, largest current first
+    set queue {}
+    foreach pin $pins {
+        lappend queue [list [dict get $pin current] $pin]
+    }
+    foreach item [lsort -real -decreasing -index 0 $queue] {
+        set pin [lindex $item 1]
+        set net [dict get $pin net]
+        set channel [dict get $pin channel]
+        set width [dict get $pin width]
+        set share [dict get $pin current]
+        lassign [dict get $pin box] bx0 by0 bx1 by1
+        set part [track_part $plan $channel $net [dict get $pin side]]
+        lassign [dict get $tracks [list $channel $net $part]] tx0 ty0 tx1 ty1
+        set depth [expr {min($ty1 - $ty0, max(0.4, [via3_depth $width $share]))}]
+        set lo [expr {min(max($by0, $ty0), $ty1 - $depth)}]
+        set hi [expr {$lo + $depth}]
+        set y0 [expr {min($by0, $lo)}]
+        set y1 [expr {max($by1, $hi)}]
+        if {$y1 - $y0 < 0.7} {
+            set y1 [expr {$y0 + 0.7}]
+        }
+        set least [expr {$bx0 + $width / 2.0}]
+        set most [expr {$bx1 - $width / 2.0}]
+        if {$most < $least} {
+            error "strap of $net at $bx0 $by0 is narrower than its drop"
+        }
+        foreach slot [dict get $pin slots] {
+            set candidates {}
+            set reach [expr {int(($most - $least) / $search_step) + 2}]
+            for {set step 0} {$step <= 2 * $reach} {incr step} {
+                set centre [expr {$slot + ($step + 1) / 2 * $search_step * ($step % 2 ? 1 : -1)}]
+                if {$centre >= $least - 1e-6 && $centre <= $most + 1e-6} {
+                    lappend candidates $centre
+                }
+            }
+            set found [free_column $m3 $net $width $y0 $y1 $candidates]
+            if {$found eq ""} {
+                set against {}
+                foreach centre $candidates {
+                    set x0 [grid [expr {$centre - $width / 2.0}]]
+                    lappend against [blocked $m3 $net [list $x0 $y0 [expr {$x0 + $width}] $y1] $space_m3]
+                }
+                error "no free column for a drop of $net at $bx0 $by0 (blocked by [lsort -unique $against])"
+            }
+            lappend m3 [list $net $found]
+            lassign $found x0 - x1
+            lappend cuts [list via2 $x0 $by0 $x1 $by1 $share]
+            lappend cuts [list via3 $x0 $lo $x1 $hi $share]
+        }
+    }
+
+    # bridges between split tracks of a net with no spine
+    dict for {key lower} $tracks {
+        lassign $key channel net part
+        if {$part ne "lower" || [dict exists $spines $net]} {
+            continue
+        }
+        set upper_key [list $channel $net upper]
+        set upper [dict get $tracks $upper_key]
+        set current [expr {min([dict get $carried $key], [dict get $carried $upper_key])}]
+        set width [grid [expr {max(0.4, [width_for m3 $current]) + 0.004}]]
+        lassign $lower lx0 ly0 lx1 ly1
+        lassign $upper ux0 uy0 ux1 uy1
+        set start [expr {max($lx0, $ux0) + $width / 2.0}]
+        set candidates {}
+        for {set x $start} {$x < $layout_right + $width + 1.0} {set x [expr {$x + 0.5}]} {
+            lappend candidates $x
+        }
+        set found [free_column $m3 $net $width $ly0 $uy1 $candidates]
+        if {$found eq ""} {
+            error "no free column for the bridge of $net in channel $channel"
+        }
+        lappend m3 [list $net $found]
+        lassign $found x0 - x1
+        foreach part_key [list $key $upper_key] {
+            lassign [dict get $tracks $part_key] tx0 ty0 tx1 ty1
+            set box [list [expr {min($tx0, $x0)}] $ty0 [expr {max($tx1, $x1)}] $ty1]
+            dict set tracks $part_key $box
+            lappend cuts [list via3 $x0 $ty0 $x1 $ty1 $current]
+        }
+    }
+
+    dict for {key box} $tracks {
+        rect m4 {*}$box
+    }
+    foreach shape $m3 {
+        rect m3 {*}[lindex $shape 1]
+    }
+    foreach cut $cuts {
+        via {*}$cut
+    }
+    return $tracks
+}
+
+# Which track of the net in the channel a strap facing the side joins.
+proc layout::track_part {plan channel net side} {
+    foreach track [dict get $plan tracks $channel] {
+        lassign $track name part
+        if {$name ne $net} {
+            continue
+        }
+        if {$part eq "all" || ($part eq "lower" && $side eq "up") ||
+            ($part eq "upper" && $side eq "down")} {
+            return $part
+        }
+    }
+    error "no track of $net in channel $channel for a strap facing $side"
+}
+
+# ASSEMBLY
+proc layout::csc_driver {sizes} {
+    variable origin
+    variable dry
+    variable extent
+
+    set devices [dict get $sizes devices]
+    set names [dict keys $devices]
+
+    set tiles [dict create]
+    foreach name $names {
+        set origin {0 0}
+        set dry 1
+        set extent {}
+        set tile [tile [dict get $devices $name]]
+        dict set tile extent $extent
+        dict set tiles $name $tile
+    }
+    set rows [assign_rows $names $tiles]
+    set count [expr {[tcl::mathfunc::max {*}[dict values $rows]] + 1}]
+    set order [order_rows $names $tiles $rows]
+
+    # channel contents, which fix the channel heights
+    set relative {}
+    foreach name $names {
+        foreach pin [dict get $tiles $name pins] {
+            set row [dict get $rows $name]
+            dict set pin channel [expr {[dict get $pin side] eq "up" ? $row + 1 : $row}]
+            lappend relative $pin
+        }
+    }
+    lassign [channels $relative] tracks total
+    set plan [dict create tracks $tracks]
+
+    # rows and channels, bottom up
+    set y 0.0
+    set pins {}
+    set dry 0
+    for {set row 0} {$row <= $count} {incr row} {
+        set list {}
+        if {[dict exists $tracks $row]} {
+            set list [dict get $tracks $row]
+        }
+        dict set plan bottom $row $y
+        set y [expr {$y + [channel_height $list]}]
+        if {$row == $count} {
+            break
+        }
+        set x 0.0
+        set top $y
+        foreach name [lindex $order $row] {
+            set tile [dict get $tiles $name]
+            set halo [dict get $tile halo]
+            lassign [dict get $tile extent] x0 y0 x1 y1
+            set dx [grid [expr {$x + $halo - $x0}]]
+            set dy [grid [expr {$y + $halo - $y0}]]
+            set origin [list $dx $dy]
+            set painted [tile [dict get $devices $name]]
+            foreach pin [dict get $painted pins] {
+                set pin [shifted $pin $dx $dy]
+                dict set pin channel [expr {[dict get $pin side] eq "up" ? $row + 1 : $row}]
+                lappend pins $pin
+            }
+            set x [expr {$x + $x1 - $x0 + 2 * $halo}]
+            set top [expr {max($top, $y + $y1 - $y0 + 2 * $halo)}]
+        }
+        set y $top
+    }
+
+    set right 0.0
+    foreach pin $pins {
+        set right [expr {max($right, [lindex [dict get $pin box] 2])}]
+    }
+    set origin {0 0}
+    set placed [route $pins $plan $total 0.0 $right]
+
+    set index 0
+    foreach port [dict get $sizes ports] {
+        incr index
+        set found {}
+        dict for {key box} $placed {
+            if {[lindex $key 1] eq $port} {
+                set found $box
+                break
+            }
+        }
+        if {$found eq ""} {
+            error "port $port reaches no device"
+        }
+        lassign $found x0 y0 x1 y1
+        set mid [expr {($x0 + $x1) / 2.0}]
+        set half [expr {min(1.0, ($x1 - $x0) / 2.0)}]
+        label_port $port m4 [expr {$mid - $half}] $y0 [expr {$mid + $half}] $y1 $index
+    }
+}

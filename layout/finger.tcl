@@ -1,0 +1,87 @@
+namespace eval layout {
+    # diffusion between two gates, and the contact strip centred in it
+    variable sd 0.33
+    variable contact_gap 0.08
+    variable strip_m1 0.26
+    variable poly_overhang 0.13
+
+    # gate bar above the diffusion, and its contact strip
+    variable bar_gap 0.15
+    variable bar_height 0.33
+    variable pc_gap 0.23
+    variable diff_space 0.27
+}
+
+# S/D strip with its left edge at x: contact, li, mcon and a met1 strip
+# that runs from y0 to y1 (at least over the diffusion).
+proc layout::sd_strip {x width {y0 0} {y1 {}}} {
+    variable sd
+    variable contact_gap
+    variable strip_m1
+    if {$y1 eq ""} {
+        set y1 $width
+    }
+    set cx0 [expr {$x + $contact_gap}]
+    set cx1 [expr {$x + $sd - $contact_gap}]
+    set mid [expr {$x + $sd / 2.0}]
+    rect li $cx0 -0.02 $cx1 [expr {$width + 0.02}]
+    rect m1 [expr {$mid - $strip_m1 / 2.0}] [expr {min(0.0, $y0)}] \
+        [expr {$mid + $strip_m1 / 2.0}] [expr {max($width, $y1)}]
+    rect ndc $cx0 0.06 $cx1 [expr {$width - 0.06}]
+    rect mcon $cx0 0.06 $cx1 [expr {$width - 0.06}]
+}
+
+proc layout::sd_centre {index length} {
+    variable sd
+    return [expr {$index * ($sd + $length) + $sd / 2.0}]
+}
+
+proc layout::row_width {length fingers} {
+    variable sd
+    return [expr {($fingers + 1) * $sd + $fingers * $length}]
+}
+
+# FINGER
+# One gate of width w and length l whose left edge is at x, with the S/D
+# diffusion to its right. The poly runs up to the gate bar.
+proc layout::finger {x width length} {
+    variable sd
+    variable poly_overhang
+    variable bar_gap
+    rect ndiff $x 0 [expr {$x + $length + $sd}] $width
+    rect poly $x -$poly_overhang [expr {$x + $length}] [expr {$width + $bar_gap}]
+}
+
+# END DUMMY
+# A gate on its own diffusion island, left edge at x. Gate, drain and source
+# meet on li at the height of the gate bar; the tile runs that li on to the
+# guard ring. Returns the x span of the li.
+proc layout::dummy_finger {x width length} {
+    variable sd
+    variable contact_gap
+    variable poly_overhang
+    variable bar_gap
+    variable bar_height
+    variable pc_gap
+    set right [expr {$x + 2 * $sd + $length}]
+    set gate [expr {$x + $sd + $length / 2.0}]
+    set pad [expr {max($length / 2.0, 0.165)}]
+    set pcy0 [expr {$width + $pc_gap}]
+    set pcy1 [expr {$pcy0 + 0.17}]
+
+    rect ndiff $x 0 $right $width
+    rect poly [expr {$x + $sd}] -$poly_overhang [expr {$x + $sd + $length}] \
+        [expr {$width + $bar_gap}]
+    rect poly [expr {$gate - $pad}] [expr {$width + $bar_gap}] [expr {$gate + $pad}] \
+        [expr {$width + $bar_gap + $bar_height}]
+
+    set lx0 [expr {$x + $contact_gap}]
+    set lx1 [expr {$right - $contact_gap}]
+    rect li $lx0 -0.02 [expr {$x + $sd - $contact_gap}] $pcy1
+    rect li [expr {$right - $sd + $contact_gap}] -0.02 $lx1 $pcy1
+    rect li $lx0 $pcy0 $lx1 $pcy1
+    rect ndc $lx0 0.06 [expr {$x + $sd - $contact_gap}] [expr {$width - 0.06}]
+    rect ndc [expr {$right - $sd + $contact_gap}] 0.06 $lx1 [expr {$width - 0.06}]
+    rect pc [expr {$gate - 0.085}] $pcy0 [expr {$gate + 0.085}] $pcy1
+    return [list $lx0 $lx1]
+}

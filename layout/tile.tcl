@@ -1,0 +1,286 @@
+namespace eval layout {
+    # Design currents for sizing wires. An nfet is taken at 0.125 mA per um
+    # of width at L = 0.15 um (the output devices at their 41 mA peak), less
+    # in proportion for longer gates. A res_high_po segment is taken at the
+    # kit's 0.5 mA per um of width.
+    variable jgate 0.125
+    variable jres 0.5
+
+    variable drop_limit 8.0
+    variable bus_least 0.4
+    variable bus_gap 0.5
+    variable ring_gap 0.4
+    variable halo_plain 0.5
+
+    # Deep n-well: the n-well ring laps 1.1 um inside and 0.45 um outside
+    # its edge, and the halo keeps two islands 6.3 um apart.
+    variable nwell_inside 1.1
+    variable nwell_outside 0.45
+    variable pwell_gap 0.5
+    variable halo_iso 2.7
+}
+
+# BUS PLAN
+# Number of drops and met2 width for a bus of the given current. Each drop
+# feeds the bus on both sides, so a stretch carries at most I/(2k).
+proc layout::bus_plan {current {room {}}} {
+    variable drop_limit
+    variable bus_least
+    if {$current <= 0} {
+        return [list 1 $bus_least]
+    }
+    set drops [expr {max(1, int(ceil($current / $drop_limit)))}]
+    set width [width_for m2 [expr {$current / (2.0 * $drops)}]]
+    if {$room ne "" && $width > $room && $room >= $bus_least} {
+        set drops [expr {max($drops, int(ceil($current / (2.0 * [width_for m2 1.0] * $room))))}]
+        set width [width_for m2 [expr {$current / (2.0 * $drops)}]]
+    }
+    return [list $drops [grid [expr {max($bus_least, $width) + 0.004}]]]
+}
+
+# A met2 strap that the router reaches from the channel on the given side
+# (up or down), with the drops spread along it. A strap with no current
+# gets one narrow drop at its left end, clear of the wide ones.
+proc layout::pin {net side x0 y0 x1 y1 current drops} {
+    set share [expr {$current / double($drops)}]
+    set width [grid [expr {max(0.4, [width_for m3 $share]) + 0.004}]]
+    set slots {}
+    if {$current <= 0} {
+        lappend slots [expr {$x0 + $width / 2.0 + 0.05}]
+    } else {
+        for {set i 0} {$i < $drops} {incr i} {
+            lappend slots [expr {$x0 + ($i + 0.5) * ($x1 - $x0) / $drops}]
+        }
+    }
+    return [dict create net $net side $side box [list $x0 $y0 $x1 $y1] \
+                current $share slots $slots width $width]
+}
+
+# Ring pin: met2 over the inner part of the bottom side of a ring.
+proc layout::ring_pin {net inner} {
+    variable ring_width
+    lassign $inner x0 y0 x1 y1
+    set pin [list $x0 [expr {$y0 - $ring_width}] $x1 $y0]
+    rect m2 {*}$pin
+    via via1 {*}$pin 0 {0.03 0.12}
+    return [pin $net down {*}$pin 0 1]
+}
+
+# NFET TILE
+# A row of gate fingers with an end dummy at each side and a closed p-tap
+# ring. Sources are strapped on met2 over the lower half of the diffusion,
+# drains over the upper half, gates on met2 above the gate bar. An
+# isolated device also gets its p-well, the n-well ring and deep n-well.
+proc layout::nfet_tile {device} {
+    variable sd
+    variable strip_m1
+    variable bar_gap
+    variable bar_height
+    variable pc_gap
+    variable diff_space
+    variable poly_overhang
+    variable jgate
+    variable bus_gap
+    variable bus_least
+    variable ring_gap
+    variable ring_width
+    variable halo_plain
+    variable nwell_inside
+    variable nwell_outside
+    variable pwell_gap
+    variable halo_iso
+
+    set width [dict get $device width]
+    set length [dict get $device length]
+    set fingers [dict get $device fingers]
+    set body [dict get $device body]
+    set row [row_width $length $fingers]
+    set current [expr {$jgate * $width * $fingers * 0.15 / $length}]
+    set mid [expr {$width / 2.0}]
+    set room [expr {$mid - $bus_gap / 2.0}]
+
+    # buses
+    lassign [bus_plan $current $room] source_drops source_bus
+    lassign [bus_plan $current $room] drain_drops drain_bus
+    set sy1 [expr {$mid - $bus_gap / 2.0}]
+    set sy0 [expr {$sy1 - $source_bus}]
+    set dy0 [expr {$mid + $bus_gap / 2.0}]
+    set dy1 [expr {$dy0 + $drain_bus}]
+    set gy0 [expr {max($width + 0.5, $dy1 + $bus_gap)}]
+    set gy1 [expr {$gy0 + $bus_least}]
+
+    # fingers
+    rect ndiff 0 0 $sd $width
+    for {set j 0} {$j < $fingers} {incr j} {
+        finger [expr {$sd + $j * ($sd + $length)}] $width $length
+    }
+
+    # gate bar
+    set bary0 [expr {$width + $bar_gap}]
+    set pcy0 [expr {$width + $pc_gap}]
+    set pcy1 [expr {$pcy0 + 0.17}]
+    rect poly 0 $bary0 $row [expr {$bary0 + $bar_height}]
+    rect li 0 $pcy0 $row $pcy1
+    rect pc 0.08 $pcy0 [expr {$row - 0.08}] $pcy1
+
+    # straps
+    rect m2 0 $sy0 $row $sy1
+    rect m2 0 $dy0 $row $dy1
+    set half [expr {$strip_m1 / 2.0}]
+    for {set i 0} {$i <= $fingers} {incr i} {
+        set x [expr {$i * ($sd + $length)}]
+        set centre [sd_centre $i $length]
+        if {$i % 2 == 0} {
+            sd_strip $x $width $sy0 $width
+            via via1 [expr {$centre - $half}] $sy0 [expr {$centre + $half}] $sy1 0 {0 0.03}
+            rect m1 [expr {$centre - $half}] [expr {$width + 0.17}] \
+                [expr {$centre + $half}] $gy1
+            rect mcon [expr {$centre - 0.085}] $pcy0 [expr {$centre + 0.085}] $pcy1
+            via via1 [expr {$centre - $half}] $gy0 [expr {$centre + $half}] $gy1 0 {0 0.03}
+        } else {
+            sd_strip $x $width 0 $dy1
+            via via1 [expr {$centre - $half}] $dy0 [expr {$centre + $half}] $dy1 0 {0 0.03}
+        }
+    }
+
+    # dummies
+    set dummy [expr {2 * $sd + $length}]
+    set left [expr {-$diff_space - $dummy}]
+    set right [expr {$row + $diff_space}]
+    set left_li [dummy_finger $left $width $length]
+    set right_li [dummy_finger $right $width $length]
+
+    # guard ring
+    set inner [list [expr {$left - $ring_gap}] \
+                   [expr {min(-$poly_overhang, $sy0) - $ring_gap}] \
+                   [expr {$right + $dummy + $ring_gap}] [expr {$gy1 + $ring_gap}]]
+    set outer [guard_ring p {*}$inner]
+    rect li [lindex $inner 0] $pcy0 [lindex $left_li 1] $pcy1
+    rect li [lindex $right_li 0] $pcy0 [lindex $inner 2] $pcy1
+
+    # The gate strap runs on over the dummies, so that its drop can pass
+    # the drain drops.
+    set gx0 [expr {[lindex $inner 0] + 0.1}]
+    set gx1 [expr {[lindex $inner 2] - 0.1}]
+    rect m2 $gx0 $gy0 $gx1 $gy1
+
+    set pins {}
+    lappend pins [pin [dict get $device source] down 0 $sy0 $row $sy1 $current $source_drops]
+    lappend pins [pin [dict get $device drain] up 0 $dy0 $row $dy1 $current $drain_drops]
+    lappend pins [pin [dict get $device gate] up $gx0 $gy0 $gx1 $gy1 0 1]
+    lappend pins [ring_pin $body $inner]
+
+    if {[dict get $device kind] ne "nfet_iso"} {
+        return [dict create pins $pins halo $halo_plain]
+    }
+
+    # DEEP N-WELL
+    lassign $outer ox0 oy0 ox1 oy1
+    set well [list [expr {$ox0 - $pwell_gap}] [expr {$oy0 - $pwell_gap}] \
+                  [expr {$ox1 + $pwell_gap}] [expr {$oy1 + $pwell_gap}]]
+    lassign $well wx0 wy0 wx1 wy1
+    set band [expr {$nwell_inside + $nwell_outside}]
+    set tap_gap [expr {($band - $ring_width) / 2.0}]
+    rect pwell {*}$well
+    rect nwell [expr {$wx0 - $band}] [expr {$wy0 - $band}] $wx0 [expr {$wy1 + $band}]
+    rect nwell $wx1 [expr {$wy0 - $band}] [expr {$wx1 + $band}] [expr {$wy1 + $band}]
+    rect nwell $wx0 [expr {$wy0 - $band}] $wx1 $wy0
+    rect nwell $wx0 $wy1 $wx1 [expr {$wy1 + $band}]
+    rect dnwell [expr {$wx0 - $nwell_inside}] [expr {$wy0 - $nwell_inside}] \
+        [expr {$wx1 + $nwell_inside}] [expr {$wy1 + $nwell_inside}]
+    set ntap [list [expr {$wx0 - $tap_gap}] [expr {$wy0 - $tap_gap}] \
+                  [expr {$wx1 + $tap_gap}] [expr {$wy1 + $tap_gap}]]
+    guard_ring n {*}$ntap
+    lappend pins [ring_pin vdd $ntap]
+    return [dict create pins $pins halo $halo_iso]
+}
+
+# RESISTOR TILE
+# Segments side by side, heads up and down, in a p-tap ring tied to the
+# body. Parallel segments share a plus strap over the upper heads and a
+# minus strap under the lower ones; a series chain turns on met1 links.
+proc layout::resistor_tile {device} {
+    variable res_space
+    variable jres
+    variable ring_gap
+    variable halo_plain
+
+    set width [dict get $device width]
+    set length [dict get $device length]
+    set count [dict get $device segments]
+    set pitch [expr {$width + $res_space}]
+    set total [expr {$count * $width + ($count - 1) * $res_space}]
+    set height [res_height $length]
+    set plus [dict get $device plus]
+    set minus [dict get $device minus]
+
+    set heads {}
+    for {set i 0} {$i < $count} {incr i} {
+        lappend heads [res_segment [expr {$i * $pitch}] $width $length]
+    }
+
+    set pins {}
+    set low 0.0
+    set high $height
+    switch [dict get $device arrangement] {
+        parallel {
+            set current [expr {$jres * $width * $count}]
+            lassign [bus_plan $current] drops bus
+            lassign [lindex $heads 0 1] - ty0 - ty1
+            lassign [lindex $heads 0 0] - by0 - by1
+            set top [list 0 $ty0 $total [expr {max($ty1, $ty0 + $bus)}]]
+            set bottom [list 0 [expr {min($by0, $by1 - $bus)}] $total $by1]
+            rect m2 {*}$top
+            rect m2 {*}$bottom
+            foreach head $heads {
+                via via1 {*}[lindex $head 1] [expr {$current / $count}]
+                via via1 {*}[lindex $head 0] [expr {$current / $count}]
+            }
+            lappend pins [pin $plus up {*}$top $current $drops]
+            lappend pins [pin $minus down {*}$bottom $current $drops]
+            set low [expr {min($low, [lindex $bottom 1])}]
+            set high [expr {max($high, [lindex $top 3])}]
+        }
+        series {
+            set current [expr {$jres * $width}]
+            for {set i 0} {$i < $count - 1} {incr i} {
+                set end [expr {$i % 2 == 0 ? 0 : 1}]
+                lassign [lindex $heads $i $end] x0 y0
+                lassign [lindex $heads [expr {$i + 1}] $end] - - x1 y1
+                rect m1 $x0 $y0 $x1 $y1
+            }
+            set last [expr {($count - 1) % 2 == 0 ? 0 : 1}]
+            set minus_side [expr {$last ? "up" : "down"}]
+            foreach {net side pad} [list $plus up [lindex $heads 0 1] \
+                                        $minus $minus_side [lindex $heads end $last]] {
+                rect m2 {*}$pad
+                via via1 {*}$pad $current
+                lassign [bus_plan $current] drops
+                lappend pins [pin $net $side {*}$pad $current $drops]
+            }
+        }
+        default {
+            error "unknown resistor arrangement [dict get $device arrangement]"
+        }
+    }
+
+    set inner [list [expr {-$ring_gap - 0.2}] [expr {$low - $ring_gap - 0.1}] \
+                   [expr {$total + $ring_gap + 0.2}] [expr {$high + $ring_gap + 0.1}]]
+    guard_ring p {*}$inner
+    lappend pins [ring_pin [dict get $device body] $inner]
+    return [dict create pins $pins halo $halo_plain]
+}
+
+proc layout::tile {device} {
+    switch [dict get $device kind] {
+        nfet - nfet_iso {
+            return [nfet_tile $device]
+        }
+        res_high_po {
+            return [resistor_tile $device]
+        }
+        default {
+            error "no tile for device kind [dict get $device kind]"
+        }
+    }
+}

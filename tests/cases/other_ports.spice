@@ -1,0 +1,4 @@
+* ports in another set
+.subckt csc_driver vdd vss inp inn outp outn ibias
+XM1 outp inp vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=7
+.ends csc_driver

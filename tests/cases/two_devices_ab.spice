@@ -1,0 +1,5 @@
+* device a, then device b
+.subckt csc_driver vdd vcore vss inp inn outp outn ibias
+XMA outp inp na vss sky130_fd_pr__nfet_01v8 l=0.15 w=7.0
+XMB nb inn vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=7.0
+.ends csc_driver

@@ -1,0 +1,262 @@
+import argparse
+import re
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+FIXTURE = ROOT / "tests" / "fixtures" / "prbs_tt"
+POWERUP_FIXTURE = ROOT / "tests" / "fixtures" / "powerup_tt"
+POWERUP_CASE = "powerdown_vdd_first"
+TOLERANCE = 0.01
+
+# PRBS BENCH SETTINGS
+BIT_PERIOD = 1 / 2e9
+EDGE = 50e-12
+LEAD_BITS = 8
+PERIOD_BITS = 127
+TAIL_BITS = 2
+PORTS = {"vdd": "vdd", "vcore": "vcore", "vss": "0", "inp": "inp", "inn": "inn",
+         "outp": "outp", "outn": "outn", "ibias": "ibias"}
+MOS = re.compile(r"sky130_fd_pr__([np])fet_01v8(_lvt|_hvt)?$")
+TRAPEZOID = getattr(np, "trapezoid", None) or np.trapz
+POLY = re.compile(r"sky130_fd_pr__res_high_po(?:_(\d+)p(\d+))?$")
+
+
+def prbs7(count):
+    """Fibonacci form of x^7 + x^6 + 1, register at all ones."""
+    register = [1] * 7
+    bits = []
+    for _ in range(count):
+        bit = register[6] ^ register[5]
+        register = [bit] + register[:6]
+        bits.append(bit)
+    return np.array(bits)
+
+
+# NETLIST
+
+def subcircuits(path):
+    text = re.sub(r"\n\+", " ", path.read_text().lower())
+    cells, current = {}, None
+    for line in text.split("\n"):
+        line = re.sub(r"(\s\$\s.*|;.*)$", "", line).strip()
+        if not line or line.startswith("*"):
+            continue
+        words = line.split()
+        if words[0] == ".subckt":
+            current = words[1]
+            cells[current] = {"ports": [word for word in words[2:] if "=" not in word], "lines": []}
+        elif words[0] == ".ends":
+            current = None
+        elif current:
+            cells[current]["lines"].append(re.sub(r"\s*=\s*", "=", line))
+    return cells
+
+
+def flatten(cells, name, prefix, nodes, found):
+    def node(word):
+        if word in nodes:
+            return nodes[word]
+        return "0" if word in ("0", "gnd") else f"{prefix}.{word}"
+
+    for line in cells[name]["lines"]:
+        words = [word for word in line.split() if "=" not in word]
+        params = dict(word.split("=", 1) for word in line.split() if "=" in word)
+        model, terminals = words[-1], [node(word) for word in words[1:-1]]
+        if words[0][0] == "x" and model in cells:
+            flatten(cells, model, f"{prefix}.{words[0]}", dict(zip(cells[model]["ports"], terminals)), found)
+        elif MOS.match(model):
+            found["mos"].append((f"{prefix}.{words[0]}", MOS.match(model)[1], *terminals))
+        elif POLY.match(model):
+            match = POLY.match(model)
+            width = float(f"{match[1]}.{match[2]}") if match[1] else float(params["w"])
+            key = " ".join([model] + [f"{k}={v}" for k, v in sorted(params.items()) if k != "m"])
+            found["poly"].append((f"{prefix}.{words[0]}", terminals[0], terminals[1], width, key))
+
+
+def devices(path):
+    found = {"mos": [], "poly": []}
+    flatten(subcircuits(path), "csc_driver", "xdut", PORTS, found)
+    if not found["mos"]:
+        raise SystemExit(f"{path} holds no MOS device")
+    return found
+
+
+# WAVEFORMS
+
+def waves(path):
+    with open(path) as handle:
+        names = handle.readline().split()
+    data = np.loadtxt(path, skiprows=1, ndmin=2)
+    if data.shape[0] < 2 or data.shape[1] != len(names):
+        raise SystemExit(f"{path}: {data.shape} does not match {len(names)} columns")
+    table = {name: data[:, k] for k, name in enumerate(names)}
+    table["v(0)"] = np.zeros(data.shape[0])
+    return table
+
+
+def volts(table, node):
+    return table[f"v({node})"]
+
+
+def window_average(time, values, start, stop):
+    grid = np.linspace(start, stop, 200001)
+    return TRAPEZOID(np.interp(grid, time, values), grid) / (stop - start)
+
+
+def swing(table):
+    time = table["time"]
+    diff = table["v(outp)"] - table["v(outn)"]
+    bits = prbs7(LEAD_BITS + PERIOD_BITS + TAIL_BITS)
+    edges = EDGE / 2 + np.arange(len(bits)) * BIT_PERIOD
+    start, stop = edges[LEAD_BITS], edges[LEAD_BITS] + PERIOD_BITS * BIT_PERIOD
+    level = window_average(time, diff, start, stop)
+    grid = np.arange(start, stop + BIT_PERIOD, 0.05e-12)
+    above = np.interp(grid, time, diff) > level
+    crossings = grid[1:][above[1:] != above[:-1]]
+    window = np.arange(LEAD_BITS, LEAD_BITS + PERIOD_BITS)
+    changed = window[bits[window] != bits[window - 1]]
+    delays = []
+    for edge in edges[changed]:
+        after = crossings[(crossings > edge) & (crossings <= edge + BIT_PERIOD)]
+        if after.size:
+            delays.append(after[0] - edge)
+    delay = np.mean(delays)
+    samples = np.interp(edges[window] + BIT_PERIOD / 2 + delay, time, diff)
+    ones = bits[window] == 1
+    return samples[ones].mean() - samples[~ones].mean(), delay
+
+
+def stress_and_body(found, table):
+    stress, body = [], []
+    for name, kind, d, g, s, b in found["mos"]:
+        v = {"d": volts(table, d), "g": volts(table, g), "s": volts(table, s), "b": volts(table, b)}
+        for pair in ("gs", "gd", "ds", "gb", "db", "sb"):
+            stress.append((np.abs(v[pair[0]] - v[pair[1]]).max(), name, pair))
+        if kind == "n":
+            junctions = [("bs", v["b"] - v["s"]), ("bd", v["b"] - v["d"])]
+            junctions += [("bw", v["b"] - volts(table, "vdd"))] if b != "0" else []
+        else:
+            junctions = [("sb", v["s"] - v["b"]), ("db", v["d"] - v["b"])]
+        body += [(junction.max(), name, label) for label, junction in junctions]
+    worst_stress, worst_body = max(stress), max(body)
+    print(f"numpy: vpair_max from {worst_stress[1]} {worst_stress[2]}, vbody_fwd_max from {worst_body[1]} {worst_body[2]}")
+    return worst_stress[0], worst_body[0]
+
+
+def figures(folder):
+    found = devices(folder / "cells.spice")
+    table = waves(folder / "waves.txt")
+    resistance = {}
+    for line in (folder / "segments.txt").read_text().strip().split("\n"):
+        ohms, key = line.split(" ", 1)
+        resistance[key] = float(ohms)
+    vpair, vbody = stress_and_body(found, table)
+    density = [np.abs(volts(table, a) - volts(table, b)).max() / resistance[key] / width * 1e6
+               for name, a, b, width, key in found["poly"]]
+    start = EDGE / 2 + LEAD_BITS * BIT_PERIOD
+    stop = start + PERIOD_BITS * BIT_PERIOD
+    idd = -sum(window_average(table["time"], table[name], start, stop) for name in ("i(vvdd)", "i(vvcore)"))
+    swing_vppd, delay = swing(table)
+    print(f"numpy: output delay {delay * 1e12:.4g} ps")
+    return {"swing_vppd": swing_vppd, "vpair_max": vpair, "idd_ma": idd * 1e3,
+            "jpoly_max_ua_um": max(density), "vbody_fwd_max": vbody}
+
+
+def powerup_figures(folder):
+    vpair, vbody = stress_and_body(devices(folder / "cells.spice"), waves(folder / f"{POWERUP_CASE}.txt"))
+    return {f"vpair_max_{POWERUP_CASE}": vpair, f"vbody_fwd_max_{POWERUP_CASE}": vbody}
+
+
+def printed(text):
+    return {name: float(value) for name, value in re.findall(r"(?m)^(\w+) = (\S+)$", text)}
+
+
+def tcl_figures(bench, folder, *cases):
+    done = subprocess.run(["tclsh", str(ROOT / "benches" / f"{bench}.tcl"), "--measure", str(folder), *cases],
+                          capture_output=True, text=True)
+    if done.returncode != 0:
+        raise SystemExit(f"the Tcl measures of {bench} failed on {folder}: {done.stderr.strip()}")
+    return printed(done.stdout)
+
+
+def compare(label, ours, tcl):
+    failures = 0
+    for name, value in ours.items():
+        if name not in tcl:
+            print(f"FAIL {label} {name}: the Tcl measures printed no value")
+            failures += 1
+            continue
+        agree = abs(tcl[name] - value) <= TOLERANCE * max(abs(value), abs(tcl[name])) + 1e-9
+        print(f"{'ok  ' if agree else 'FAIL'} {label} {name}: Tcl {tcl[name]:.6g}, numpy {value:.6g}")
+        failures += not agree
+    return failures
+
+
+# FIXTURE
+
+def shortened(source, target, keep_every):
+    """Every keep_every-th row and the last, at 7 digits."""
+    lines = source.read_text().strip().split("\n")
+    rows = lines[1:]
+    kept = rows[::keep_every] + ([rows[-1]] if (len(rows) - 1) % keep_every else [])
+    short = [" ".join(f"{float(word):.7g}" for word in row.split()) for row in kept]
+    target.write_text("\n".join([" ".join(lines[0].split())] + short) + "\n")
+
+
+def make_fixture(run, keep_every):
+    """From a schematic prbs run folder: its netlist and segment table, and part of its waveform rows."""
+    FIXTURE.mkdir(parents=True, exist_ok=True)
+    for name in ("cells.spice", "segments.txt"):
+        shutil.copy(run / name, FIXTURE / name)
+    shortened(run / "waves.txt", FIXTURE / "waves.txt", keep_every)
+
+
+def make_powerup_fixture(run):
+    POWERUP_FIXTURE.mkdir(parents=True, exist_ok=True)
+    shutil.copy(run / "cells.spice", POWERUP_FIXTURE / "cells.spice")
+    shortened(run / f"{POWERUP_CASE}.txt", POWERUP_FIXTURE / f"{POWERUP_CASE}.txt", 1)
+
+
+def live_run():
+    """A real prbs run on the schematic at tt through signoff, and its folder."""
+    command = ["signoff", "sim", "signoff/csc_driver.toml", "prbs", "--schematic", "--corner", "tt"]
+    folder = ROOT / "build" / "signoff" / "csc_driver.sim.prbs" / "spec" / "prbs" / "tt"
+    log = folder / "command.log"
+    log.unlink(missing_ok=True)
+    # signoff sim exits non-zero when a row is missed, so the run is judged by its log.
+    done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
+    found = printed(log.read_text()) if log.exists() else {}
+    if "swing_vppd" not in found:
+        raise SystemExit(f"{' '.join(command)} gave no figures: {done.stdout[-500:]}{done.stderr[-500:]}")
+    return folder, found
+
+
+def main():
+    parser = argparse.ArgumentParser(description="numpy cross-check of the prbs and powerup figures")
+    parser.add_argument("--live", action="store_true", help="also run prbs on the schematic at tt and check that run")
+    parser.add_argument("--make-fixture", metavar="RUN", type=Path, help="write the prbs fixture from a prbs run folder")
+    parser.add_argument("--make-powerup-fixture", metavar="RUN", type=Path, help="write the powerup fixture from a powerup run folder")
+    parser.add_argument("--keep-every", type=int, default=8)
+    arguments = parser.parse_args()
+    if arguments.make_fixture or arguments.make_powerup_fixture:
+        if arguments.make_fixture:
+            make_fixture(arguments.make_fixture, arguments.keep_every)
+        if arguments.make_powerup_fixture:
+            make_powerup_fixture(arguments.make_powerup_fixture)
+        return 0
+    failures = compare("prbs fixture", figures(FIXTURE), tcl_figures("prbs", FIXTURE))
+    failures += compare("powerup fixture", powerup_figures(POWERUP_FIXTURE), tcl_figures("powerup", POWERUP_FIXTURE, POWERUP_CASE))
+    if arguments.live:
+        folder, tcl = live_run()
+        failures += compare("prbs live", figures(folder), tcl)
+    print(f"crosscheck: {'FAILED' if failures else 'all figures agree'} within {TOLERANCE:.0%}")
+    return 1 if failures else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,261 @@
+set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root benches stimulus.tcl]
+source [file join $root benches measure.tcl]
+source [file join $root benches bench.tcl]
+
+set cases [file join $root tests cases]
+set passed 0
+set failed 0
+set portmap $bench::portmap
+
+proc case {name} {
+    return [file join $::cases $name]
+}
+
+proc pass {name} {
+    incr ::passed
+}
+
+proc fail {name text} {
+    incr ::failed
+    puts "FAIL $name: $text"
+}
+
+proc check {name script expected} {
+    if {[catch {uplevel 1 $script} result]} {
+        fail $name "error: $result"
+    } elseif {$result ne $expected} {
+        fail $name "got {$result}, expected {$expected}"
+    } else {
+        pass $name
+    }
+}
+
+proc check_near {name script expected tolerance} {
+    if {[catch {uplevel 1 $script} result]} {
+        fail $name "error: $result"
+    } elseif {![string is double -strict $result] || abs($result - $expected) > $tolerance} {
+        fail $name "got $result, expected $expected within $tolerance"
+    } else {
+        pass $name
+    }
+}
+
+proc check_error {name script pattern} {
+    if {![catch {uplevel 1 $script} result]} {
+        fail $name "no error, returned {$result}"
+    } elseif {![regexp -- $pattern $result]} {
+        fail $name "error {$result} does not match {$pattern}"
+    } else {
+        pass $name
+    }
+}
+
+proc devices {netlist} {
+    return [dict get [measure::read_netlist [case $netlist] csc_driver xdut $::portmap] mos]
+}
+
+proc stress {netlist waves} {
+    set devices [devices $netlist]
+    set data [measure::read_waves [case $waves] [measure::device_pairs $devices] {}]
+    set worst [measure::pair_max $devices $data]
+    return [list [format %.6g [dict get $worst value]] [dict get $worst device] [dict get $worst pair]]
+}
+
+proc forward {netlist waves} {
+    set devices [devices $netlist]
+    set data [measure::read_waves [case $waves] [measure::body_pairs $devices vdd 0] {}]
+    set worst [measure::forward_bias $devices $data vdd 0]
+    return [list [format %.6g [dict get $worst value]] [dict get $worst device] [dict get $worst junction]]
+}
+
+proc density {waves} {
+    set found [measure::read_netlist [case resistors.spice] csc_driver xdut $::portmap]
+    set resistors [dict get $found resistors]
+    set data [measure::read_waves [case $waves] [measure::resistor_pairs $resistors] {}]
+    set ohms {{sky130_fd_pr__res_high_po_5p73 l=20} 1000.0 {sky130_fd_pr__res_high_po l=45 w=1.41} 2000.0}
+    set worst [measure::poly_density $resistors $data $ohms]
+    return [list [format %.6g [dict get $worst value]] [dict get $worst resistor]]
+}
+
+# PAIR VOLTAGE
+check pair_just_past_limit {stress one_device.spice pair_past.txt} {1.951 xdut.xm1 gd}
+check pair_just_under_limit {stress one_device.spice pair_under.txt} {1.949 xdut.xm1 gd}
+check pair_worst_b_listed_second {stress two_devices_ab.spice two_devices_b_worse.txt} {1.85 xdut.xmb gs}
+check pair_worst_b_listed_first {stress two_devices_ba.spice two_devices_b_worse.txt} {1.85 xdut.xmb gs}
+check pair_worst_a_listed_first {stress two_devices_ab.spice two_devices_a_worse.txt} {1.9 xdut.xma db}
+check pair_worst_a_listed_second {stress two_devices_ba.spice two_devices_a_worse.txt} {1.9 xdut.xma db}
+check pair_time {
+    set devices [devices one_device.spice]
+    set data [measure::read_waves [case pair_past.txt] [measure::device_pairs $devices] {}]
+    format %.3g [dict get [measure::pair_max $devices $data] time]
+} 3e-09
+check pair_reversed_lookup {
+    set data [measure::read_waves [case pair_past.txt] {{outp inp}} {}]
+    lmap value [measure::pair_extremes $data inp outp] {format %.6g $value}
+} {-0.9 0 -1.951 3e-09}
+
+# FORWARD BODY BIAS
+check forward_well_just_past {forward junctions.spice junction_well_past.txt} {0.301 xdut.xmi bw}
+check forward_well_just_past_reversed {forward junctions_reversed.spice junction_well_past.txt} {0.301 xdut.xmi bw}
+check forward_pfet_just_past {forward junctions.spice junction_pfet_past.txt} {0.305 xdut.xmp db}
+check forward_pfet_just_past_reversed {forward junctions_reversed.spice junction_pfet_past.txt} {0.305 xdut.xmp db}
+check forward_substrate_nfet_has_no_well_junction {
+    set device [lindex [devices junctions.spice] 0]
+    lmap junction [measure::junctions $device vdd 0] {lindex $junction 0}
+} {bs bd}
+check forward_isolated_nfet_has_well_junction {
+    set device [lindex [devices junctions.spice] 1]
+    measure::junctions $device vdd 0
+} {{bs xdut.ni xdut.ni} {bd xdut.ni outp} {bw xdut.ni vdd}}
+check forward_pfet_junctions {
+    set device [lindex [devices junctions.spice] 2]
+    measure::junctions $device vdd 0
+} {{sb vdd xdut.nw} {db xdut.np xdut.nw}}
+
+# POLY CURRENT DENSITY
+check density_just_past_limit {density density_past.txt} {500.1 xdut.xr1}
+check density_just_under_limit {density density_under.txt} {499.1 xdut.xr1}
+check density_generic_width {
+    set found [measure::read_netlist [case resistors.spice] csc_driver xdut $portmap]
+    lmap resistor [dict get $found resistors] {list [dict get $resistor width] [dict get $resistor key]}
+} {{5.73 {sky130_fd_pr__res_high_po_5p73 l=20}} {1.41 {sky130_fd_pr__res_high_po l=45 w=1.41}}}
+check_error density_without_resistance {
+    set found [measure::read_netlist [case resistors.spice] csc_driver xdut $portmap]
+    set resistors [dict get $found resistors]
+    set data [measure::read_waves [case density_past.txt] [measure::resistor_pairs $resistors] {}]
+    measure::poly_density $resistors $data {{sky130_fd_pr__res_high_po_5p73 l=20} 1000.0}
+} {no resistance}
+check_error density_zero_resistance {
+    set found [measure::read_netlist [case resistors.spice] csc_driver xdut $portmap]
+    set resistors [dict get $found resistors]
+    set data [measure::read_waves [case density_past.txt] [measure::resistor_pairs $resistors] {}]
+    measure::poly_density $resistors $data {{sky130_fd_pr__res_high_po_5p73 l=20} 0 {sky130_fd_pr__res_high_po l=45 w=1.41} 2000.0}
+} {resistance of}
+
+# WAVEFORM FILES
+check_error waves_missing {measure::read_waves [case no_such_file.txt] {} {}} {no waveform file}
+check_error waves_empty {measure::read_waves [case empty.txt] {} {}} {is empty}
+check_error waves_header_only {measure::read_waves [case header_only.txt] {} {}} {holds 0 rows}
+check_error waves_garbled {measure::read_waves [case garbled.txt] {} {}} {line 4: not a row of finite numbers}
+check_error waves_short_row {measure::read_waves [case short_row.txt] {} {}} {line 3: expected 4 numbers}
+check_error waves_nan {measure::read_waves [case nan.txt] {} {}} {line 3: not a row}
+check_error waves_time_backwards {measure::read_waves [case backwards.txt] {} {}} {time runs back}
+check_error waves_missing_column {measure::read_waves [case missing_column.txt] {{outp inp}} {}} {no column v\(inp\)}
+check_error waves_missing_kept_column {measure::read_waves [case pair_past.txt] {} {i(vvdd)}} {no column i\(vvdd\)}
+check waves_kept_series {
+    dict get [measure::read_waves [case pair_past.txt] {} {v(outp)}] series v(outp)
+} {2.000 2.500 2.900 2.951 2.300}
+
+# NETLISTS
+check_error netlist_missing {measure::read_netlist [case no_such.spice] csc_driver xdut $portmap} {no netlist}
+check_error netlist_empty {measure::read_netlist [case empty.txt] csc_driver xdut $portmap} {holds no netlist}
+check_error netlist_without_mos {measure::read_netlist [case no_mos.spice] csc_driver xdut $portmap} {no 1.8 V MOS device}
+check_error netlist_ideal_source {measure::read_netlist [case ideal_source.spice] csc_driver xdut $portmap} {cannot read 'v1}
+check_error netlist_unknown_cell {measure::read_netlist [case unknown_cell.spice] csc_driver xdut $portmap} {half_stage}
+check_error netlist_other_ports {measure::read_netlist [case other_ports.spice] csc_driver xdut $portmap} {has the ports}
+check_error netlist_three_terminal_mos {measure::read_netlist [case three_terminal_mos.spice] csc_driver xdut $portmap} {has 3 nodes}
+check_error netlist_other_kit {measure::read_netlist [case nokit_device.spice] csc_driver xdut $portmap} {nokit_nfet_1v8}
+check_error netlist_other_cell_name {measure::read_netlist [case one_device.spice] fc_ota xdut $portmap} {no .subckt fc_ota}
+check netlist_hierarchy_devices {
+    lmap device [devices hierarchy.spice] {
+        list [dict get $device name] [dict get $device d] [dict get $device g] [dict get $device s] [dict get $device b]
+    }
+} {{xdut.xa.xm1 outn inp xdut.xa.mid 0} {xdut.xa.m2 xdut.xa.mid ibias 0 0} {xdut.xb.xm1 outp inn xdut.xb.mid 0} {xdut.xb.m2 xdut.xb.mid ibias 0 0}}
+check netlist_hierarchy_sizes {
+    set device [lindex [devices hierarchy.spice] 0]
+    list [dict get $device w] [dict get $device l]
+} {7.0 0.15}
+check netlist_hierarchy_resistors_and_others {
+    set found [measure::read_netlist [case hierarchy.spice] csc_driver xdut $portmap]
+    list [lmap resistor [dict get $found resistors] {list [dict get $resistor name] [dict get $resistor a] [dict get $resistor b] [dict get $resistor width]}] \
+        [lmap other [dict get $found others] {dict get $other name}]
+} {{{xdut.xa.xr1 vdd outn 1.41} {xdut.xb.xr1 vdd outp 1.41}} xdut.xd1}
+check netlist_extracted {
+    set found [measure::read_netlist [case extracted.spice] csc_driver xdut $portmap]
+    list [lmap device [dict get $found mos] {list [dict get $device name] [dict get $device d] [dict get $device b]}] \
+        [lmap resistor [dict get $found resistors] {dict get $resistor key}]
+} {{{xdut.x0 xdut.outn__1 xdut.z__1} {xdut.x1 xdut.z__2 xdut.vss__3}} {{sky130_fd_pr__res_high_po_5p73 l=23.4}}}
+
+# SWING
+
+# A differential output that follows the bits after delay with a linear edge
+# of ramp seconds between levels high and low.
+proc synthetic_output {bits timing delay ramp high low} {
+    set period [dict get $timing period]
+    set first_edge [dict get $timing first_edge]
+    set times {0.0}
+    set values [list [expr {($high + $low) / 2.0}]]
+    set level [lindex $values 0]
+    set k 0
+    foreach bit $bits {
+        set target [expr {$bit ? $high : $low}]
+        set start [expr {$first_edge + $k * $period + $delay - $ramp / 2.0}]
+        lappend times $start [expr {$start + $ramp}]
+        lappend values $level $target
+        set level $target
+        incr k
+    }
+    lappend times [expr {$first_edge + ($k + 2) * $period}]
+    lappend values $level
+    return [list $times $values]
+}
+
+set bits [stimulus::prbs7 137]
+set timing [stimulus::bit_timing 500e-12 50e-12]
+lassign [synthetic_output $bits $timing 80e-12 40e-12 1.1 -0.9] times diff
+check_near swing_known {dict get [measure::swing $times $diff $bits $timing 8 127] swing} 2.0 1e-9
+check_near swing_delay {dict get [measure::swing $times $diff $bits $timing 8 127] delay} 80e-12 1e-15
+check_near swing_levels {dict get [measure::swing $times $diff $bits $timing 8 127] ones} 1.1 1e-9
+set inverted [lmap bit $bits {expr {1 - $bit}}]
+check_near swing_swapped_bits {dict get [measure::swing $times $diff $inverted $timing 8 127] swing} -2.0 1e-9
+lassign [synthetic_output $bits $timing 330e-12 20e-12 1.0 -1.0] times diff
+check_near swing_delay_past_half_bit {dict get [measure::swing $times $diff $bits $timing 8 127] swing} 2.0 1e-9
+check_error swing_window_outside {measure::swing $times $diff $bits $timing 8 200} {not all in the pattern}
+check_error swing_window_at_first_bit {measure::swing $times $diff $bits $timing 0 127} {not all in the pattern}
+set flat [lrepeat [llength $times] 0.5]
+check_error swing_flat_output {measure::swing $times $flat $bits $timing 8 127} {crosses its mean level after only 0}
+check_error swing_no_edges {measure::swing $times $diff [lrepeat 137 1] $timing 8 127} {no input edge}
+
+# AVERAGE AND CROSSING
+check_near average_triangle {measure::average {0 1 2 3 4} {0 2 0 2 0} 0 4} 1.0 1e-12
+check_near average_partial {measure::average {0 1 2} {0 2 0} 0.5 1.5} 1.5 1e-12
+check_error average_outside {measure::average {0 1 2} {0 2 0} 0.5 2.5} {outside the run}
+check_error average_reversed {measure::average {0 1 2} {0 2 0} 1.5 0.5} {stop after start}
+check_near crossing_rising {measure::crossing {0 1 2} {-1 1 3} 0.5 0 2} 0.75 1e-12
+check_near crossing_falling {measure::crossing {0 1 2} {3 1 -1} 0.5 0 2} 1.25 1e-12
+check crossing_none {measure::crossing {0 1 2} {3 1 -1} 5 0 2} {}
+
+# STIMULUS
+check prbs7_period {
+    set pattern [stimulus::prbs7 254]
+    list [expr {[lrange $pattern 0 126] eq [lrange $pattern 127 end]}] [::tcl::mathop::+ {*}[lrange $pattern 0 126]]
+} {1 64}
+check prbs7_no_shorter_period {
+    set pattern [stimulus::prbs7 254]
+    set shorter 0
+    foreach period {1 7 63} {
+        if {[lrange $pattern 0 126-$period] eq [lrange $pattern $period 126]} {
+            incr shorter
+        }
+    }
+    set shorter
+} 0
+check pwl_edges {
+    stimulus::differential_pwl {1 1 0} [stimulus::bit_timing 500e-12 50e-12] 0.5
+} {0 0 5e-11 0.25 1e-09 0.25 1.05e-09 -0.25 1.5e-09 -0.25}
+check_error pwl_edge_too_long {stimulus::differential_pwl {1 0} [stimulus::bit_timing 500e-12 600e-12] 0.5} {does not fit}
+check ramp_events {stimulus::ramp_pwl 0 {{1e-8 3.3 1e-6} {2e-6 0 1e-8}}} {0 0 1e-08 0 1.01e-06 3.3 2e-06 3.3 2.01e-06 0}
+check_error ramp_out_of_order {stimulus::ramp_pwl 0 {{1e-6 3.3 1e-6} {1.5e-6 0 1e-8}}} {in time order}
+check input_params_common_mode {dict get [stimulus::input_params [file join $root benches input.spice]] vin_cm} 1.1
+check_error input_params_missing {stimulus::input_params [case no_such.spice]} {no bench parameter file}
+check_error input_params_incomplete {stimulus::input_params [case one_device.spice]} {sets no .param}
+check spice_numbers {lmap word {200f 50u 1.5meg 2k 3.3 1e-9 {{7.0}}} {format %.6g [measure::spice_number $word]}} {2e-13 5e-05 1.5e+06 2000 3.3 1e-09 7}
+check_error spice_number_expression {measure::spice_number {{w*2}}} {not a number}
+
+# SEGMENT RESISTANCE FILE
+check_error resistances_missing {bench::read_resistances [case no_such.txt]} {no segment resistances}
+check_error resistances_garbled {bench::read_resistances [case garbled.txt]} {cannot read}
+
+puts "$passed passed, $failed failed"
+exit [expr {$failed > 0}]

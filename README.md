@@ -1,0 +1,77 @@
+# Liastack
+
+Liastack is a high-swing differential driver for silicon-photonic modulators on
+SKY130 (`csc_driver`), together with the folded-cascode OTA (`fc_ota`) that
+integrates its offset-correction loop. The driver runs from 3.3 V with only
+1.8 V thin-oxide devices in its signal path. Device stress is held within the
+kit's limits by cascade swing compensation, following "A 40-Gb/s Modulator
+Driver Using Cascade Swing Compensation in 90 nm CMOS", Section II-B.
+
+## Building and testing
+
+    make          # tables, netlists and layouts from source
+    make test     # the tests
+
+`signoff` is the project's sign-off tool. It is run from the repository root:
+
+    signoff run signoff/csc_driver.toml
+    signoff run signoff/fc_ota.toml
+
+The last line of a run decides. Only `SIGNOFF PASS` is signed off.
+`SIGNOFF OPEN` means that every failing item is listed in `signoff/pending`,
+each with the reason it is still open.
+
+## Tools
+
+- signoff
+- ngspice, Magic, Netgen and KLayout, with the sky130A PDK under `$PDK_ROOT`
+- tclsh 8.6 with tcllib
+- python3 with numpy
+- GNU make and rsync
+
+## Pins
+
+| pin | kind | function |
+|---|---|---|
+| vdd | supply | 3.3 V |
+| vcore | supply | 1.8 V for the input-stage tail and the X loads, later also the OTA and the correction pair |
+| vss | ground | |
+| inp, inn | input | data, DC-coupled, common mode given in the datasheet |
+| outp, outn | output | to the modulator segment |
+| ibias | input | 50 uA reference current into the pin |
+
+## Repository
+
+| folder | contents |
+|---|---|
+| kit/ | device limits with their sources, corner list |
+| gmid/ | gm/ID table sweeps and lookup |
+| sizer/ | driver and OTA sizing methods, netlist writer |
+| sizes/ | one sizing file per cell, read by the netlist writer and the layout |
+| cells/ | generated netlists |
+| benches/ | ngspice decks and Tcl command benches |
+| layout/ | leaf cells, tilers, block assembly, layout audit |
+| signoff/ | sign-off configurations, copies of the locked limits, pending list |
+| studies/ | agreement study and fixed-gate comparison |
+| views/ | xschem symbols, LEF abstracts, Verilog-A model |
+| doc/ | design notes, review findings, datasheet |
+| tests/ | Tcl tests, cases, fixtures, planted faults, numpy cross-checks |
+
+The gm/ID tables and layouts are built under `build/`, which is not committed.
+The generated netlists in `cells/` are committed.
+
+## CI
+
+`.ci/run` installs what it uses and runs `make test`, then `signoff run` on
+`signoff/csc_driver.toml` and `signoff/fc_ota.toml`. It prints
+`signoff/pending` and the time of every stage.
+
+## Locked limits
+
+The `signoff/*.limits.toml` files are copies of the shared lock folder that
+sits beside the repository, and must not be edited here. After the lock
+changes, copy it in from the repository root:
+
+    rsync -rl --exclude pending <lock folder>/ .
+
+`signoff lock` compares the project with the lock.
