@@ -3,15 +3,22 @@ MAGIC_RC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
 CELLS = csc_driver
 NETLISTS = $(CELLS:%=cells/%.spice)
+BUILT_NETLISTS = $(CELLS:%=build/cells/%.spice)
 LAYOUTS = $(CELLS:%=build/layout/%.gds)
 
 .PHONY: all netlists layout test clean
 
-all: netlists layout
+# The committed netlists are rebuilt only by `make netlists`, so that signoff
+# can compare them with the copies that `make` writes to build/cells.
+all: $(BUILT_NETLISTS) layout
 
 netlists: $(NETLISTS)
 
 cells/%.spice: sizes/%.tcl sizer/netlist.tcl
+	tclsh sizer/netlist.tcl $< $@
+
+build/cells/%.spice: sizes/%.tcl sizer/netlist.tcl
+	mkdir -p build/cells
 	tclsh sizer/netlist.tcl $< $@
 
 layout: $(LAYOUTS)

@@ -43,8 +43,7 @@ proc bench::deck_head {title environment} {
         ".include \"[file join $root benches input.spice]\"" ""] \n]
 }
 
-# The driver with its loads and input source; vinp and vinn are the source
-# texts of the two halves, about the common mode.
+# Driver, loads and input halves
 proc bench::driver_circuit {vinp vinn} {
     return [join [list \
         "Vcm cm 0 {vin_cm}" \
@@ -59,7 +58,7 @@ proc bench::driver_circuit {vinp vinn} {
         "Cln outn 0 {cload}" ""] \n]
 }
 
-# Every node that the measures need, for save and wrdata.
+# Nodes to save
 proc bench::saved_nodes {found} {
     set nodes {outp outn inp inn vdd vcore ibias}
     foreach device [dict get $found mos] {
@@ -89,8 +88,7 @@ proc bench::save_lines {nodes currents file} {
 
 # NGSPICE
 
-# Runs a deck in batch in its own folder. Any error line or a non-zero exit
-# fails the bench. Returns the log's text.
+# Any error line or a non-zero exit fails the bench.
 proc bench::ngspice {deck log} {
     set deck [file normalize $deck]
     set log [file normalize $log]
@@ -122,10 +120,13 @@ proc bench::ngspice {deck log} {
     if {![regexp {Total analysis time \(seconds\) = ([0-9.eE+-]+)} $text]} {
         error "ngspice ran no analysis; see $log"
     }
+    if {[string match "*Transient op finished*" $text]} {
+        note "the operating point of [file tail $deck] converged only by ngspice's transient fallback, so a node may be unsettled"
+    }
     return $text
 }
 
-# CPU seconds of the analyses, as ngspice counts them.
+# Analysis CPU seconds
 proc bench::analysis_seconds {text} {
     set total 0.0
     foreach {all seconds} [regexp -all -inline {Total analysis time \(seconds\) = ([0-9.eE+-]+)} $text] {
@@ -200,6 +201,9 @@ proc bench::read_resistances {path} {
 # REPORT
 
 proc bench::figure {name value} {
+    if {![string is double -strict $value] || $value != $value || abs($value) > 1e300} {
+        error "$name came out as $value"
+    }
     puts [format "%s = %.6g" $name $value]
 }
 

@@ -16,7 +16,7 @@ proc measure::spice_number {word} {
 
 # NETLIST
 
-# Whole lines in lower case, without comments, continuations joined.
+# Joined netlist lines
 proc measure::netlist_lines {path} {
     if {![file readable $path]} {
         error "no netlist at $path"
@@ -45,8 +45,7 @@ proc measure::netlist_lines {path} {
     return [string tolower $lines]
 }
 
-# Words of an element line: name, nodes, model and parameters. The model is the
-# last word that is not a parameter, as in an X or M line.
+# Element name, nodes, model, parameters
 proc measure::element_words {line} {
     regsub -all {\s*=\s*} $line = line
     set words [regexp -all -inline {\S+} $line]
@@ -86,7 +85,12 @@ proc measure::read_subcircuits {path} {
                     }
                     lappend ports $word
                 }
-                dict set cells $inside [dict create ports $ports lines {}]
+                # ngspice keeps the first definition of a subcircuit.
+                set keep [expr {![dict exists $cells $inside]}]
+                if {$keep} {
+                    dict set cells $inside [dict create ports $ports]
+                    set body($inside) {}
+                }
             }
             .ends {
                 if {$inside eq ""} {
@@ -102,14 +106,17 @@ proc measure::read_subcircuits {path} {
                 if {$inside eq ""} {
                     error "$path: cannot read '$line' outside a subcircuit"
                 }
-                dict with cells $inside {
-                    lappend lines $line
+                if {$keep} {
+                    lappend body($inside) $line
                 }
             }
         }
     }
     if {$inside ne ""} {
         error "$path: .subckt $inside has no .ends"
+    }
+    foreach name [dict keys $cells] {
+        dict set cells $name lines $body($name)
     }
     return [dict create cells $cells globals $globals]
 }
@@ -146,6 +153,15 @@ proc measure::node_name {node prefix nodemap globals} {
         return $node
     }
     return $prefix.$node
+}
+
+# The bench net that a node belongs to. With RC parasitics a net's pieces are
+# named NET__*, so a piece of a port is on that port's net.
+proc measure::node_net {node prefix nodemap globals} {
+    if {![dict exists $nodemap $node] && [regexp {^(.+?)__} $node -> base] && [dict exists $nodemap $base]} {
+        return [dict get $nodemap $base]
+    }
+    return [node_name $node $prefix $nodemap $globals]
 }
 
 proc measure::flatten {cells cell prefix nodemap globals foundName above} {
@@ -186,7 +202,8 @@ proc measure::flatten {cells cell prefix nodemap globals foundName above} {
                 error "$cell: '$line' has [llength $names] nodes, a MOS device has 4"
             }
             lassign $names d g s b
-            set device [dict create name $path type $type model $model d $d g $g s $s b $b]
+            set body_net [node_net [lindex $nodes 3] $prefix $nodemap $globals]
+            set device [dict create name $path type $type model $model d $d g $g s $s b $b body_net $body_net]
             foreach key {w l} {
                 if {[dict exists $params $key] && ![catch {spice_number [dict get $params $key]} value]} {
                     dict set device $key $value
@@ -229,11 +246,9 @@ proc measure::flatten {cells cell prefix nodemap globals foundName above} {
 
 # WAVEFORMS
 
-# Reads ngspice wrdata output (wr_singlescale, wr_vecnames): a header of vector
-# names, then one row of numbers per time point. Files hold hundreds of columns
-# and thousands of rows, so rows are not kept: each pair {a b} of node names is
-# tracked as the extremes of V(a) - V(b), and only the columns in keep are
-# returned whole. Node 0 is ground.
+# Files from wrdata hold a thousand columns over thousands of rows, so rows are
+# not kept: each pair {a b} of nodes is tracked as the extremes of V(a) - V(b),
+# and only the columns in keep are returned whole.
 proc measure::read_waves {path pairs keep} {
     if {![file readable $path]} {
         error "no waveform file at $path"
@@ -294,6 +309,8 @@ proc measure::read_waves {path pairs keep} {
         }
         set series [lrepeat [llength $kept] {}]
 
+        set number {[-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:[eE][-+]?[0-9]+)?}
+        set number_row "^\\s*(?:$number\\s+)*$number\\s*\$"
         set rows 0
         set line_number 1
         set previous -Inf
@@ -302,12 +319,11 @@ proc measure::read_waves {path pairs keep} {
             if {[string trim $line] eq ""} {
                 continue
             }
-            if {[catch {llength $line} fields] || $fields != $columns} {
-                error "$path line $line_number: expected $columns numbers"
-            }
-            if {[catch {list [::tcl::mathfunc::max {*}$line] [::tcl::mathfunc::min {*}$line]} range]
-                    || [lindex $range 0] > 1e300 || [lindex $range 1] < -1e300} {
+            if {![regexp $number_row $line]} {
                 error "$path line $line_number: not a row of finite numbers"
+            }
+            if {[llength $line] != $columns} {
+                error "$path line $line_number: expected $columns numbers"
             }
             set row $line
             lappend row 0.0
@@ -360,7 +376,7 @@ proc measure::pair_key {a b} {
     return [list $a $b]
 }
 
-# Largest and smallest V(a) - V(b) over the run, with their times.
+# Extremes of V(a) - V(b)
 proc measure::pair_extremes {waves a b} {
     set key [pair_key $a $b]
     if {![dict exists $waves extremes $key]} {
@@ -394,7 +410,7 @@ proc measure::device_pairs {devices} {
     return $pairs
 }
 
-# The largest absolute voltage between any two terminals of any device.
+# Worst terminal pair
 proc measure::pair_max {devices waves} {
     variable mos_pairs
     set worst [dict create value -Inf]
@@ -420,15 +436,15 @@ proc measure::pair_max {devices waves} {
     return $worst
 }
 
-# Each body junction as {label anode cathode}. An nfet whose body is not
-# ground sits in an isolated p-well over a deep n-well at vdd.
+# Each body junction as {label anode cathode}. An nfet whose body is not on
+# the ground net sits in an isolated p-well over a deep n-well at vdd.
 proc measure::junctions {device vdd ground} {
     set d [dict get $device d]
     set s [dict get $device s]
     set b [dict get $device b]
     if {[dict get $device type] eq "n"} {
         set found [list [list bs $b $s] [list bd $b $d]]
-        if {$b ne $ground} {
+        if {[dict get $device body_net] ne $ground} {
             lappend found [list bw $b $vdd]
         }
         return $found
@@ -446,7 +462,7 @@ proc measure::body_pairs {devices vdd ground} {
     return $pairs
 }
 
-# The largest forward bias of any body junction: anode above cathode.
+# Worst forward body bias
 proc measure::forward_bias {devices waves vdd ground} {
     set worst [dict create value -Inf]
     foreach device $devices {
@@ -474,8 +490,7 @@ proc measure::resistor_pairs {resistors} {
     return $pairs
 }
 
-# Largest current per um of width in uA/um; resistance holds the ohms of one
-# instance for each resistor key.
+# Worst poly current density, uA/um
 proc measure::poly_density {resistors waves resistance} {
     set worst [dict create value -Inf]
     foreach resistor $resistors {
@@ -508,7 +523,7 @@ proc measure::poly_density {resistors waves resistance} {
 
 # TIME SERIES
 
-# Index i with time(i) <= t < time(i+1), by bisection.
+# Bisection into the times
 proc measure::locate {times t} {
     set low 0
     set high [expr {[llength $times] - 1}]
@@ -537,7 +552,7 @@ proc measure::value_at {times values t} {
     return [expr {$v0 + ([lindex $values $i+1] - $v0) * ($t - $t0) / ($t1 - $t0)}]
 }
 
-# Time average from start to stop, trapezoidal between the samples.
+# Trapezoidal time average
 proc measure::average {times values start stop} {
     if {!($stop > $start)} {
         error "an average needs stop after start, not $start to $stop"
@@ -559,7 +574,7 @@ proc measure::average {times values start stop} {
     return [expr {$area / ($stop - $start)}]
 }
 
-# First time after start, up to stop, where values crosses level, or "".
+# First crossing of a level
 proc measure::crossing {times values level start stop} {
     set i [locate $times $start]
     set t_prev $start
@@ -641,7 +656,7 @@ proc measure::swing {times diff bits timing first count} {
         edges $edges crossings [llength $delays]]
 }
 
-# Differential series a - b, element by element.
+# Differential series
 proc measure::difference {a b} {
     if {[llength $a] != [llength $b]} {
         error "series of [llength $a] and [llength $b] samples"

@@ -7,11 +7,17 @@ namespace eval prbs {
     variable rate 2e9
     variable edge 50e-12
     # Bits before the measured PRBS7 period, to leave the operating point, and after it.
-    variable lead 8
+    variable lead 4
     variable length 127
     variable tail 2
-    variable step 5e-12
-    variable max_step 10e-12
+    # The stress peaks last about 50 ps after each edge. A tight truncation
+    # error (trtol 0.5) puts the steps there, with a coarse cap between edges:
+    # on the schematic at tt this read vpair_max 3 mV below a 2 ps fixed step,
+    # at 30% of the points of a 10 ps cap, which the extracted netlist needs to
+    # stay near one CPU-minute.
+    variable step 10e-12
+    variable max_step 200e-12
+    variable options "klu trtol=0.5"
     variable currents {i(vvdd) i(vvcore)}
 }
 
@@ -28,11 +34,57 @@ proc prbs::timing {} {
     return [stimulus::bit_timing [expr {1.0 / $rate}] $edge]
 }
 
+# STIMULUS RECORD
+
+# A run folder records its pattern and timing, so that it can be measured again
+# after the bench's settings change.
+proc prbs::write_stimulus {folder bits timing} {
+    variable lead
+    variable length
+    set lines {}
+    foreach key {period edge first_edge} {
+        lappend lines "$key [dict get $timing $key]"
+    }
+    lappend lines "lead $lead" "length $length" "bits $bits"
+    bench::write_file [file join $folder stimulus.txt] [join $lines \n]\n
+}
+
+proc prbs::read_stimulus {folder} {
+    set path [file join $folder stimulus.txt]
+    if {![file readable $path]} {
+        error "no stimulus record at $path"
+    }
+    set handle [open $path]
+    set text [read $handle]
+    close $handle
+    set record {}
+    foreach line [split [string trim $text] \n] {
+        dict set record [lindex $line 0] [lrange $line 1 end]
+    }
+    foreach key {period edge first_edge lead length bits} {
+        if {![dict exists $record $key]} {
+            error "$path gives no $key"
+        }
+    }
+    foreach key {period edge first_edge lead length} {
+        if {![string is double -strict [dict get $record $key]]} {
+            error "$path: $key is not a number"
+        }
+    }
+    foreach bit [dict get $record bits] {
+        if {$bit ni {0 1}} {
+            error "$path: the bits hold '$bit'"
+        }
+    }
+    return $record
+}
+
 # SIMULATION
 
 proc prbs::simulate {environment found} {
     variable step
     variable max_step
+    variable options
     variable currents
     set folder [dict get $environment dir]
     set params [bench::input_params]
@@ -41,6 +93,7 @@ proc prbs::simulate {environment found} {
     set positive [stimulus::differential_pwl $bits $timing [dict get $params vin_diff_pp]]
     set negative [lmap {time value} $positive {list $time [expr {-$value}]}]
     set stop [expr {[llength $bits] * [dict get $timing period]}]
+    write_stimulus $folder $bits $timing
 
     set nodes [bench::saved_nodes $found]
     set vectors [bench::save_lines $nodes $currents waves.txt]
@@ -48,7 +101,7 @@ proc prbs::simulate {environment found} {
     append deck "\n* SUPPLIES\nVvdd vdd 0 {vdd}\nVvcore vcore 0 {vcore}\nIref vdd ibias {ibias_ref}\n"
     append deck "\n* DRIVER\n" [bench::driver_circuit \
         [stimulus::pwl_text $positive] [stimulus::pwl_text [concat {*}$negative]]]
-    append deck "\n.tran $step $stop 0 $max_step\n"
+    append deck "\n.options $options\n.tran $step $stop 0 $max_step\n"
     append deck ".control\n" [dict get $vectors save] "\nrun\n" [dict get $vectors write] "\nrusage time\n.endc\n.end\n"
     bench::write_file [file join $folder prbs.sp] $deck
     set text [bench::ngspice [file join $folder prbs.sp] [file join $folder prbs.log]]
@@ -58,10 +111,8 @@ proc prbs::simulate {environment found} {
 # MEASURES
 
 # Measures a finished run in folder: its netlist cells.spice, waveforms
-# waves.txt and segment resistances segments.txt.
+# waves.txt, segment resistances segments.txt and stimulus record stimulus.txt.
 proc prbs::measure_run {folder} {
-    variable lead
-    variable length
     variable currents
     set found [bench::driver_netlist [file join $folder cells.spice]]
     set devices [dict get $found mos]
@@ -74,8 +125,11 @@ proc prbs::measure_run {folder} {
 
     set times [measure::series $waves time]
     set diff [measure::difference [measure::series $waves v(outp)] [measure::series $waves v(outn)]]
-    set timing [timing]
-    set swing [measure::swing $times $diff [pattern] $timing $lead $length]
+    set stimulus [read_stimulus $folder]
+    set timing [dict filter $stimulus key period edge first_edge]
+    set lead [dict get $stimulus lead]
+    set length [dict get $stimulus length]
+    set swing [measure::swing $times $diff [dict get $stimulus bits] $timing $lead $length]
     set start [expr {[dict get $timing first_edge] + $lead * [dict get $timing period]}]
     set stop [expr {$start + $length * [dict get $timing period]}]
     set idd 0.0
@@ -136,7 +190,9 @@ proc prbs::main {arguments} {
         [dict get $run seconds] $elapsed [dict get $run nodes]]
 }
 
-if {[catch {prbs::main $argv} message]} {
-    puts stderr "prbs: $message"
-    exit 1
+if {[file normalize [info script]] eq [file normalize $::argv0]} {
+    if {[catch {prbs::main $argv} message]} {
+        puts stderr "prbs: $message"
+        exit 1
+    }
 }

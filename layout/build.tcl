@@ -1,5 +1,5 @@
 proc build_layout {root} {
-    foreach part {via_stack finger guard_ring resistor tile csc_driver} {
+    foreach part {via_stack finger guard_ring resistor capacitor tile csc_driver} {
         source [file join $root layout $part.tcl]
     }
     source [file join $root sizes csc_driver.tcl]
@@ -14,12 +14,11 @@ proc build_layout {root} {
     undo disable
     load $cell -silent
     layout::csc_driver $sizes
-    select top cell
-    save [file join $out $cell]
     gds write [file join $out $cell.gds]
     if {![file exists [file join $out $cell.gds]]} {
         error "no GDS written"
     }
+    save [file join $out $cell]
 }
 
 set root [file dirname [file dirname [file normalize [info script]]]]

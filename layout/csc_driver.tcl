@@ -3,6 +3,21 @@ namespace eval layout {
     variable space_m4 0.45
     variable trunk_least 0.4
     variable search_step 0.1
+    variable array_most 7
+
+    # SIGNAL PATH FLOORPLAN
+    # Rows from the bottom, left to right, each name with whether the tile
+    # stands upside down. X and X' meet in the channel over the bottom row,
+    # where the M11 and M12 gates face the M7 and M8 drains and the M10 and
+    # M9 sources; Z and Z' lie in the same channel, under M13 and M14; the
+    # outputs, Y, Y' and the tail meet in the channel above. The annealing
+    # places all other devices in rows over these.
+    variable floorplan {
+        {M11 0 MD 0 RX 1 RXB 1 MDB 0 M12 0}
+        {M13 0 M10 0 M7 1 M8 1 M9 0 M14 0}
+        {RPN.1 0 RPN.2 0 RY 0 RS 1 M5 1 M6 1 RSB 1 RYB 0 RPP.2 0 RPP.1 0}
+    }
+    variable signal_nets {x xb y yb}
 }
 
 proc layout::overlaps {a b space} {
@@ -12,11 +27,15 @@ proc layout::overlaps {a b space} {
                   $ay0 - $space < $by1 && $by0 < $ay1 + $space}]
 }
 
-# The net of the first shape of another net too close to the box, or "".
+# The net of the first shape too close to the box, or "". A shape of the
+# same net may overlap or touch the box, but not stand just apart from it.
 proc layout::blocked {shapes net box space} {
     foreach shape $shapes {
         lassign $shape other rect
-        if {$other ne $net && [overlaps $box $rect $space]} {
+        if {![overlaps $box $rect $space]} {
+            continue
+        }
+        if {$other ne $net || ![overlaps $box $rect 0.0001]} {
             return $other
         }
     }
@@ -35,34 +54,28 @@ proc layout::shifted {pin dx dy} {
     return $pin
 }
 
-# Depth of trunk overlap that holds the via3 cuts a drop needs.
-proc layout::via3_depth {width current} {
-    variable jcut
-    set need [expr {max(1, int(ceil($current / [dict get $jcut via3])))}]
-    set across [expr {int(($width - 0.08 - 0.32) / 0.4 + 1e-6) + 1}]
-    set rows [expr {int(ceil($need / double($across)))}]
-    return [expr {0.2 + ($rows - 1) * 0.4 + 0.12 + 0.08 + 0.01}]
-}
-
 # PLACEMENT
 # Tiles go into rows, with a routing channel under each row and one above
 # the top row. A strap that faces up is reached from the channel above its
-# row, one that faces down from the channel below. Rows are chosen by
-# annealing (fixed seed) so that each net, weighted by its current, spans
-# few channels, within a width limit per row.
+# row, one that faces down from the channel below. Each tile's row, and
+# whether it stands upside down, are chosen by annealing (fixed seed) so
+# that each net, weighted by its current, spans few channels, within a
+# width limit per row. Devices of the floorplan keep their rows.
 proc layout::footprint {tile} {
     lassign [dict get $tile extent] x0 y0 x1 y1
     set halo [dict get $tile halo]
     return [list [expr {$x1 - $x0 + 2 * $halo}] [expr {$y1 - $y0 + 2 * $halo}]]
 }
 
-proc layout::spread {names tiles rows} {
+proc layout::spread {names tiles rows flips} {
     set uses [dict create]
     foreach name $names {
         set row [dict get $rows $name]
+        set flip [dict get $flips $name]
         foreach pin [dict get $tiles $name pins] {
-            set channel [expr {[dict get $pin side] eq "up" ? $row + 1 : $row}]
-            set weight [expr {0.2 + [dict get $pin current] * [llength [dict get $pin slots]]}]
+            set up [expr {([dict get $pin side] eq "up") != $flip}]
+            set channel [expr {$up ? $row + 1 : $row}]
+            set weight [expr {1.0 + [dict get $pin current] * [llength [dict get $pin slots]]}]
             dict lappend uses [dict get $pin net] [list $channel $weight]
         }
     }
@@ -107,6 +120,24 @@ proc layout::overflow {names tiles rows limit} {
 }
 
 proc layout::assign_rows {names tiles} {
+    variable floorplan
+    set rows [dict create]
+    set flips [dict create]
+    set first 0
+    foreach list $floorplan {
+        foreach {name flip} $list {
+            if {$name in $names} {
+                dict set rows $name $first
+                dict set flips $name $flip
+            }
+        }
+        incr first
+    }
+    set free [lmap name $names {
+        if {[dict exists $rows $name]} continue
+        set name
+    }]
+
     set area 0.0
     set widest 0.0
     set total 0.0
@@ -114,41 +145,48 @@ proc layout::assign_rows {names tiles} {
         lassign [footprint [dict get $tiles $name]] w h
         set area [expr {$area + $w * $h}]
         set widest [expr {max($widest, $w)}]
-        set total [expr {$total + $w}]
+        if {$name in $free} {
+            set total [expr {$total + $w}]
+        }
     }
-    set limit [expr {max($widest, 1.2 * sqrt($area))}]
-    set count [expr {int(ceil($total / $limit)) + 1}]
+    set limit [expr {max($widest, 1.4 * sqrt($area))}]
+    set count [expr {$first + int(ceil($total / $limit)) + 1}]
 
-    set rows [dict create]
-    set row 0
+    set row $first
     set width 0.0
-    foreach name $names {
+    foreach name $free {
         set w [lindex [footprint [dict get $tiles $name]] 0]
         if {$width > 0 && $width + $w > $limit} {
             incr row
             set width 0.0
         }
         dict set rows $name $row
+        dict set flips $name 0
         set width [expr {$width + $w}]
     }
 
     expr {srand(1)}
-    set cost [expr {[spread $names $tiles $rows] + 100.0 * [overflow $names $tiles $rows $limit]}]
-    set steps 6000
+    set cost [expr {[spread $names $tiles $rows $flips] + 100.0 * [overflow $names $tiles $rows $limit]}]
+    set steps [expr {[llength $free] ? 40000 : 0}]
     for {set step 0} {$step < $steps} {incr step} {
         set heat [expr {20.0 * pow(0.0005, double($step) / $steps)}]
         set trial $rows
-        set name [lindex $names [expr {int(rand() * [llength $names])}]]
-        if {rand() < 0.5} {
-            dict set trial $name [expr {int(rand() * $count)}]
-        } else {
-            set other [lindex $names [expr {int(rand() * [llength $names])}]]
+        set trial_flips $flips
+        set name [lindex $free [expr {int(rand() * [llength $free])}]]
+        set move [expr {rand()}]
+        if {$move < 0.4} {
+            dict set trial $name [expr {$first + int(rand() * ($count - $first))}]
+        } elseif {$move < 0.8} {
+            set other [lindex $free [expr {int(rand() * [llength $free])}]]
             dict set trial $name [dict get $rows $other]
             dict set trial $other [dict get $rows $name]
+        } else {
+            dict set trial_flips $name [expr {1 - [dict get $flips $name]}]
         }
-        set next [expr {[spread $names $tiles $trial] + 100.0 * [overflow $names $tiles $trial $limit]}]
+        set next [expr {[spread $names $tiles $trial $trial_flips] + 100.0 * [overflow $names $tiles $trial $limit]}]
         if {$next <= $cost || rand() < exp(($cost - $next) / $heat)} {
             set rows $trial
+            set flips $trial_flips
             set cost $next
         }
     }
@@ -159,11 +197,52 @@ proc layout::assign_rows {names tiles} {
     foreach name $names {
         dict set packed $name [lsearch $used [dict get $rows $name]]
     }
-    return $packed
+    return [list $packed $flips]
+}
+
+# tile turned upside down
+proc layout::mirrored {tile} {
+    lassign [dict get $tile extent] x0 y0 x1 y1
+    dict set tile extent [list $x0 [expr {-$y1}] $x1 [expr {-$y0}]]
+    set pins {}
+    foreach pin [dict get $tile pins] {
+        lappend pins [mirrored_pin $pin]
+    }
+    dict set tile pins $pins
+    return $tile
+}
+
+proc layout::mirrored_pin {pin} {
+    lassign [dict get $pin box] x0 y0 x1 y1
+    dict set pin box [list $x0 [expr {-$y1}] $x1 [expr {-$y0}]]
+    dict set pin side [expr {[dict get $pin side] eq "up" ? "down" : "up"}]
+    return $pin
+}
+
+# Parallel resistor arrays of many segments are cut into tiles of at most
+# this many, which rows can take apart.
+proc layout::units {devices} {
+    variable array_most
+    set units [dict create]
+    dict for {name device} $devices {
+        set count [expr {[dict exists $device segments] ? [dict get $device segments] : 1}]
+        if {[dict get $device kind] ne "res_high_po" ||
+            [dict get $device arrangement] ne "parallel" || $count <= $array_most} {
+            dict set units $name $device
+            continue
+        }
+        set parts [expr {int(ceil($count / double($array_most)))}]
+        for {set part 0} {$part < $parts} {incr part} {
+            set share [expr {($count * ($part + 1)) / $parts - ($count * $part) / $parts}]
+            dict set units $name.[expr {$part + 1}] [dict replace $device segments $share]
+        }
+    }
+    return $units
 }
 
 # Within a row, tiles are ordered by the mean x of the straps they join in
 # other rows, a few sweeps, so that connected tiles stand over each other.
+# Rows of the floorplan keep its order.
 proc layout::row_positions {order tiles} {
     set centres [dict create]
     foreach row $order {
@@ -178,6 +257,19 @@ proc layout::row_positions {order tiles} {
 }
 
 proc layout::order_rows {names tiles rows} {
+    variable floorplan
+    set fixed {}
+    foreach list $floorplan {
+        foreach {name -} $list {
+            if {$name in $names} {
+                lappend fixed $name
+            }
+        }
+    }
+    set names [concat $fixed [lmap name $names {
+        if {$name in $fixed} continue
+        set name
+    }]]
     set count [expr {[tcl::mathfunc::max {*}[dict values $rows]] + 1}]
     set order {}
     for {set row 0} {$row < $count} {incr row} {
@@ -192,7 +284,7 @@ proc layout::order_rows {names tiles rows} {
     set weights [dict create]
     foreach name $names {
         foreach pin [dict get $tiles $name pins] {
-            set weight [expr {0.2 + [dict get $pin current] * [llength [dict get $pin slots]]}]
+            set weight [expr {1.0 + [dict get $pin current] * [llength [dict get $pin slots]]}]
             dict lappend weights [dict get $pin net] [list $name $weight]
         }
     }
@@ -200,6 +292,16 @@ proc layout::order_rows {names tiles rows} {
         set centres [row_positions $order $tiles]
         set next {}
         foreach list $order {
+            set held 0
+            foreach name $list {
+                if {$name in $fixed} {
+                    set held 1
+                }
+            }
+            if {$held} {
+                lappend next $list
+                continue
+            }
             set keyed {}
             foreach name $list {
                 set sum 0.0
@@ -238,12 +340,20 @@ proc layout::order_rows {names tiles rows} {
 # tiles that joins all its tracks; the split tracks of any other net are
 # joined by a met3 bridge. Vias are cut only where met3 of a net meets its
 # own strap or track, so no two nets can touch.
-proc layout::track_width {current} {
+
+# Width of a track for its current, and at least as wide as the deepest
+# via3 that a drop into it needs (given as a dict of depths).
+proc layout::track_width {current {depths {}}} {
     variable trunk_least
-    return [grid [expr {max($trunk_least, [width_for m4 $current]) + 0.004}]]
+    set width [expr {max($trunk_least, [width_for m4 $current])}]
+    foreach depth [dict values $depths] {
+        set width [expr {max($width, $depth)}]
+    }
+    return [grid [expr {$width + 0.004}]]
 }
 
 proc layout::channels {pins} {
+    set depths [dict create]
     set reach [dict create]
     set total [dict create]
     foreach pin $pins {
@@ -262,6 +372,11 @@ proc layout::channels {pins} {
         set part [expr {[dict get $pin side] eq "up" ? "below" : "above"}]
         dict set reach $key $part [expr {[dict get $reach $key $part] + $current}]
         dict set reach $key from_$part 1
+        set depth [via_length via3 [dict get $pin width] [dict get $pin current]]
+        set deep [list {*}$key $part]
+        if {![dict exists $depths $deep] || [dict get $depths $deep] < $depth} {
+            dict set depths $deep $depth
+        }
     }
 
     set plan [dict create]
@@ -281,12 +396,19 @@ proc layout::channels {pins} {
     }
     dict for {channel list} $groups {
         set tracks {}
+        set at_least {}
+        dict for {key depth} $depths {
+            lassign $key at net part
+            if {$at == $channel} {
+                dict set at_least $net $part $depth
+            }
+        }
         foreach rank {0 2 4} {
             set members [lsort -index 1 [lsearch -all -inline -index 0 $list $rank]]
             if {$rank != 2} {
                 foreach member $members {
                     lassign $member - net current
-                    lappend tracks [list $net all [track_width $current] $current]
+                    lappend tracks [list $net all [track_width $current [dict get $at_least $net]] $current]
                 }
                 continue
             }
@@ -295,13 +417,14 @@ proc layout::channels {pins} {
             set upper {}
             foreach member [lrange $members 1 end] {
                 lassign $member - net - below above
-                set lower [linsert $lower 0 [list $net lower [track_width $below] $below]]
-                lappend upper [list $net upper [track_width $above] $above]
+                set need [dict get $at_least $net]
+                set lower [linsert $lower 0 [list $net lower [track_width $below [dict filter $need key below]] $below]]
+                lappend upper [list $net upper [track_width $above [dict filter $need key above]] $above]
             }
             lappend tracks {*}$lower
             if {[llength $members]} {
                 lassign [lindex $members 0] - net current
-                lappend tracks [list $net all [track_width $current] $current]
+                lappend tracks [list $net all [track_width $current [dict get $at_least $net]] $current]
             }
             lappend tracks {*}$upper
         }
@@ -319,8 +442,7 @@ proc layout::channel_height {list} {
     return $height
 }
 
-# A vertical met3 piece of the given width spanning y0..y1, at the free x
-# nearest to the first candidate. Returns its box or "".
+# free met3 column nearest the first candidate
 proc layout::free_column {m3 net width y0 y1 candidates} {
     variable space_m3
     foreach centre $candidates {
@@ -383,7 +505,16 @@ proc layout::route {pins plan total layout_left layout_right} {
             }
             set cut [expr {max($cut, min($below, $net_total - $below))}]
         }
-        set width [grid [expr {max(0.4, [width_for m3 $cut]) + 0.004}]]
+        set width [expr {max(0.4, [width_for m3 $cut])}]
+        foreach channel $list {
+            foreach track [dict get $plan tracks $channel] {
+                lassign $track name - height current
+                if {$name eq $net} {
+                    set width [expr {max($width, [via_length via3 $height [expr {min($cut, $current)}]])}]
+                }
+            }
+        }
+        set width [grid [expr {$width + 0.004}]]
         dict set spines $net [list [expr {$cursor - $width}] $cursor $cut]
         set cursor [expr {$cursor - $width - $space_m3 - 0.1}]
     }
@@ -445,7 +576,8 @@ proc layout::route {pins plan total layout_left layout_right} {
         lassign [dict get $pin box] bx0 by0 bx1 by1
         set part [track_part $plan $channel $net [dict get $pin side]]
         lassign [dict get $tracks [list $channel $net $part]] tx0 ty0 tx1 ty1
-        set depth [expr {min($ty1 - $ty0, max(0.4, [via3_depth $width $share]))}]
+        set width [expr {max($width, [via_length via3 [expr {$ty1 - $ty0}] $share])}]
+        set depth [expr {min($ty1 - $ty0, max(0.4, [via_length via3 $width $share]))}]
         set lo [expr {min(max($by0, $ty0), $ty1 - $depth)}]
         set hi [expr {$lo + $depth}]
         set y0 [expr {min($by0, $lo)}]
@@ -492,9 +624,13 @@ proc layout::route {pins plan total layout_left layout_right} {
         set upper_key [list $channel $net upper]
         set upper [dict get $tracks $upper_key]
         set current [expr {min([dict get $carried $key], [dict get $carried $upper_key])}]
-        set width [grid [expr {max(0.4, [width_for m3 $current]) + 0.004}]]
         lassign $lower lx0 ly0 lx1 ly1
         lassign $upper ux0 uy0 ux1 uy1
+        set width [expr {max(0.4, [width_for m3 $current])}]
+        foreach height [list [expr {$ly1 - $ly0}] [expr {$uy1 - $uy0}]] {
+            set width [expr {max($width, [via_length via3 $height $current])}]
+        }
+        set width [grid [expr {$width + 0.004}]]
         set start [expr {max($lx0, $ux0) + $width / 2.0}]
         set candidates {}
         for {set x $start} {$x < $layout_right + $width + 1.0} {set x [expr {$x + 0.5}]} {
@@ -526,7 +662,7 @@ proc layout::route {pins plan total layout_left layout_right} {
     return $tracks
 }
 
-# Which track of the net in the channel a strap facing the side joins.
+# track that a strap joins
 proc layout::track_part {plan channel net side} {
     foreach track [dict get $plan tracks $channel] {
         lassign $track name part
@@ -544,10 +680,11 @@ proc layout::track_part {plan channel net side} {
 # ASSEMBLY
 proc layout::csc_driver {sizes} {
     variable origin
+    variable flip
     variable dry
     variable extent
 
-    set devices [dict get $sizes devices]
+    set devices [units [dict get $sizes devices]]
     set names [dict keys $devices]
 
     set tiles [dict create]
@@ -559,7 +696,12 @@ proc layout::csc_driver {sizes} {
         dict set tile extent $extent
         dict set tiles $name $tile
     }
-    set rows [assign_rows $names $tiles]
+    lassign [assign_rows $names $tiles] rows flips
+    foreach name $names {
+        if {[dict get $flips $name]} {
+            dict set tiles $name [mirrored [dict get $tiles $name]]
+        }
+    }
     set count [expr {[tcl::mathfunc::max {*}[dict values $rows]] + 1}]
     set order [order_rows $names $tiles $rows]
 
@@ -598,8 +740,13 @@ proc layout::csc_driver {sizes} {
             set dx [grid [expr {$x + $halo - $x0}]]
             set dy [grid [expr {$y + $halo - $y0}]]
             set origin [list $dx $dy]
+            set flip [dict get $flips $name]
             set painted [tile [dict get $devices $name]]
+            set flip 0
             foreach pin [dict get $painted pins] {
+                if {[dict get $flips $name]} {
+                    set pin [mirrored_pin $pin]
+                }
                 set pin [shifted $pin $dx $dy]
                 dict set pin channel [expr {[dict get $pin side] eq "up" ? $row + 1 : $row}]
                 lappend pins $pin
@@ -620,15 +767,20 @@ proc layout::csc_driver {sizes} {
     set index 0
     foreach port [dict get $sizes ports] {
         incr index
+        # on the widest track of the net, where its current gathers
         set found {}
+        set widest 0.0
         dict for {key box} $placed {
-            if {[lindex $key 1] eq $port} {
+            lassign $box - y0 - y1
+            if {[lindex $key 1] eq $port && $y1 - $y0 > $widest} {
                 set found $box
-                break
+                set widest [expr {$y1 - $y0}]
             }
         }
         if {$found eq ""} {
-            error "port $port reaches no device"
+            # a port that no device uses yet gets a pad of its own
+            set found [list [expr {4.0 * $index}] -3.0 [expr {4.0 * $index + 2.0}] -1.0]
+            rect m4 {*}$found
         }
         lassign $found x0 y0 x1 y1
         set mid [expr {($x0 + $x1) / 2.0}]

@@ -12,8 +12,7 @@ namespace eval layout {
     variable diff_space 0.27
 }
 
-# S/D strip with its left edge at x: contact, li, mcon and a met1 strip
-# that runs from y0 to y1 (at least over the diffusion).
+# S/D strip at x, met1 from y0 to y1
 proc layout::sd_strip {x width {y0 0} {y1 {}}} {
     variable sd
     variable contact_gap

@@ -4,7 +4,6 @@ namespace eval layout {
 }
 
 # RING SEGMENT
-# A straight tap with one contact strip along its length, li and met1.
 proc layout::ring_segment {kind x0 y0 x1 y1} {
     variable tap_layers
     lassign [dict get $tap_layers $kind] diffusion contact
@@ -31,7 +30,7 @@ proc layout::ring_corner {kind x0 y0 x1 y1} {
 }
 
 # GUARD RING
-# Closed ring around the inner box x0 y0 x1 y1. Returns its outer box.
+# Returns the outer box.
 proc layout::guard_ring {kind x0 y0 x1 y1} {
     variable ring_width
     set w $ring_width

@@ -6,8 +6,19 @@ namespace eval layout {
     variable jgate 0.125
     variable jres 0.5
 
+    # Nets that carry signal current only are sized for this at most (mA),
+    # whatever the devices on them could carry.
+    variable signal_most 5.0
+    variable signal_nets {}
+
+    # A wide finger is drawn as narrower ones in parallel: the poly, fed
+    # from the gate bar at one end only, costs bandwidth at 7 um.
+    variable finger_most 4.0
+
     variable drop_limit 8.0
     variable bus_least 0.4
+    # Source and drain drops end face to face across this gap, and wide
+    # met3 needs 0.4 um.
     variable bus_gap 0.5
     variable ring_gap 0.4
     variable halo_plain 0.5
@@ -20,10 +31,20 @@ namespace eval layout {
     variable halo_iso 2.7
 }
 
+proc layout::net_current {net current} {
+    variable signal_most
+    variable signal_nets
+    if {$net in $signal_nets} {
+        return [expr {min($current, $signal_most)}]
+    }
+    return $current
+}
+
 # BUS PLAN
-# Number of drops and met2 width for a bus of the given current. Each drop
-# feeds the bus on both sides, so a stretch carries at most I/(2k).
-proc layout::bus_plan {current {room {}}} {
+# Number of drops and met2 width for a bus of the given current and length.
+# Each drop feeds the bus on both sides, so a stretch carries at most
+# I/(2k). A short bus is made taller until its drops' via2 cuts fit.
+proc layout::bus_plan {current length {room {}}} {
     variable drop_limit
     variable bus_least
     if {$current <= 0} {
@@ -35,7 +56,16 @@ proc layout::bus_plan {current {room {}}} {
         set drops [expr {max($drops, int(ceil($current / (2.0 * [width_for m2 1.0] * $room))))}]
         set width [width_for m2 [expr {$current / (2.0 * $drops)}]]
     }
-    return [list $drops [grid [expr {max($bus_least, $width) + 0.004}]]]
+    set width [grid [expr {max($bus_least, $width) + 0.004}]]
+    set share [expr {$current / $drops}]
+    set gap [expr {$drops > 1 ? 0.45 : 0.0}]
+    while {[via_length via2 $width $share] > $length / $drops - $gap} {
+        set width [expr {$width + 0.1}]
+        if {$width > 20.0} {
+            error "a bus of $length um cannot take $current mA"
+        }
+    }
+    return [list $drops $width]
 }
 
 # A met2 strap that the router reaches from the channel on the given side
@@ -43,7 +73,8 @@ proc layout::bus_plan {current {room {}}} {
 # gets one narrow drop at its left end, clear of the wide ones.
 proc layout::pin {net side x0 y0 x1 y1 current drops} {
     set share [expr {$current / double($drops)}]
-    set width [grid [expr {max(0.4, [width_for m3 $share]) + 0.004}]]
+    set width [expr {max(0.4, [width_for m3 $share])}]
+    set width [grid [expr {max($width, [via_length via2 [expr {$y1 - $y0}] $share]) + 0.004}]]
     set slots {}
     if {$current <= 0} {
         lappend slots [expr {$x0 + $width / 2.0 + 0.05}]
@@ -56,13 +87,12 @@ proc layout::pin {net side x0 y0 x1 y1 current drops} {
                 current $share slots $slots width $width]
 }
 
-# Ring pin: met2 over the inner part of the bottom side of a ring.
+# ring pin on the bottom side
 proc layout::ring_pin {net inner} {
     variable ring_width
     lassign $inner x0 y0 x1 y1
     set pin [list $x0 [expr {$y0 - $ring_width}] $x1 $y0]
-    rect m2 {*}$pin
-    via via1 {*}$pin 0 {0.03 0.12}
+    via_stack m1 m2 {*}$pin
     return [pin $net down {*}$pin 0 1]
 }
 
@@ -72,6 +102,7 @@ proc layout::ring_pin {net inner} {
 # drains over the upper half, gates on met2 above the gate bar. An
 # isolated device also gets its p-well, the n-well ring and deep n-well.
 proc layout::nfet_tile {device} {
+    variable finger_most
     variable sd
     variable strip_m1
     variable bar_gap
@@ -93,6 +124,9 @@ proc layout::nfet_tile {device} {
     set width [dict get $device width]
     set length [dict get $device length]
     set fingers [dict get $device fingers]
+    set split [expr {int(ceil($width / $finger_most - 1e-6))}]
+    set width [expr {$width / $split}]
+    set fingers [expr {$fingers * $split}]
     set body [dict get $device body]
     set row [row_width $length $fingers]
     set current [expr {$jgate * $width * $fingers * 0.15 / $length}]
@@ -100,8 +134,10 @@ proc layout::nfet_tile {device} {
     set room [expr {$mid - $bus_gap / 2.0}]
 
     # buses
-    lassign [bus_plan $current $room] source_drops source_bus
-    lassign [bus_plan $current $room] drain_drops drain_bus
+    set source_current [net_current [dict get $device source] $current]
+    set drain_current [net_current [dict get $device drain] $current]
+    lassign [bus_plan $source_current $row $room] source_drops source_bus
+    lassign [bus_plan $drain_current $row $room] drain_drops drain_bus
     set sy1 [expr {$mid - $bus_gap / 2.0}]
     set sy0 [expr {$sy1 - $source_bus}]
     set dy0 [expr {$mid + $bus_gap / 2.0}]
@@ -165,8 +201,8 @@ proc layout::nfet_tile {device} {
     rect m2 $gx0 $gy0 $gx1 $gy1
 
     set pins {}
-    lappend pins [pin [dict get $device source] down 0 $sy0 $row $sy1 $current $source_drops]
-    lappend pins [pin [dict get $device drain] up 0 $dy0 $row $dy1 $current $drain_drops]
+    lappend pins [pin [dict get $device source] down 0 $sy0 $row $sy1 $source_current $source_drops]
+    lappend pins [pin [dict get $device drain] up 0 $dy0 $row $dy1 $drain_current $drain_drops]
     lappend pins [pin [dict get $device gate] up $gx0 $gy0 $gx1 $gy1 0 1]
     lappend pins [ring_pin $body $inner]
 
@@ -225,7 +261,7 @@ proc layout::resistor_tile {device} {
     switch [dict get $device arrangement] {
         parallel {
             set current [expr {$jres * $width * $count}]
-            lassign [bus_plan $current] drops bus
+            lassign [bus_plan $current $total] drops bus
             lassign [lindex $heads 0 1] - ty0 - ty1
             lassign [lindex $heads 0 0] - by0 - by1
             set top [list 0 $ty0 $total [expr {max($ty1, $ty0 + $bus)}]]
@@ -253,10 +289,8 @@ proc layout::resistor_tile {device} {
             set minus_side [expr {$last ? "up" : "down"}]
             foreach {net side pad} [list $plus up [lindex $heads 0 1] \
                                         $minus $minus_side [lindex $heads end $last]] {
-                rect m2 {*}$pad
-                via via1 {*}$pad $current
-                lassign [bus_plan $current] drops
-                lappend pins [pin $net $side {*}$pad $current $drops]
+                via_stack m1 m2 {*}$pad $current
+                lappend pins [pin $net $side {*}$pad $current 1]
             }
         }
         default {
@@ -278,6 +312,9 @@ proc layout::tile {device} {
         }
         res_high_po {
             return [resistor_tile $device]
+        }
+        cap_mim {
+            return [capacitor_tile $device]
         }
         default {
             error "no tile for device kind [dict get $device kind]"

@@ -1,12 +1,13 @@
 namespace eval layout {
     variable origin {0 0}
+    variable flip 0
     variable dry 0
     variable extent {}
 
     # CURRENT DENSITY
-    # The installed kit carries no electromigration table. These are design
-    # limits we assume for DC at high temperature, kept below the usual
-    # figures for the kit: mA per um of width, and mA per via cut.
+    # The installed kit carries no electromigration table. These DC limits
+    # are our assumption (mA per um of width, mA per via cut); met3 and met4
+    # are taken at twice met1 for their greater thickness.
     variable jmetal {li 0.1 m1 1.0 m2 1.0 m3 2.0 m4 2.0}
     variable jcut {mcon 0.1 via1 0.15 via2 0.2 via3 0.2}
 
@@ -24,13 +25,19 @@ proc layout::grid {value} {
     return [expr {round($value * 200.0) / 200.0}]
 }
 
-# Paints in the current cell at the current origin. In a dry run nothing is
-# painted and only the extent is kept, so a tile can be measured first.
+# Paints in the current cell at the current origin, mirrored in y when flip
+# is set. In a dry run nothing is painted and only the extent is kept, so a
+# tile can be measured first.
 proc layout::rect {layer x0 y0 x1 y1} {
     variable origin
+    variable flip
     variable dry
     variable extent
     lassign $origin ox oy
+    if {$flip} {
+        set y0 [expr {-$y0}]
+        set y1 [expr {-$y1}]
+    }
     set ax0 [grid [expr {min($x0, $x1) + $ox}]]
     set ay0 [grid [expr {min($y0, $y1) + $oy}]]
     set ax1 [grid [expr {max($x0, $x1) + $ox}]]
@@ -66,7 +73,7 @@ proc layout::width_for {layer current} {
     return [expr {$current / [dict get $jmetal $layer]}]
 }
 
-# Cuts that the GDS writer fits in a via region of the given size.
+# cuts in a via region
 proc layout::cuts_in {via width height} {
     variable cut
     variable minvia
@@ -106,7 +113,7 @@ proc layout::via {via x0 y0 x1 y1 {current 0} {insets {}}} {
 
 # VIA STACK
 # Metal on every level from the lower to the upper one over the given
-# rectangle, with a via region on each step.
+# rectangle, with a via region on each step sized for the current.
 proc layout::via_stack {from to x0 y0 x1 y1 {current 0}} {
     variable levels
     variable vias
@@ -123,25 +130,23 @@ proc layout::via_stack {from to x0 y0 x1 y1 {current 0}} {
     }
 }
 
-# Side of a square stack that carries the current on every level.
-proc layout::via_stack_side {from to current} {
-    variable levels
-    variable vias
-    variable jcut
+# Length of a via region, with its insets, that holds the cuts for the
+# current when the metal across it is the given width.
+proc layout::via_length {via across current} {
     variable cut
     variable inset
     variable minvia
-    set side 0.4
-    set low [lsearch $levels $from]
-    set high [lsearch $levels $to]
-    for {set level $low} {$level < $high} {incr level} {
-        set via [lindex $vias $level]
-        set margin [dict get $inset $via]
-        lassign [dict get $cut $via] size pitch
-        set need [expr {max(1, int(ceil($current / [dict get $jcut $via])))}]
-        set row [expr {int(ceil(sqrt($need)))}]
-        set inner [expr {max([dict get $minvia $via], $size + ($row - 1) * $pitch + 0.1)}]
-        set side [expr {max($side, $inner + 2 * $margin)}]
+    variable jcut
+    lassign [dict get $cut $via] size pitch
+    set margin [dict get $inset $via]
+    set border [expr {([dict get $minvia $via] - $size) / 2.0}]
+    set room [expr {$across - 2 * $margin - 2 * $border - $size}]
+    if {$room < -1e-6} {
+        error "$via does not fit across $across um"
     }
-    return [grid [expr {$side + 0.004}]]
+    set columns [expr {int($room / $pitch + 1e-6) + 1}]
+    set need [expr {max(1, int(ceil($current / [dict get $jcut $via])))}]
+    set rows [expr {int(ceil($need / double($columns)))}]
+    set length [expr {2 * $border + $size + ($rows - 1) * $pitch}]
+    return [grid [expr {max($length, [dict get $minvia $via]) + 2 * $margin + 0.004}]]
 }

@@ -5,6 +5,7 @@ proc model_name {kind width} {
     switch -- $kind {
         nfet - nfet_iso { return sky130_fd_pr__nfet_01v8 }
         pfet { return sky130_fd_pr__pfet_01v8 }
+        cap_mim { return sky130_fd_pr__cap_mim_m3_1 }
         res_high_po {
             set suffix [dict get {0.35 0p35 0.69 0p69 1.41 1p41 2.85 2p85 5.73 5p73} [format %g $width]]
             return sky130_fd_pr__res_high_po_$suffix
@@ -37,6 +38,9 @@ proc device_lines {name device} {
             }
         }
         return $lines
+    }
+    if {$kind eq "cap_mim"} {
+        return [list "X$name [dict get $device top] [dict get $device bottom] $model W=$width L=$length m=1"]
     }
     set terminals [lmap terminal {drain gate source body} {dict get $device $terminal}]
     set fingers [dict get $device fingers]

@@ -13,14 +13,9 @@ POWERUP_FIXTURE = ROOT / "tests" / "fixtures" / "powerup_tt"
 POWERUP_CASE = "powerdown_vdd_first"
 TOLERANCE = 0.01
 
-# PRBS BENCH SETTINGS
-BIT_PERIOD = 1 / 2e9
-EDGE = 50e-12
-LEAD_BITS = 8
-PERIOD_BITS = 127
-TAIL_BITS = 2
 PORTS = {"vdd": "vdd", "vcore": "vcore", "vss": "0", "inp": "inp", "inn": "inn",
          "outp": "outp", "outn": "outn", "ibias": "ibias"}
+GLOBALS = set()
 MOS = re.compile(r"sky130_fd_pr__([np])fet_01v8(_lvt|_hvt)?$")
 TRAPEZOID = getattr(np, "trapezoid", None) or np.trapz
 POLY = re.compile(r"sky130_fd_pr__res_high_po(?:_(\d+)p(\d+))?$")
@@ -40,19 +35,19 @@ def prbs7(count):
 # NETLIST
 
 def subcircuits(path):
-    text = re.sub(r"\n\+", " ", path.read_text().lower())
-    cells, current = {}, None
+    raw = [re.sub(r"(\s\$\s.*|;.*)$", "", line).strip() for line in path.read_text().lower().split("\n")]
+    text = re.sub(r"\n\+", " ", "\n".join(line for line in raw if line and not line.startswith("*")))
+    cells, current, skipping = {}, None, False
     for line in text.split("\n"):
-        line = re.sub(r"(\s\$\s.*|;.*)$", "", line).strip()
-        if not line or line.startswith("*"):
-            continue
         words = line.split()
         if words[0] == ".subckt":
-            current = words[1]
-            cells[current] = {"ports": [word for word in words[2:] if "=" not in word], "lines": []}
+            current, skipping = words[1], words[1] in cells
+            cells.setdefault(current, {"ports": [word for word in words[2:] if "=" not in word], "lines": []})
         elif words[0] == ".ends":
             current = None
-        elif current:
+        elif words[0] == ".global":
+            GLOBALS.update(words[1:])
+        elif current and not skipping:
             cells[current]["lines"].append(re.sub(r"\s*=\s*", "=", line))
     return cells
 
@@ -61,7 +56,9 @@ def flatten(cells, name, prefix, nodes, found):
     def node(word):
         if word in nodes:
             return nodes[word]
-        return "0" if word in ("0", "gnd") else f"{prefix}.{word}"
+        if word in ("0", "gnd"):
+            return "0"
+        return word if word in GLOBALS else f"{prefix}.{word}"
 
     for line in cells[name]["lines"]:
         words = [word for word in line.split() if "=" not in word]
@@ -70,7 +67,9 @@ def flatten(cells, name, prefix, nodes, found):
         if words[0][0] == "x" and model in cells:
             flatten(cells, model, f"{prefix}.{words[0]}", dict(zip(cells[model]["ports"], terminals)), found)
         elif MOS.match(model):
-            found["mos"].append((f"{prefix}.{words[0]}", MOS.match(model)[1], *terminals))
+            base = words[4].split("__")[0]
+            body_net = nodes[base] if words[4] not in nodes and "__" in words[4] and base in nodes else terminals[3]
+            found["mos"].append((f"{prefix}.{words[0]}", MOS.match(model)[1], *terminals, body_net))
         elif POLY.match(model):
             match = POLY.match(model)
             width = float(f"{match[1]}.{match[2]}") if match[1] else float(params["w"])
@@ -108,38 +107,49 @@ def window_average(time, values, start, stop):
     return TRAPEZOID(np.interp(grid, time, values), grid) / (stop - start)
 
 
-def swing(table):
+def stimulus(folder):
+    """The run's record of its pattern and timing; the pattern must be PRBS7 as generated here."""
+    record = {}
+    for line in (folder / "stimulus.txt").read_text().strip().split("\n"):
+        key, *values = line.split()
+        record[key] = values
+    bits = np.array([int(bit) for bit in record["bits"]])
+    if not np.array_equal(bits, prbs7(len(bits))):
+        raise SystemExit(f"{folder}/stimulus.txt holds another pattern than PRBS7")
+    return bits, float(record["period"][0]), float(record["first_edge"][0]), int(record["lead"][0]), int(record["length"][0])
+
+
+def swing(table, bits, period, first_edge, lead, length):
     time = table["time"]
     diff = table["v(outp)"] - table["v(outn)"]
-    bits = prbs7(LEAD_BITS + PERIOD_BITS + TAIL_BITS)
-    edges = EDGE / 2 + np.arange(len(bits)) * BIT_PERIOD
-    start, stop = edges[LEAD_BITS], edges[LEAD_BITS] + PERIOD_BITS * BIT_PERIOD
+    edges = first_edge + np.arange(len(bits)) * period
+    start, stop = edges[lead], edges[lead] + length * period
     level = window_average(time, diff, start, stop)
-    grid = np.arange(start, stop + BIT_PERIOD, 0.05e-12)
+    grid = np.arange(start, stop + period, 0.05e-12)
     above = np.interp(grid, time, diff) > level
     crossings = grid[1:][above[1:] != above[:-1]]
-    window = np.arange(LEAD_BITS, LEAD_BITS + PERIOD_BITS)
+    window = np.arange(lead, lead + length)
     changed = window[bits[window] != bits[window - 1]]
     delays = []
     for edge in edges[changed]:
-        after = crossings[(crossings > edge) & (crossings <= edge + BIT_PERIOD)]
+        after = crossings[(crossings > edge) & (crossings <= edge + period)]
         if after.size:
             delays.append(after[0] - edge)
     delay = np.mean(delays)
-    samples = np.interp(edges[window] + BIT_PERIOD / 2 + delay, time, diff)
+    samples = np.interp(edges[window] + period / 2 + delay, time, diff)
     ones = bits[window] == 1
     return samples[ones].mean() - samples[~ones].mean(), delay
 
 
 def stress_and_body(found, table):
     stress, body = [], []
-    for name, kind, d, g, s, b in found["mos"]:
+    for name, kind, d, g, s, b, body_net in found["mos"]:
         v = {"d": volts(table, d), "g": volts(table, g), "s": volts(table, s), "b": volts(table, b)}
         for pair in ("gs", "gd", "ds", "gb", "db", "sb"):
             stress.append((np.abs(v[pair[0]] - v[pair[1]]).max(), name, pair))
         if kind == "n":
             junctions = [("bs", v["b"] - v["s"]), ("bd", v["b"] - v["d"])]
-            junctions += [("bw", v["b"] - volts(table, "vdd"))] if b != "0" else []
+            junctions += [("bw", v["b"] - volts(table, "vdd"))] if body_net != "0" else []
         else:
             junctions = [("sb", v["s"] - v["b"]), ("db", v["d"] - v["b"])]
         body += [(junction.max(), name, label) for label, junction in junctions]
@@ -158,10 +168,11 @@ def figures(folder):
     vpair, vbody = stress_and_body(found, table)
     density = [np.abs(volts(table, a) - volts(table, b)).max() / resistance[key] / width * 1e6
                for name, a, b, width, key in found["poly"]]
-    start = EDGE / 2 + LEAD_BITS * BIT_PERIOD
-    stop = start + PERIOD_BITS * BIT_PERIOD
+    bits, period, first_edge, lead, length = stimulus(folder)
+    start = first_edge + lead * period
+    stop = start + length * period
     idd = -sum(window_average(table["time"], table[name], start, stop) for name in ("i(vvdd)", "i(vvcore)"))
-    swing_vppd, delay = swing(table)
+    swing_vppd, delay = swing(table, bits, period, first_edge, lead, length)
     print(f"numpy: output delay {delay * 1e12:.4g} ps")
     return {"swing_vppd": swing_vppd, "vpair_max": vpair, "idd_ma": idd * 1e3,
             "jpoly_max_ua_um": max(density), "vbody_fwd_max": vbody}
@@ -211,7 +222,7 @@ def shortened(source, target, keep_every):
 def make_fixture(run, keep_every):
     """From a schematic prbs run folder: its netlist and segment table, and part of its waveform rows."""
     FIXTURE.mkdir(parents=True, exist_ok=True)
-    for name in ("cells.spice", "segments.txt"):
+    for name in ("cells.spice", "segments.txt", "stimulus.txt"):
         shutil.copy(run / name, FIXTURE / name)
     shortened(run / "waves.txt", FIXTURE / "waves.txt", keep_every)
 
@@ -224,8 +235,9 @@ def make_powerup_fixture(run):
 
 def live_run():
     """A real prbs run on the schematic at tt through signoff, and its folder."""
-    command = ["signoff", "sim", "signoff/csc_driver.toml", "prbs", "--schematic", "--corner", "tt"]
-    folder = ROOT / "build" / "signoff" / "csc_driver.sim.prbs" / "spec" / "prbs" / "tt"
+    out = ROOT / "build" / "benches" / "crosscheck"
+    command = ["signoff", "sim", "signoff/csc_driver.toml", "prbs", "--schematic", "--corner", "tt", "--out", str(out)]
+    folder = out / "spec" / "prbs" / "tt"
     log = folder / "command.log"
     log.unlink(missing_ok=True)
     # signoff sim exits non-zero when a row is missed, so the run is judged by its log.
@@ -241,7 +253,7 @@ def main():
     parser.add_argument("--live", action="store_true", help="also run prbs on the schematic at tt and check that run")
     parser.add_argument("--make-fixture", metavar="RUN", type=Path, help="write the prbs fixture from a prbs run folder")
     parser.add_argument("--make-powerup-fixture", metavar="RUN", type=Path, help="write the powerup fixture from a powerup run folder")
-    parser.add_argument("--keep-every", type=int, default=8)
+    parser.add_argument("--keep-every", type=int, default=2)
     arguments = parser.parse_args()
     if arguments.make_fixture or arguments.make_powerup_fixture:
         if arguments.make_fixture:

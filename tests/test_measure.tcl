@@ -2,6 +2,8 @@ set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root benches stimulus.tcl]
 source [file join $root benches measure.tcl]
 source [file join $root benches bench.tcl]
+source [file join $root benches prbs.tcl]
+source [file join $root benches powerup.tcl]
 
 set cases [file join $root tests cases]
 set passed 0
@@ -157,6 +159,9 @@ check_error netlist_other_ports {measure::read_netlist [case other_ports.spice] 
 check_error netlist_three_terminal_mos {measure::read_netlist [case three_terminal_mos.spice] csc_driver xdut $portmap} {has 3 nodes}
 check_error netlist_other_kit {measure::read_netlist [case nokit_device.spice] csc_driver xdut $portmap} {nokit_nfet_1v8}
 check_error netlist_other_cell_name {measure::read_netlist [case one_device.spice] fc_ota xdut $portmap} {no .subckt fc_ota}
+check netlist_first_definition {
+    lmap device [devices twice_defined.spice] {dict get $device name}
+} xdut.xm1
 check netlist_hierarchy_devices {
     lmap device [devices hierarchy.spice] {
         list [dict get $device name] [dict get $device d] [dict get $device g] [dict get $device s] [dict get $device b]
@@ -171,6 +176,12 @@ check netlist_hierarchy_resistors_and_others {
     list [lmap resistor [dict get $found resistors] {list [dict get $resistor name] [dict get $resistor a] [dict get $resistor b] [dict get $resistor width]}] \
         [lmap other [dict get $found others] {dict get $other name}]
 } {{{xdut.xa.xr1 vdd outn 1.41} {xdut.xb.xr1 vdd outp 1.41}} xdut.xd1}
+check netlist_extracted_wells {
+    set found [measure::read_netlist [case extracted.spice] csc_driver xdut $portmap]
+    lmap device [dict get $found mos] {
+        list [dict get $device body_net] [lmap junction [measure::junctions $device vdd 0] {lindex $junction 0}]
+    }
+} {{xdut.z__1 {bs bd bw}} {0 {bs bd}}}
 check netlist_extracted {
     set found [measure::read_netlist [case extracted.spice] csc_driver xdut $portmap]
     list [lmap device [dict get $found mos] {list [dict get $device name] [dict get $device d] [dict get $device b]}] \
@@ -253,9 +264,84 @@ check_error input_params_incomplete {stimulus::input_params [case one_device.spi
 check spice_numbers {lmap word {200f 50u 1.5meg 2k 3.3 1e-9 {{7.0}}} {format %.6g [measure::spice_number $word]}} {2e-13 5e-05 1.5e+06 2000 3.3 1e-09 7}
 check_error spice_number_expression {measure::spice_number {{w*2}}} {not a number}
 
+# FIGURES
+check figure_line {bench::figure vpair_max 1.9512345678} {}
+check_error figure_infinite {bench::figure vpair_max Inf} {came out as Inf}
+check_error figure_overflow {bench::figure vpair_max [expr {1e200 * 1e200}]} {came out as Inf}
+check_error figure_empty {bench::figure swing_vppd ""} {came out as}
+
 # SEGMENT RESISTANCE FILE
 check_error resistances_missing {bench::read_resistances [case no_such.txt]} {no segment resistances}
 check_error resistances_garbled {bench::read_resistances [case garbled.txt]} {cannot read}
+
+# STIMULUS RECORD
+set scratch [file join $root build benches tests]
+file mkdir $scratch
+check stimulus_record_round_trip {
+    set bits [stimulus::prbs7 9]
+    prbs::write_stimulus $scratch $bits [stimulus::bit_timing 500e-12 50e-12]
+    set record [prbs::read_stimulus $scratch]
+    list [dict get $record bits] [dict get $record first_edge] [dict get $record lead]
+} {{0 0 0 0 0 0 1 0 0} 2.5e-11 4}
+check_error stimulus_record_missing {prbs::read_stimulus [case empty_folder_without_record]} {no stimulus record}
+check_error stimulus_record_bad_bit {prbs::read_stimulus [case stimulus_bad_bit]} {bits hold '2'}
+check_error stimulus_record_no_lead {prbs::read_stimulus [case stimulus_no_lead]} {gives no lead}
+
+# NGSPICE RUNS
+foreach deck {ngspice_error.sp ngspice_no_analysis.sp ngspice_op.sp} {
+    file copy -force [case $deck] [file join $scratch $deck]
+}
+check_error ngspice_error_line {
+    bench::ngspice [file join $scratch ngspice_error.sp] [file join $scratch ngspice_error.log]
+} {ngspice: .*no_such_cell}
+check_error ngspice_no_analysis {
+    bench::ngspice [file join $scratch ngspice_no_analysis.sp] [file join $scratch ngspice_no_analysis.log]
+} {empty netlist|ran no analysis}
+check ngspice_divider {
+    set text [bench::ngspice [file join $scratch ngspice_op.sp] [file join $scratch ngspice_op.log]]
+    regexp -line {^v\(b\) = (\S+)} $text -> value
+    format %.6g $value
+} 0.5
+check_error ngspice_missing_tool {
+    set path $::env(PATH)
+    set ::env(PATH) $scratch
+    try {
+        bench::ngspice [file join $scratch ngspice_op.sp] [file join $scratch ngspice_op.log]
+    } finally {
+        set ::env(PATH) $path
+    }
+} {ngspice did not start}
+check_error environment_unset {
+    set saved [array get ::env SIGNOFF_*]
+    array unset ::env SIGNOFF_*
+    try {
+        bench::environment
+    } finally {
+        array set ::env $saved
+    }
+} {SIGNOFF_HEADER is not set}
+
+# POWER-UP CASES
+check powerup_every_case_builds {
+    set nominal {vdd 3.3 vcore 1.8 ibias 5e-5}
+    set built 0
+    dict for {name case} $powerup::cases {
+        foreach source {vdd vcore ibias} {
+            powerup::source_pwl $case $source $nominal
+        }
+        incr built
+    }
+    set built
+} 8
+check powerup_vdd_first_slow_ramp {
+    powerup::source_pwl [dict get $powerup::cases vdd_first_slow] vdd {vdd 3.3 vcore 1.8 ibias 5e-5}
+} {pwl(0 0 1e-08 0 1.01e-06 3.3)}
+check powerup_powerdown_starts_up {
+    powerup::source_pwl [dict get $powerup::cases powerdown_vcore_first] vcore {vdd 3.3 vcore 1.8 ibias 5e-5}
+} {pwl(0 1.8 5e-08 1.8 6e-08 0)}
+check powerup_ibias_open_stays_off {
+    powerup::source_pwl [dict get $powerup::cases ibias_open] ibias {vdd 3.3 vcore 1.8 ibias 5e-5}
+} {pwl(0 0)}
 
 puts "$passed passed, $failed failed"
 exit [expr {$failed > 0}]
