@@ -210,3 +210,102 @@ proc bench::figure {name value} {
 proc bench::note {text} {
     puts "info: $text"
 }
+
+# WIRING MERGE
+
+# Writes a copy of an extracted netlist with every wiring resistor (R lines)
+# shorted. Each merged net takes a port's name where it holds a port. The
+# capacitances stay, and those left between the two ends of one net are
+# dropped. The power-up ramps are 10 ns or slower, far above any wire's RC.
+proc bench::merge_wiring {source target} {
+    if {![file readable $source]} {
+        error "no netlist at $source"
+    }
+    set handle [open $source]
+    set text [read $handle]
+    close $handle
+    set cards {}
+    foreach line [split $text \n] {
+        if {[string match +* $line] && [llength $cards]} {
+            lset cards end "[lindex $cards end] [string range $line 1 end]"
+        } else {
+            lappend cards $line
+        }
+    }
+
+    set ports {}
+    set parent {}
+    foreach card $cards {
+        set words [regexp -all -inline {\S+} $card]
+        if {[string tolower [lindex $words 0]] eq ".subckt"} {
+            lappend ports {*}[lrange $words 2 end]
+        } elseif {[string match {[Rr]*} [lindex $words 0]]} {
+            if {[llength $words] != 4} {
+                error "$source: cannot read the resistor card '$card'"
+            }
+            set first [merge_root parent [lindex $words 1]]
+            set second [merge_root parent [lindex $words 2]]
+            if {$first ne $second} {
+                if {$second in $ports || $second eq "0"} {
+                    dict set parent $first $second
+                } else {
+                    dict set parent $second $first
+                }
+            }
+        }
+    }
+
+    set kept {}
+    set merged 0
+    foreach card $cards {
+        set words [regexp -all -inline {\S+} $card]
+        set name [lindex $words 0]
+        if {$name eq "" || [string match {[*.]*} $name]} {
+            lappend kept $card
+            continue
+        }
+        switch -glob -- [string tolower $name] {
+            r* {
+                incr merged
+                continue
+            }
+            c* - d* {
+                set count 2
+            }
+            m* {
+                set count 4
+            }
+            x* {
+                set count 0
+                foreach word [lrange $words 1 end] {
+                    if {[string first = $word] >= 0} {
+                        break
+                    }
+                    incr count
+                }
+                incr count -1
+            }
+            default {
+                error "$source: no rule to merge the card '$card'"
+            }
+        }
+        if {$count < 1 || [llength $words] < $count + 2} {
+            error "$source: cannot read the card '$card'"
+        }
+        set nodes [lmap node [lrange $words 1 $count] {merge_root parent $node}]
+        if {[string match {[Cc]*} $name] && [lindex $nodes 0] eq [lindex $nodes 1]} {
+            continue
+        }
+        lappend kept [join [list $name {*}$nodes {*}[lrange $words [expr {$count + 1}] end]]]
+    }
+    write_file $target [join $kept \n]\n
+    return $merged
+}
+
+proc bench::merge_root {parentName node} {
+    upvar 1 $parentName parent
+    while {[dict exists $parent $node]} {
+        set node [dict get $parent $node]
+    }
+    return $node
+}

@@ -169,10 +169,10 @@ proc powerup::main {arguments} {
     set folder [dict get $environment dir]
     set params [bench::input_params]
     set nominal [nominal $environment $params]
+    set merged [bench::merge_wiring [dict get $environment netlist] [file join $folder cells.spice]]
+    bench::note "$merged wiring resistors shorted"
+    dict set environment netlist [file join $folder cells.spice]
     set found [bench::driver_netlist [dict get $environment netlist]]
-    if {[file normalize [dict get $environment netlist]] ne [file normalize [file join $folder cells.spice]]} {
-        file copy -force [dict get $environment netlist] [file join $folder cells.spice]
-    }
     set started [clock milliseconds]
     set seconds {}
     dict for {name case} $cases {

@@ -7,8 +7,12 @@ proc model_name {kind width} {
         pfet { return sky130_fd_pr__pfet_01v8 }
         cap_mim { return sky130_fd_pr__cap_mim_m3_1 }
         res_high_po {
-            set suffix [dict get {0.35 0p35 0.69 0p69 1.41 1p41 2.85 2p85 5.73 5p73} [format %g $width]]
-            return sky130_fd_pr__res_high_po_$suffix
+            set widths {0.35 0p35 0.69 0p69 1.41 1p41 2.85 2p85 5.73 5p73}
+            set key [format %g $width]
+            if {![dict exists $widths $key]} {
+                error "res_high_po width $width is not one of the kit's widths [dict keys $widths]"
+            }
+            return sky130_fd_pr__res_high_po_[dict get $widths $key]
         }
         default { error "unknown device kind '$kind'" }
     }
@@ -25,16 +29,22 @@ proc device_lines {name device} {
         set plus [dict get $device plus]
         set minus [dict get $device minus]
         set body [dict get $device body]
-        if {[dict get $device arrangement] eq "parallel"} {
-            for {set index 1} {$index <= $segments} {incr index} {
-                lappend lines "X${name}_$index $plus $minus $body $model l=$length"
+        switch -- [dict get $device arrangement] {
+            parallel {
+                for {set index 1} {$index <= $segments} {incr index} {
+                    lappend lines "X${name}_$index $plus $minus $body $model l=$length"
+                }
             }
-        } else {
-            set from $plus
-            for {set index 1} {$index <= $segments} {incr index} {
-                set to [expr {$index == $segments ? $minus : "${name}_n$index"}]
-                lappend lines "X${name}_$index $from $to $body $model l=$length"
-                set from $to
+            series {
+                set from $plus
+                for {set index 1} {$index <= $segments} {incr index} {
+                    set to [expr {$index == $segments ? $minus : "${name}_n$index"}]
+                    lappend lines "X${name}_$index $from $to $body $model l=$length"
+                    set from $to
+                }
+            }
+            default {
+                error "$name: unknown arrangement '[dict get $device arrangement]'"
             }
         }
         return $lines

@@ -6,52 +6,8 @@ source [file join $root benches prbs.tcl]
 source [file join $root benches powerup.tcl]
 
 set cases [file join $root tests cases]
-set passed 0
-set failed 0
+source [file join $root tests testing.tcl]
 set portmap $bench::portmap
-
-proc case {name} {
-    return [file join $::cases $name]
-}
-
-proc pass {name} {
-    incr ::passed
-}
-
-proc fail {name text} {
-    incr ::failed
-    puts "FAIL $name: $text"
-}
-
-proc check {name script expected} {
-    if {[catch {uplevel 1 $script} result]} {
-        fail $name "error: $result"
-    } elseif {$result ne $expected} {
-        fail $name "got {$result}, expected {$expected}"
-    } else {
-        pass $name
-    }
-}
-
-proc check_near {name script expected tolerance} {
-    if {[catch {uplevel 1 $script} result]} {
-        fail $name "error: $result"
-    } elseif {![string is double -strict $result] || abs($result - $expected) > $tolerance} {
-        fail $name "got $result, expected $expected within $tolerance"
-    } else {
-        pass $name
-    }
-}
-
-proc check_error {name script pattern} {
-    if {![catch {uplevel 1 $script} result]} {
-        fail $name "no error, returned {$result}"
-    } elseif {![regexp -- $pattern $result]} {
-        fail $name "error {$result} does not match {$pattern}"
-    } else {
-        pass $name
-    }
-}
 
 proc devices {netlist} {
     return [dict get [measure::read_netlist [case $netlist] csc_driver xdut $::portmap] mos]
@@ -258,7 +214,7 @@ check pwl_edges {
 check_error pwl_edge_too_long {stimulus::differential_pwl {1 0} [stimulus::bit_timing 500e-12 600e-12] 0.5} {does not fit}
 check ramp_events {stimulus::ramp_pwl 0 {{1e-8 3.3 1e-6} {2e-6 0 1e-8}}} {0 0 1e-08 0 1.01e-06 3.3 2e-06 3.3 2.01e-06 0}
 check_error ramp_out_of_order {stimulus::ramp_pwl 0 {{1e-6 3.3 1e-6} {1.5e-6 0 1e-8}}} {in time order}
-check input_params_common_mode {dict get [stimulus::input_params [file join $root benches input.spice]] vin_cm} 1.1
+check input_params_common_mode {dict get [stimulus::input_params [case input_params.spice]] vin_cm} 0.9
 check_error input_params_missing {stimulus::input_params [case no_such.spice]} {no bench parameter file}
 check_error input_params_incomplete {stimulus::input_params [case one_device.spice]} {sets no .param}
 check spice_numbers {lmap word {200f 50u 1.5meg 2k 3.3 1e-9 {{7.0}}} {format %.6g [measure::spice_number $word]}} {2e-13 5e-05 1.5e+06 2000 3.3 1e-09 7}
@@ -342,6 +298,27 @@ check powerup_powerdown_starts_up {
 check powerup_ibias_open_stays_off {
     powerup::source_pwl [dict get $powerup::cases ibias_open] ibias {vdd 3.3 vcore 1.8 ibias 5e-5}
 } {pwl(0 0)}
+
+# WIRING MERGE
+proc merged {netlist} {
+    set target /tmp/merge_test_[pid].spice
+    set count [bench::merge_wiring [case $netlist] $target]
+    set handle [open $target]
+    set lines [lrange [split [string trim [read $handle]] \n] 1 end]
+    close $handle
+    file delete $target
+    return [list $count $lines]
+}
+check merge_shorts_wiring {merged wiring.spice} [list 4 [list \
+    {.subckt cell a b vss} \
+    {X0 a g__p1 vss vss sky130_fd_pr__nfet_01v8 ad=1 as=1 w=1 l=0.15} \
+    {X1 b__p2 vss vss sky130_fd_pr__res_high_po_5p73 l=10} \
+    {Cw0 a vss 1e-15} \
+    {Cw2 b b__p2 3e-16} \
+    {.ends cell}]]
+check_error merge_unknown_element {merged wiring_unknown.spice} {no rule to merge the card 'L1}
+check_error merge_short_resistor_card {merged wiring_short_card.spice} {cannot read the resistor card}
+check_error merge_missing_netlist {merged no_such.spice} {no netlist at}
 
 puts "$passed passed, $failed failed"
 exit [expr {$failed > 0}]

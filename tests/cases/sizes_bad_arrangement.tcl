@@ -1,0 +1,7 @@
+set sizes {
+    cell bad
+    ports {a b}
+    devices {
+        R1 {kind res_high_po plus a minus b body b width 5.73 length 5 segments 2 arrangement ladder}
+    }
+}

@@ -9,8 +9,9 @@ Driver Using Cascade Swing Compensation in 90 nm CMOS", Section II-B.
 
 ## Building and testing
 
-    make          # tables, netlists and layouts from source
-    make test     # the tests
+    make            # netlists (into build/cells) and layouts from the sizing files
+    make test       # Tcl tests of the netlist writer and the measurements, numpy cross-checks
+    make netlists   # rewrite the committed netlists in cells/ after a sizing change
 
 `signoff` is the project's sign-off tool. It is run from the repository root:
 
@@ -34,31 +35,32 @@ each with the reason it is still open.
 | pin | kind | function |
 |---|---|---|
 | vdd | supply | 3.3 V |
-| vcore | supply | 1.8 V for the input-stage tail and the X loads, later also the OTA and the correction pair |
+| vcore | supply | 1.8 V for the OTA and the correction pair of the offset loop; the driver core draws nothing from it |
 | vss | ground | |
 | inp, inn | input | data, DC-coupled, common mode given in the datasheet |
 | outp, outn | output | to the modulator segment |
-| ibias | input | 50 uA reference current into the pin |
+| ibias | input | 50 uA reference current into the pin, which sits near 2.1 V; it must come from the VDD domain |
 
 ## Repository
 
 | folder | contents |
 |---|---|
-| kit/ | device limits with their sources, corner list |
-| gmid/ | gm/ID table sweeps and lookup |
-| sizer/ | driver and OTA sizing methods, netlist writer |
+| kit/ | device limits with their sources, corner list (not built yet) |
+| gmid/ | gm/ID table sweeps and lookup (not built yet) |
+| sizer/ | netlist writer; the sizing methods are not built yet |
 | sizes/ | one sizing file per cell, read by the netlist writer and the layout |
 | cells/ | generated netlists |
 | benches/ | ngspice decks and Tcl command benches |
 | layout/ | leaf cells, tilers, block assembly, layout audit |
 | signoff/ | sign-off configurations, copies of the locked limits, pending list |
-| studies/ | agreement study and fixed-gate comparison |
-| views/ | xschem symbols, LEF abstracts, Verilog-A model |
+| studies/ | node levels and fixed-gate level of the hand sizing; agreement study and fixed-gate comparison later |
+| views/ | xschem symbols, LEF abstracts, Verilog-A model (not built yet) |
 | doc/ | design notes, review findings, datasheet |
 | tests/ | Tcl tests, cases, fixtures, planted faults, numpy cross-checks |
 
-The gm/ID tables and layouts are built under `build/`, which is not committed.
-The generated netlists in `cells/` are committed.
+Layouts are built under `build/`, which is not committed. The generated
+netlists in `cells/` are committed, and signoff checks that they equal the
+ones that `make` writes to `build/cells`.
 
 ## CI
 

@@ -13,20 +13,20 @@ the output cascode (M13, M14) whose gate is Y (Y'). The outputs are pulled up
 by 100 ohm of res_high_po in 14 parallel segments of 5.73 um. A positive
 differential input (inp above inn) drives outp above outn.
 
-We depart from the plan in five places, each for a reason found in simulation.
+We depart from the plan in seven places, each for a reason found in simulation.
 
 - The X node carries a diode-connected device (MD, MDB) that is a 1/25 replica
   of M11. M11 is then a current mirror of MD, so the output current tracks the
   current into X rather than the threshold of M11. The diode also clamps X
-  when the input pair carries no current. With both inputs at 0 V the worst
-  VGS of M13 falls from 2.3 V (plan) to about 1.9 V, below 1.95 V but without
-  the 0.1 V margin of the Budgets section.
+  when the input pair carries no current. With both inputs at 0 V the
+  powerup bench (case fault_inputs_low, schematic, tt) finds 1.81 V on the GS
+  pair of M13, where the plan's circuit reached about 2.3 V.
 - R_X returns to VDD, not to vcore. With R_X to vcore an absent vcore pulled X
   and X' low, M9/M10 pulled Y and Y' low while M11/M12 were off, and M13 saw
   2.6 V from drain to source (operating point at tt with VDD 3.3 V, vcore 0 V,
-  ibias 50 uA). With R_X to VDD the core draws nothing from vcore, so it is
-  safe in every power sequence and no body junction is forward biased when
-  vcore comes up first. vcore remains a pin for the offset loop.
+  ibias 50 uA). With R_X to VDD the core draws nothing from vcore, so no power
+  sequence depends on vcore and no body junction is forward biased when vcore
+  comes up first. vcore remains a pin for the offset loop.
 - The M9/M10 gate bias is the `ibias` pin itself. The 50 uA reference and a
   res_high_po from VDD (RB) feed a replica of the X-node path (M10R, MDR), so
   the gate sits one M10 VGS above one MD VGS. The bias exists whenever VDD is
@@ -37,8 +37,20 @@ We depart from the plan in five places, each for a reason found in simulation.
 - The pair has no source degeneration. Degeneration cost 2 dB of gain at
   ff_hot, where the gain row is tight. The floor on the current in R_Y that the
   degeneration was to hold is held instead by RS, a res_high_po from Y to VSS
-  that makes Y a divider of VDD (2.4 V with M9 off), independent of the
+  that makes Y a divider of VDD (2.45 V with M9 off), independent of the
   resistor corner.
+- A 150 fF MIM capacitor joins X to OUTP (CN) and X' to OUTN (CNB). OUTP moves
+  in phase with X at about five times its amplitude, so each capacitor takes
+  about 600 fF off its X node. This is the negative-capacitance pair of the
+  architecture's Budgets section, drawn as two capacitors.
+- A 400 fF MIM capacitor loads Y (CY) and Y' (CYB). Without it Y fell ahead of
+  OUT on every falling output edge, because X falls fast (the pair pulls it)
+  while X' rises slowly, and M14 saw 2.14 V from drain to source at tt (prbs
+  bench on the schematic with the extracted wiring capacitance lumped per
+  net). With 400 fF the Y time constant matches the output's and the figure
+  drops to 1.88 V. The plan keeps every RC network off the cascode gates, so
+  this is a deliberate departure. It also raised the small-signal bandwidth
+  of that schematic from 3.2 to 3.4 GHz.
 
 ## Devices
 
@@ -56,12 +68,20 @@ We depart from the plan in five places, each for a reason found in simulation.
 
 | resistor | from, to | W (um) | L per segment (um) | segments | value at tt |
 |---|---|---|---|---|---|
-| RX, RXB | vdd, X | 5.73 | 15.9 | 1 | 970 ohm |
-| RY, RYB | vdd, Y | 5.73 | 2.6 | 1 | 220 ohm |
-| RS, RSB | Y, vss | 5.73 | 9.1 | 1 | 590 ohm |
+| RX, RXB | vdd, X | 5.73 | 34.0 | 2 in parallel | 1.0 kohm |
+| RY, RYB | vdd, Y | 5.73 | 14.26 | 4 in parallel | 220 ohm |
+| RS, RSB | Y, vss | 5.73 | 21.1 | 2 in parallel | 630 ohm |
 | RT | vdd, tail reference | 0.69 | 20 | 2 in series | 20 kohm |
 | RB | vdd, ibias | 1.41 | 45 | 4 in series | 43 kohm |
 | RPN, RPP | vdd, out | 5.73 | 23.4 | 14 in parallel | 100 ohm |
+
+| capacitor | top plate, bottom plate | W x L (um) | value |
+|---|---|---|---|
+| CN, CNB | X, OUTP (X', OUTN) | 8.5 x 8.5 | 150 fF |
+| CY, CYB | Y, vss (Y', vss) | 14 x 14 | 400 fF |
+
+Every resistor carries at most 400 uA per um of width. R_Y, R_S and R_X are
+split into parallel segments for that, because R_Y alone carries up to 9 mA.
 
 The res_high_po values follow from 324 ohm per square and 73 ohm for the two
 end contacts of a 5.73 um segment, read off ngspice operating points of single
@@ -70,27 +90,26 @@ segments at tt.
 ## Levels at tt
 
 From `studies/levels/levels.sp`, a DC sweep of the differential input at tt
-with 100 ohm loads to VDD. The M11 side is shown. M11 reaches 38.9 mA at most,
+with 100 ohm loads to VDD. The M11 side is shown. M11 reaches 39.2 mA at most,
 so the 41 mA level of the plan is replaced by the largest current the sweep
 reaches.
 
 | M11 current | input (V) | X (V) | Y (V) | Z (V) | OUTN (V) |
 |---|---|---|---|---|---|
-| 1 mA | -0.260 | 0.648 | 2.271 | 1.623 | 3.250 |
-| 21 mA | +0.030 | 0.991 | 1.900 | 0.934 | 2.251 |
-| 38.9 mA | +0.312 | 1.239 | 1.461 | 0.316 | 1.359 |
+| 1 mA | -0.258 | 0.647 | 2.308 | 1.659 | 3.250 |
+| 21 mA | +0.031 | 0.989 | 1.929 | 0.961 | 2.251 |
+| 39.2 mA | +0.322 | 1.240 | 1.469 | 0.320 | 1.345 |
 
-The Z window of the Budgets section holds at tt. At OUT 3.25 V, Z is 1.62 V,
-inside 1.3 V to 1.85 V, so M13 has 1.63 V from drain to source. At the bottom,
-Z is 0.32 V, below 1.0 V. Y moves 0.81 V while OUT moves 1.89 V, which is the
+The Z window of the Budgets section holds at tt. At OUT 3.25 V, Z is 1.66 V,
+inside 1.3 V to 1.85 V, so M13 has 1.59 V from drain to source. At the bottom,
+Z is 0.32 V, below 1.0 V. Y moves 0.84 V while OUT moves 1.90 V, which is the
 CSC at work.
 
 The largest swing is limited at the bottom, where Y falls far enough that M13
-can no longer carry more than 38.9 mA. The first cut therefore gives about
-3.6 Vppd at DC at tt, not the 4.0 Vppd target. Gain and bandwidth hold at
-every corner on the schematic, and the supply current stays near the 70 mA
-row at fs_hot, so we take this swing. The corner figures after extraction are
-in the signoff report.
+can no longer carry more than 39.2 mA. The first cut therefore aims at about
+3.8 Vppd at tt, not the 4.0 Vppd target, because a larger Y swing, or a higher
+Y, breaks the Z window at the cold corners during PRBS edges. The corner
+figures after extraction are in the signoff report and the pending list.
 
 ## Fixed-gate level
 
