@@ -18,10 +18,6 @@ namespace eval layout {
         {RPN.1 0 RPN.2 0 RY 0 RS 1 M5 1 M6 1 RSB 1 RYB 0 RPP.2 0 RPP.1 0}
     }
     variable signal_nets {x xb y yb}
-
-    # Each of these tiles stands no further left than its partner in the
-    # row above, so that the Z and Z' straps face each other.
-    variable aligned {M11 M13 M12 M14}
 }
 
 proc layout::overlaps {a b space} {
@@ -681,24 +677,8 @@ proc layout::track_part {plan channel net side} {
     error "no track of $net in channel $channel for a strap facing $side"
 }
 
-# x origin of each tile with the rows packed from the left
-proc layout::lefts {order tiles} {
-    set lefts [dict create]
-    foreach list $order {
-        set x 0.0
-        foreach name $list {
-            set halo [dict get $tiles $name halo]
-            lassign [dict get $tiles $name extent] x0 - x1
-            dict set lefts $name [grid [expr {$x + $halo - $x0}]]
-            set x [expr {$x + $x1 - $x0 + 2 * $halo}]
-        }
-    }
-    return $lefts
-}
-
 # ASSEMBLY
 proc layout::csc_driver {sizes} {
-    variable aligned
     variable origin
     variable flip
     variable dry
@@ -724,7 +704,6 @@ proc layout::csc_driver {sizes} {
     }
     set count [expr {[tcl::mathfunc::max {*}[dict values $rows]] + 1}]
     set order [order_rows $names $tiles $rows]
-    set lefts [lefts $order $tiles]
 
     # channel contents, which fix the channel heights
     set relative {}
@@ -759,9 +738,6 @@ proc layout::csc_driver {sizes} {
             set halo [dict get $tile halo]
             lassign [dict get $tile extent] x0 y0 x1 y1
             set dx [grid [expr {$x + $halo - $x0}]]
-            if {[dict exists $aligned $name]} {
-                set dx [expr {max($dx, [dict get $lefts [dict get $aligned $name]])}]
-            }
             set dy [grid [expr {$y + $halo - $y0}]]
             set origin [list $dx $dy]
             set flip [dict get $flips $name]
@@ -775,7 +751,7 @@ proc layout::csc_driver {sizes} {
                 dict set pin channel [expr {[dict get $pin side] eq "up" ? $row + 1 : $row}]
                 lappend pins $pin
             }
-            set x [expr {$dx + $x1 + $halo}]
+            set x [expr {$x + $x1 - $x0 + 2 * $halo}]
             set top [expr {max($top, $y + $y1 - $y0 + 2 * $halo)}]
         }
         set y $top

@@ -11,16 +11,9 @@ namespace eval layout {
     variable signal_most 5.0
     variable signal_nets {}
 
-    # A wide finger is drawn as narrower ones in parallel: its poly costs
-    # bandwidth at 7 um even when fed from both ends.
+    # A wide finger is drawn as narrower ones in parallel: the poly, fed
+    # from the gate bar at one end only, costs bandwidth at 7 um.
     variable finger_most 4.0
-
-    # Under the diffusion a second gate bar, its li and met1 strips, and
-    # a met2 strap that joins the gate strap at both ends of the tile; all
-    # lower by as much as a source strap reaches below the diffusion.
-    variable low_bar {-0.48 -0.13}
-    variable low_m1 {-0.52 -0.2}
-    variable low_m2 -0.92
 
     variable drop_limit 8.0
     variable bus_least 0.4
@@ -127,9 +120,6 @@ proc layout::nfet_tile {device} {
     variable nwell_outside
     variable pwell_gap
     variable halo_iso
-    variable low_bar
-    variable low_m1
-    variable low_m2
 
     set width [dict get $device width]
     set length [dict get $device length]
@@ -168,22 +158,6 @@ proc layout::nfet_tile {device} {
     rect poly 0 $bary0 $row [expr {$bary0 + $bar_height}]
     rect li 0 $pcy0 $row $pcy1
     rect pc 0.08 $pcy0 [expr {$row - 0.08}] $pcy1
-    set base [expr {min(0.0, $sy0)}]
-    set lpcy1 [expr {$base - $pc_gap}]
-    set lpcy0 [expr {$lpcy1 - 0.17}]
-    lassign [lmap y $low_m1 {expr {$base + $y}}] lmy0 lmy1
-    lassign [lmap y $low_bar {expr {$base + $y}}] lby0 lby1
-    set lm2y0 [expr {$base + $low_m2}]
-    rect poly 0 $lby0 $row $lby1
-    if {$base < 0} {
-        for {set j 0} {$j < $fingers} {incr j} {
-            set fx [expr {$sd + $j * ($sd + $length)}]
-            rect poly $fx $lby1 [expr {$fx + $length}] 0
-        }
-    }
-    rect li 0 $lpcy0 $row $lpcy1
-    rect pc 0.08 $lpcy0 [expr {$row - 0.08}] $lpcy1
-    rect m1 0 $lmy0 $row $lmy1
 
     # straps
     rect m2 0 $sy0 $row $sy1
@@ -199,8 +173,6 @@ proc layout::nfet_tile {device} {
                 [expr {$centre + $half}] $gy1
             rect mcon [expr {$centre - 0.085}] $pcy0 [expr {$centre + 0.085}] $pcy1
             via via1 [expr {$centre - $half}] $gy0 [expr {$centre + $half}] $gy1 0 {0 0.03}
-            rect mcon [expr {$centre - 0.085}] $lpcy0 [expr {$centre + 0.085}] $lpcy1
-            via via1 [expr {$centre - $half}] $lmy0 [expr {$centre + $half}] $lmy1 0 {0 0.03}
         } else {
             sd_strip $x $width 0 $dy1
             via via1 [expr {$centre - $half}] $dy0 [expr {$centre + $half}] $dy1 0 {0 0.03}
@@ -216,7 +188,7 @@ proc layout::nfet_tile {device} {
 
     # guard ring
     set inner [list [expr {$left - $ring_gap}] \
-                   [expr {$lm2y0 - $ring_gap}] \
+                   [expr {min(-$poly_overhang, $sy0) - $ring_gap}] \
                    [expr {$right + $dummy + $ring_gap}] [expr {$gy1 + $ring_gap}]]
     set outer [guard_ring p {*}$inner]
     rect li [lindex $inner 0] $pcy0 [lindex $left_li 1] $pcy1
@@ -227,9 +199,6 @@ proc layout::nfet_tile {device} {
     set gx0 [expr {[lindex $inner 0] + 0.1}]
     set gx1 [expr {[lindex $inner 2] - 0.1}]
     rect m2 $gx0 $gy0 $gx1 $gy1
-    rect m2 $gx0 $lm2y0 $gx1 $lmy1
-    rect m2 $gx0 $lm2y0 [expr {$gx0 + $bus_least}] $gy1
-    rect m2 [expr {$gx1 - $bus_least}] $lm2y0 $gx1 $gy1
 
     set pins {}
     lappend pins [pin [dict get $device source] down 0 $sy0 $row $sy1 $source_current $source_drops]
