@@ -49,6 +49,9 @@ First review
        chooses these together and checks the Z window at both output levels.
        The bandwidth budget was corrected.
      - prbs, and ac (gain_db, bw_ghz), which includes tt_hot and sf_cold.
+       The first cut returns R_X to VDD and adds a diode replica of M11 at X,
+       and the gate bias comes from a replica of the X-node path fed by VDD
+       and ``ibias`` (note "Driver sizing, first cut", section Circuit).
        Pending: the sizer and its tests, and the DC sweep of the differential
        input that prints X, Y, Z, OUT and the DS and DB pairs of M9 to M14.
    * - R3
@@ -73,9 +76,13 @@ First review
        worst corner. The tail is derived across a res_high_po replica of R_Y,
        so the drop in R_Y does not follow the resistor corner. The sizer
        reports Y and Z at both output levels at every corner.
-     - prbs, which includes fs_hot and sf_cold. Pending: the tail replica,
-       the agreement study's node table, the DC sweep of the differential
-       input and a sizer test just past the Z bound.
+     - prbs, which includes fs_hot and sf_cold. The first cut has no
+       degeneration: RS, from Y to VSS, makes Y a divider of VDD, so the level
+       of Y holds with no current in M9 and does not follow the resistor
+       corner. The tail follows 1/R through a res_high_po from VDD. Pending:
+       the tail replica of R_Y, the agreement study's node table, the DC
+       sweep of the differential input and a sizer test just past the Z
+       bound.
    * - R5
      - The offset row solves an operating point, which gives the same nulled
        output for negative and for positive feedback. The ac bench sits far
@@ -160,9 +167,12 @@ Second review
        the idle level set by the VDD-side bias. M11/M12 turn hard on and pull
        Z low, M13/M14 see a VGS above 1.95 V and the supply current passes
        100 mA. A lost tail bias does the same.
-     - powerup, cases with both inputs held at 0 V and with the tail bias
-       lost.
-     - Open. Bench cases being added, no circuit fix chosen yet.
+     - powerup, cases fault_inputs_low (both inputs held at 0 V) and
+       fault_tail_lost, at all eleven corners.
+     - Fixed. A diode-connected 1/25 replica of M11 at X and X' (MD, MDB)
+       clamps X, so M11 mirrors the current into X instead of turning hard
+       on. The supply current in this fault is still about 110 mA, which the
+       datasheet must state.
    * - S2
      - After a long idle input the offset loop holds a correction current,
        which adds to the pair current at the first opposite bit. The
@@ -171,14 +181,19 @@ Second review
        limited to the driver's 3-sigma offset plus a stated margin, the limit
        is included in the Z window, and the PRBS stress check runs with the
        integrator at both limits.
-     - Pending with the offset-correction loop.
-     - Not built.
+     - Pending with the offset-correction loop
+       (``liastack:offset_correction_limit``).
+     - Not built yet. The rule is part of that pending row.
    * - S3
      - The stress benches saw only absolute pair voltages, so a forward-biased
        body went unseen. With vcore up and VDD at 0 V, R_X lifts X, which is
        the isolated p-well of M10, and both its p-well to drain and p-well to
        deep n-well junctions conduct.
-     - vbody_fwd_max in prbs and in the vcore-first case of powerup, held by
-       the rows body_forward (prbs.vbody_fwd_max at most 0.3 V) and
+     - vbody_fwd_max in prbs and in every powerup case, held by the rows
+       body_forward (prbs.vbody_fwd_max at most 0.3 V) and
        powerup_body_forward.
-     - Benches and rows being added.
+     - Fixed for the case as found. R_X returns to VDD, so the driver core
+       draws nothing from vcore and vcore first forward biases nothing. The
+       signed check found another case: when VDD falls in 10 ns the isolated
+       p-wells lag and stand up to about 0.4 V above the deep n-well. That
+       case is open in ``csc_driver:spec:powerup_body_forward``.

@@ -96,6 +96,25 @@ proc layout::ring_pin {net inner} {
     return [pin $net down {*}$pin 0 1]
 }
 
+# GATE PIN
+# The gate strap is reached at both ends, over the dummies, where no drain
+# drop stands in the way, by drops as wide as the room there allows.
+proc layout::gate_pin {net x0 y0 x1 y1 drain} {
+    variable space_m3
+    variable bus_least
+    set pin [pin $net up $x0 $y0 $x1 $y1 0 1]
+    set half [expr {[dict get $drain width] / 2.0 + $space_m3 + 0.005}]
+    set left [expr {[lindex [dict get $drain slots] 0] - $half - $x0}]
+    set right [expr {$x1 - [lindex [dict get $drain slots] end] - $half}]
+    set width [expr {floor(min($left, $right) * 200.0) / 200.0}]
+    if {$width < $bus_least} {
+        return $pin
+    }
+    dict set pin width $width
+    dict set pin slots [list [expr {$x0 + $width / 2.0}] [expr {$x1 - $width / 2.0}]]
+    return $pin
+}
+
 # NFET TILE
 # A row of gate fingers with an end dummy at each side and a closed p-tap
 # ring. Sources are strapped on met2 over the lower half of the diffusion,
@@ -194,16 +213,17 @@ proc layout::nfet_tile {device} {
     rect li [lindex $inner 0] $pcy0 [lindex $left_li 1] $pcy1
     rect li [lindex $right_li 0] $pcy0 [lindex $inner 2] $pcy1
 
-    # The gate strap runs on over the dummies, so that its drop can pass
+    # The gate strap runs on over the dummies, so that its drops can pass
     # the drain drops.
     set gx0 [expr {[lindex $inner 0] + 0.1}]
     set gx1 [expr {[lindex $inner 2] - 0.1}]
     rect m2 $gx0 $gy0 $gx1 $gy1
 
+    set drain_pin [pin [dict get $device drain] up 0 $dy0 $row $dy1 $drain_current $drain_drops]
     set pins {}
     lappend pins [pin [dict get $device source] down 0 $sy0 $row $sy1 $source_current $source_drops]
-    lappend pins [pin [dict get $device drain] up 0 $dy0 $row $dy1 $drain_current $drain_drops]
-    lappend pins [pin [dict get $device gate] up $gx0 $gy0 $gx1 $gy1 0 1]
+    lappend pins $drain_pin
+    lappend pins [gate_pin [dict get $device gate] $gx0 $gy0 $gx1 $gy1 $drain_pin]
     lappend pins [ring_pin $body $inner]
 
     if {[dict get $device kind] ne "nfet_iso"} {
