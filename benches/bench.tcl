@@ -218,20 +218,7 @@ proc bench::note {text} {
 # capacitances stay, and those left between the two ends of one net are
 # dropped. The power-up ramps are 10 ns or slower, far above any wire's RC.
 proc bench::merge_wiring {source target} {
-    if {![file readable $source]} {
-        error "no netlist at $source"
-    }
-    set handle [open $source]
-    set text [read $handle]
-    close $handle
-    set cards {}
-    foreach line [split $text \n] {
-        if {[string match +* $line] && [llength $cards]} {
-            lset cards end "[lindex $cards end] [string range $line 1 end]"
-        } else {
-            lappend cards $line
-        }
-    }
+    set cards [measure::netlist_lines $source]
 
     set ports {}
     set parent {}
@@ -260,7 +247,7 @@ proc bench::merge_wiring {source target} {
     foreach card $cards {
         set words [regexp -all -inline {\S+} $card]
         set name [lindex $words 0]
-        if {$name eq "" || [string match {[*.]*} $name]} {
+        if {[string match .* $name]} {
             lappend kept $card
             continue
         }

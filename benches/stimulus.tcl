@@ -16,15 +16,6 @@ proc stimulus::prbs7 {count} {
 
 # BENCH PARAMETERS
 
-proc stimulus::spice_number {word} {
-    set scales {t 1e12 g 1e9 meg 1e6 k 1e3 m 1e-3 u 1e-6 n 1e-9 p 1e-12 f 1e-15 a 1e-18 {} 1}
-    set word [string trim [string tolower $word] "{}'\""]
-    if {![regexp {^([-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:e[-+]?[0-9]+)?)(meg|[tgkmunpfa]?)[a-z]*$} $word -> mantissa scale]} {
-        error "not a number: '$word'"
-    }
-    return [expr {$mantissa * [dict get $scales $scale]}]
-}
-
 # The input's common mode, amplitude and the loads are set once, in input.spice,
 # which the decks include and the command benches read here.
 proc stimulus::input_params {path} {
@@ -39,7 +30,7 @@ proc stimulus::input_params {path} {
         if {![regexp -nocase {^\s*\.param\s+(\w+)\s*=\s*(\S+)\s*$} $line -> name value]} {
             continue
         }
-        dict set params [string tolower $name] [spice_number $value]
+        dict set params [string tolower $name] [measure::spice_number $value]
     }
     foreach name {vin_cm vin_diff_pp rsource_side rload cload ibias_ref} {
         if {![dict exists $params $name]} {

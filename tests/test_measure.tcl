@@ -304,19 +304,19 @@ proc merged {netlist} {
     set target /tmp/merge_test_[pid].spice
     set count [bench::merge_wiring [case $netlist] $target]
     set handle [open $target]
-    set lines [lrange [split [string trim [read $handle]] \n] 1 end]
+    set lines [split [string trim [read $handle]] \n]
     close $handle
     file delete $target
     return [list $count $lines]
 }
 check merge_shorts_wiring {merged wiring.spice} [list 4 [list \
     {.subckt cell a b vss} \
-    {X0 a g__p1 vss vss sky130_fd_pr__nfet_01v8 ad=1 as=1 w=1 l=0.15} \
-    {X1 b__p2 vss vss sky130_fd_pr__res_high_po_5p73 l=10} \
-    {Cw0 a vss 1e-15} \
-    {Cw2 b b__p2 3e-16} \
+    {x0 a g__p1 vss vss sky130_fd_pr__nfet_01v8 ad=1 as=1 w=1 l=0.15} \
+    {x1 b__p2 vss vss sky130_fd_pr__res_high_po_5p73 l=10} \
+    {cw0 a vss 1e-15} \
+    {cw2 b b__p2 3e-16} \
     {.ends cell}]]
-check_error merge_unknown_element {merged wiring_unknown.spice} {no rule to merge the card 'L1}
+check_error merge_unknown_element {merged wiring_unknown.spice} {no rule to merge the card 'l1}
 check_error merge_short_resistor_card {merged wiring_short_card.spice} {cannot read the resistor card}
 check_error merge_missing_netlist {merged no_such.spice} {no netlist at}
 
