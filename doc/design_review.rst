@@ -107,10 +107,12 @@ First review
        the sizer's saturation rule gives. The comparison sweeps 2.0 to
        4.5 Vppd at five corners. A fault not caught at the driver's swing
        stays a listed miss, and no level is chosen to make it fail.
-     - Fault y_node_fixed, which must fail the stress row on the device and
-       pair that vpair_max names. Until the sizer exists, the patch ties Y
-       and Y' to the fixed-gate level of the hand calculation in
-       doc/driver_sizing.md. Pending: the fixed-gate comparison study.
+     - Fault y_node_fixed, which ties the gates of M13 and M14 to the
+       fixed-gate level of the hand calculation (note "Driver sizing, first
+       cut", section Fixed-gate level). At the first cut's swing it raises
+       vpair_max only to 1.928 V, so it is not caught and stands in the
+       pending list with that figure. Pending: the fixed-gate comparison
+       study.
    * - R7
      - Three transient benches at eleven corners, at the plan's cap of
        3 minutes each, take 99 CPU-minutes, and a PRBS run from an unsettled

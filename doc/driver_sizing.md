@@ -109,7 +109,28 @@ The largest swing is limited at the bottom, where Y falls far enough that M13
 can no longer carry more than 39.2 mA. The first cut therefore aims at about
 3.8 Vppd at tt, not the 4.0 Vppd target, because a larger Y swing, or a higher
 Y, breaks the Z window at the cold corners during PRBS edges. The corner
-figures after extraction are in the signoff report and the pending list.
+figures after extraction follow.
+
+## Results after extraction
+
+From `signoff run signoff/csc_driver.toml` in a clean clone of commit e466608,
+on the RC extraction of the layout at all eleven corners.
+
+| row | limit | worst | corner | best |
+|---|---|---|---|---|
+| swing | at least 2.0 Vppd | 3.58 Vppd | ss_hot | 4.09 Vppd |
+| stress | at most 1.95 V | 1.898 V | ff_cold | 1.746 V |
+| gain | at least 14 dB | 16.9 dB | fs_hot | 19.5 dB |
+| bandwidth | at least 2.5 GHz | 2.63 GHz | ss_hot | 3.24 GHz |
+| supply | at most 70 mA | 64.7 mA | ff_cold | 49.1 mA |
+| powerup_stress | at most 1.95 V | 1.859 V | sf_hot | 1.773 V |
+| pullup_density | at most 500 uA/um | 422 uA/um | ff_cold | 291 uA/um |
+| body_forward | at most 0.3 V | 0.027 V | ff_cold | 0.011 V |
+| powerup_body_forward | at most 0.3 V | 0.496 V (missed) | fs_cold | 0.375 V |
+
+The powerup_body_forward row misses in the power-down case where VDD falls in
+10 ns. The isolated p-well of the bias replica M10R and the substrate side of
+one device lag the falling rail. It stands in the pending list.
 
 ## Fixed-gate level
 
@@ -117,4 +138,9 @@ The fixed-gate rule holds Y at the highest level that keeps M13 saturated at
 the bottom of the swing, Y = OUT_min + VGS13(41 mA) - VDSAT13. From
 `studies/levels/fixed_gate.sp` at tt, VGS13 at 41 mA is 1.189 V and the BSIM
 VDSAT is 0.223 V, so with OUT_min = 1.25 V the level is 2.216 V. The
-y_node_fixed fault ties Y and Y' to a res_high_po divider of VDD at this level.
+y_node_fixed fault ties the gates of M13 and M14 to a res_high_po divider of
+VDD at this level. In the sign-off run of commit e466608 the fault raised the
+worst vpair_max only from 1.898 V to 1.928 V (ss_cold), so at this swing the
+fixed gate still holds the stress row and the fault is a listed miss. An
+earlier layout of the same circuit gave 1.961 V under the fault and was
+caught, which shows how thin the difference is near 3.6 Vppd.
