@@ -45,7 +45,7 @@ each with the reason it is still open.
 
 | folder | contents |
 |---|---|
-| kit/ | device limits with their sources, corner list (not built yet) |
+| kit/ | device limits with their sources |
 | gmid/ | gm/ID table sweeps and lookup (not built yet) |
 | sizer/ | netlist writer; the sizing methods are not built yet |
 | sizes/ | one sizing file per cell, read by the netlist writer and the layout |
