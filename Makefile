@@ -30,6 +30,7 @@ build/layout/%.gds: sizes/%.tcl $(wildcard layout/*.tcl)
 test:
 	tclsh tests/run.tcl
 	$(PYTHON) tests/crosscheck_measure.py
+	$(PYTHON) tests/crosscheck_ac.py
 
 clean:
 	rm -rf build

@@ -44,3 +44,10 @@ holds its cases, and `tests/crosscheck_measure.py` recomputes swing_vppd,
 vpair_max, idd_ma, jpoly_max_ua_um and vbody_fwd_max with numpy from the same
 waveform files (prbs and powerup on the schematic at tt, kept in
 `tests/fixtures`) and requires agreement within 1%.
+
+`tests/crosscheck_ac.py` runs the ac bench on the schematic at tt through
+signoff and simulates the same circuit again with a DC sweep of the
+differential input and a 10 mV differential step. The DC slope must agree
+with gain_db within 0.5 dB and have the right sign, and 0.35 over the 10 to 90%
+rise time must agree with bw_ghz within 30%, which is as close as a
+single-pole reading of a multi-pole response can be held.
