@@ -426,7 +426,8 @@ proc measure::pair_max {devices waves} {
                 set time $low_time
             }
             if {$value > [dict get $worst value]} {
-                set worst [dict create value $value device [dict get $device name] pair $label time $time]
+                set worst [dict create value $value device [dict get $device name] pair $label time $time \
+                    nets [terminal_nets $device]]
             }
         }
     }
@@ -434,6 +435,19 @@ proc measure::pair_max {devices waves} {
         error "no MOS device to measure"
     }
     return $worst
+}
+
+# Terminal nets for a report, with the NET__ piece suffixes of an RC
+# extraction and the instance prefix dropped, so that a renumbered device can
+# be told by its nets.
+proc measure::terminal_nets {device} {
+    set nets {}
+    foreach key {d g s b} {
+        set node [dict get $device $key]
+        regsub {__.*$} [lindex [split $node .] end] "" net
+        lappend nets $key $net
+    }
+    return $nets
 }
 
 # Each body junction as {label anode cathode}. An nfet whose body is not on

@@ -157,8 +157,9 @@ proc prbs::measure_run {folder} {
     bench::note [format "swing: 1 bits at %.4g V, 0 bits at %.4g V, output delay %.4g ps, %d of %d edges crossed" \
         [dict get $swing ones] [dict get $swing zeros] [expr {[dict get $swing delay] * 1e12}] \
         [dict get $swing crossings] [dict get $swing edges]]
-    bench::note [format "vpair_max set by %s pair %s at %.4g ns" \
-        [dict get $stress device] [string toupper [dict get $stress pair]] [expr {[dict get $stress time] * 1e9}]]
+    bench::note [format "vpair_max set by %s (%s) pair %s at %.4g ns" \
+        [dict get $stress device] [dict get $stress nets] [string toupper [dict get $stress pair]] \
+        [expr {[dict get $stress time] * 1e9}]]
     bench::note [format "vbody_fwd_max set by %s junction %s at %.4g ns" \
         [dict get $body device] [dict get $body junction] [expr {[dict get $body time] * 1e9}]]
     bench::note [format "jpoly_max_ua_um set by %s at %.4g ns" \

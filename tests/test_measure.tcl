@@ -299,6 +299,10 @@ check powerup_ibias_open_stays_off {
     powerup::source_pwl [dict get $powerup::cases ibias_open] ibias {vdd 3.3 vcore 1.8 ibias 5e-5}
 } {pwl(0 0)}
 
+# TERMINAL NETS
+check terminal_nets_of_extracted_device {measure::terminal_nets {name xdut.x518 d xdut.outp__label5xt84 g xdut.yb__a_1_2t3 s xdut.zb__w_3_4t5 b xdut.zb__w_3_4t6}} {d outp g yb s zb b zb}
+check terminal_nets_of_schematic_device {measure::terminal_nets {name xdut.xm14 d outp g xdut.yb s xdut.zb b xdut.zb}} {d outp g yb s zb b zb}
+
 # WIRING MERGE
 proc merged {netlist} {
     set target /tmp/merge_test_[pid].spice
