@@ -6,7 +6,7 @@ NETLISTS = $(CELLS:%=cells/%.spice)
 BUILT_NETLISTS = $(CELLS:%=build/cells/%.spice)
 LAYOUTS = $(CELLS:%=build/layout/%.gds)
 
-.PHONY: all netlists layout test clean
+.PHONY: all netlists layout gmid gmid_fixture test clean
 
 # The committed netlists are rebuilt only by `make netlists`, so that signoff
 # can compare them with the copies that `make` writes to build/cells.
@@ -26,6 +26,12 @@ layout: $(LAYOUTS)
 build/layout/%.gds: sizes/%.tcl $(wildcard layout/*.tcl)
 	mkdir -p build/layout
 	magic -dnull -noconsole -rcfile $(MAGIC_RC) layout/build.tcl </dev/null
+
+gmid:
+	tclsh gmid/sweep.tcl
+
+gmid_fixture:
+	tclsh gmid/sweep.tcl -corners tt -out tests/fixtures -prefix gmid_ -work build/gmid/fixture -lengths '0.15 0.5' -vds '0.05 0.9 1.8' -vsb '0 0.3'
 
 test:
 	tclsh tests/run.tcl

@@ -1,0 +1,446 @@
+#!/usr/bin/env tclsh
+# Usage: tclsh gmid/sweep.tcl ?-limits FILE? ?-out DIR? ?-work DIR? ?-prefix TEXT?
+#        ?-corners NAMES? ?-devices NAMES? ?-lengths UM? ?-vds V? ?-vsb V? ?-vgs_step V?
+
+source [file join [file dirname [file normalize [info script]]] corners.tcl]
+
+namespace eval gmid {
+    variable script [file normalize [info script]]
+    variable root [file dirname [file dirname $script]]
+    variable models {nfet sky130_fd_pr__nfet_01v8 pfet sky130_fd_pr__pfet_01v8}
+    variable signs {nfet 1 pfet -1}
+    variable width 5
+    variable columns {L VGS VDS VSB ID gm gds gmb VTH VDSAT CGG CGS CGD CDB fT}
+    variable units {um V V V A/um S/um S/um S/um V V F/um F/um F/um F/um Hz}
+    variable parameters {id gm gds gmbs vth vdsat cgg cgs cgd cdb capbd cgso cgdo cgbo}
+    variable number {^[-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:[eE][-+]?[0-9]+)?$}
+    variable grid {
+        lengths {0.15 0.2 0.3 0.5 1.0 2.0}
+        vds {0.05 0.1 0.15 0.2 0.3 0.4 0.5 0.6 0.7 0.8 0.9 1.0 1.2 1.4 1.6 1.8}
+        vsb {0 0.3 0.6 0.9 1.2 1.5 1.8}
+        vgs_step 0.02
+        vgs_max 1.8
+    }
+}
+
+proc gmid::library {} {
+    global env
+    if {![info exists env(PDK_ROOT)]} {
+        error "PDK_ROOT is not set"
+    }
+    set path [file join $env(PDK_ROOT) sky130A libs.tech combined sky130.lib.spice]
+    if {![file readable $path]} {
+        error "no model library at $path"
+    }
+    return $path
+}
+
+proc gmid::check_process {library process} {
+    set handle [open $library]
+    set text [read $handle]
+    close $handle
+    if {![regexp -line "^\\.lib\\s+[regsub -all {\W} $process {\\&}]\\s*\$" $text]} {
+        error "the model library $library has no section '$process'"
+    }
+}
+
+# DECK
+
+proc gmid::vectors {device grid} {
+    variable models
+    variable parameters
+    set model [dict get $models $device]
+    set vectors {v(d) v(b)}
+    set index 0
+    foreach length [dict get $grid lengths] {
+        incr index
+        foreach parameter $parameters {
+            lappend vectors "@m.xl$index.m$model\[$parameter\]"
+        }
+    }
+    return $vectors
+}
+
+# The source is grounded; gate, drain and bulk carry the signs of the device.
+proc gmid::deck {device corner grid library data} {
+    variable models
+    variable signs
+    variable width
+    set model [dict get $models $device]
+    set drive [expr {[dict get $signs $device] > 0 ? "" : "-"}]
+    set bulk [expr {[dict get $signs $device] > 0 ? "-" : ""}]
+    set vectors [vectors $device $grid]
+
+    set lines [list "* gm/ID sweep of $model at [dict get $corner name]" \
+        ".lib $library [dict get $corner process]" \
+        ".temp [dict get $corner temp]" \
+        "vg g 0 0" "vd d 0 0" "vb b 0 0"]
+    set index 0
+    foreach length [dict get $grid lengths] {
+        incr index
+        lappend lines "xl$index d g 0 b $model l=$length w=$width nf=1"
+    }
+
+    lappend lines .control "set num_threads=1" "set wr_singlescale" "set appendwrite"
+    foreach vector $vectors {
+        lappend lines "save $vector"
+    }
+    lappend lines "foreach vsb [dict get $grid vsb]" \
+        "alter vb dc = $bulk\$vsb" \
+        "foreach vds [dict get $grid vds]" \
+        "alter vd dc = $drive\$vds" \
+        "dc vg 0 $drive[dict get $grid vgs_max] $drive[dict get $grid vgs_step]" \
+        "wrdata $data [join $vectors]" \
+        "destroy all" end end .endc .end
+    return [join $lines \n]\n
+}
+
+# NGSPICE LOG
+
+proc gmid::check_log {log} {
+    if {![file readable $log]} {
+        error "no ngspice log at $log"
+    }
+    set handle [open $log]
+    set text [read $handle]
+    close $handle
+    set pattern {^\s*((Error|ERROR|Fatal|FATAL)\M|error:)|simulation\(s\) aborted|Timestep too small|no such command|is not a valid .* line, ignored|^Undefined parameter|Unable to open|no such vector|[Nn]o matching|failed!|doAnalyses:|[Cc]annot|No such file}
+    # ngspice ends its progress lines with a carriage return, not a newline.
+    foreach line [split [string map {\r \n} $text] \n] {
+        if {[regexp $pattern $line]} {
+            error "ngspice: [string trim $line]; see $log"
+        }
+    }
+    if {![regexp {No. of Data Rows} $text]} {
+        error "ngspice ran no analysis; see $log"
+    }
+}
+
+# TABLE
+
+proc gmid::vgs_points {grid} {
+    set step [dict get $grid vgs_step]
+    if {![string is double -strict $step] || $step <= 0} {
+        error "VGS step '$step' is not a positive number"
+    }
+    set count [expr {round([dict get $grid vgs_max] / $step) + 1}]
+    if {abs(($count - 1) * $step - [dict get $grid vgs_max]) > 1e-9} {
+        error "VGS step $step does not divide [dict get $grid vgs_max] V"
+    }
+    return $count
+}
+
+proc gmid::on_grid {value values} {
+    foreach point $values {
+        if {abs($value - $point) < 1e-6} {
+            return 1
+        }
+    }
+    return 0
+}
+
+# Rows of the table, per um of width, from the wrdata file of one sweep.
+proc gmid::read_sweep {path device grid} {
+    variable signs
+    variable width
+    variable number
+    variable parameters
+    if {![file readable $path]} {
+        error "no sweep data at $path"
+    }
+    set sign [dict get $signs $device]
+    set lengths [dict get $grid lengths]
+    set expected [expr {3 + [llength $parameters] * [llength $lengths]}]
+    set points [vgs_points $grid]
+    set blocks [expr {[llength [dict get $grid vds]] * [llength [dict get $grid vsb]]}]
+    set pi [expr {acos(-1)}]
+
+    set handle [open $path]
+    set text [read $handle]
+    close $handle
+    set lines [split [string trimright $text \n] \n]
+    if {[llength $lines] != $points * $blocks} {
+        error "$path holds [llength $lines] lines, expected $points VGS points times $blocks VDS and VSB points"
+    }
+
+    foreach length $lengths {
+        set rows($length) {}
+    }
+    set line_number 0
+    foreach line $lines {
+        incr line_number
+        set fields [regexp -all -inline {\S+} $line]
+        if {[llength $fields] != $expected} {
+            error "$path:$line_number: [llength $fields] columns, expected $expected"
+        }
+        foreach field $fields {
+            if {![regexp $number $field]} {
+                error "$path:$line_number: '$field' is not a number"
+            }
+        }
+        set fields [lassign $fields sweep drain bulk]
+        set vgs [format %.6g [expr {$sign * $sweep + 0.0}]]
+        set vds [format %.6g [expr {$sign * $drain + 0.0}]]
+        set vsb [format %.6g [expr {-$sign * $bulk + 0.0}]]
+        # ngspice reports the pfet with the signs of an nfet; a sign slip shows here.
+        set step [expr {(($line_number - 1) % $points) * [dict get $grid vgs_step]}]
+        if {abs($vgs - $step) > 1e-6 || ![on_grid $vds [dict get $grid vds]] || ![on_grid $vsb [dict get $grid vsb]]} {
+            error "$path:$line_number: VGS $vgs, VDS $vds, VSB $vsb is not a point of the grid"
+        }
+        foreach length $lengths {
+            set fields [lassign $fields id gm gds gmbs vth vdsat cgg cgs cgd cdb capbd cgso cgdo cgbo]
+            set gate [expr {($cgg + $cgso + $cgdo + $cgbo) / $width}]
+            if {$gate <= 0} {
+                error "$path:$line_number: CGG $gate F/um is not positive at L=$length VGS=$vgs VDS=$vds VSB=$vsb"
+            }
+            if {($line_number - 1) % $points == $points - 1 && $id <= 0} {
+                error "$path:$line_number: ID [format %g $id] A is not positive at L=$length VGS=$vgs VDS=$vds VSB=$vsb"
+            }
+            set gm [expr {$gm / $width}]
+            lappend rows($length) [list $length $vgs $vds $vsb \
+                [expr {$id / $width}] $gm [expr {$gds / $width}] [expr {$gmbs / $width}] \
+                $vth $vdsat $gate [expr {($cgso - $cgs) / $width}] [expr {($cgdo - $cgd) / $width}] \
+                [expr {($capbd - $cdb) / $width}] [expr {$gm / (2 * $pi * $gate)}]]
+        }
+    }
+
+    set table {}
+    foreach length $lengths {
+        lappend table {*}[lsort -real -index 3 [lsort -real -index 2 [lsort -real -index 1 $rows($length)]]]
+    }
+    return $table
+}
+
+proc gmid::write_table {path rows device corner grid command} {
+    variable models
+    variable width
+    variable columns
+    variable units
+    set handle [open $path.part w]
+    puts $handle "# Generated by: $command"
+    puts $handle "# [dict get $models $device] at corner [dict get $corner name]: process [dict get $corner process], [dict get $corner temp] C; W = $width um, nf = 1, source grounded"
+    puts $handle "# ID, gm, gds, gmb and the capacitances are per um of width; VGS, VDS, VSB, ID, VTH and VDSAT are magnitudes for the pfet"
+    puts $handle "# CGG = cgg + cgso + cgdo + cgbo, CGS = cgso - cgs, CGD = cgdo - cgd, CDB = capbd - cdb (BSIM4 instance values), fT = gm / (2 pi CGG)"
+    puts $handle "# Units: [join $units { }]"
+    puts $handle [join $columns \t]
+    foreach row $rows {
+        puts $handle [join [lmap value $row {format %.6g $value}] \t]
+    }
+    close $handle
+    file rename -force $path.part $path
+}
+
+# JOBS
+
+# The start-up settings are those that signoff gives its sky130 runs, so the
+# tables and the benches see the same model behaviour.
+proc gmid::run_ngspice {folder} {
+    set handle [open [file join $folder .spiceinit] w]
+    puts $handle "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1"
+    close $handle
+    set here [pwd]
+    set status 0
+    cd $folder
+    try {
+        exec ngspice -b deck.sp >& ngspice.log
+    } trap CHILDSTATUS {message options} {
+        set status [lindex [dict get $options -errorcode] 2]
+    } trap POSIX {message} {
+        error "ngspice did not start: $message"
+    } trap NONE {} {
+    } finally {
+        cd $here
+    }
+    check_log [file join $folder ngspice.log]
+    if {$status != 0} {
+        error "ngspice exited with $status; see [file join $folder ngspice.log]"
+    }
+}
+
+# One table in its own process, so that tables convert side by side.
+proc gmid::work {folder} {
+    set handle [open [file join $folder job.tcl]]
+    set job [read $handle]
+    close $handle
+    run_ngspice $folder
+    set data [file join $folder sweep.txt]
+    set rows [read_sweep $data [dict get $job device] [dict get $job grid]]
+    write_table [dict get $job table] $rows [dict get $job device] [dict get $job corner] [dict get $job grid] [dict get $job command]
+    file delete $data
+    puts "[llength $rows] rows"
+}
+
+proc gmid::launch {} {
+    variable queue
+    variable running
+    variable jobs
+    variable script
+    set name [lindex $queue 0]
+    set queue [lrange $queue 1 end]
+    set channel [open |[list [info nameofexecutable] $script -job [dict get $jobs $name folder] 2>@1] r]
+    dict set jobs $name start [clock milliseconds]
+    dict set jobs $name output ""
+    incr running
+    fconfigure $channel -blocking 0
+    fileevent $channel readable [list gmid::finished $name $channel]
+}
+
+proc gmid::finished {name channel} {
+    variable queue
+    variable running
+    variable jobs
+    variable limit
+    variable done
+    dict set jobs $name output "[dict get $jobs $name output][read $channel]"
+    if {![eof $channel]} {
+        return
+    }
+    fconfigure $channel -blocking 1
+    set failed [catch {close $channel}]
+    incr running -1
+    if {[llength $queue] && $running < $limit} {
+        launch
+    }
+
+    set job [dict get $jobs $name]
+    set output [string trim [dict get $job output]]
+    set seconds [expr {([clock milliseconds] - [dict get $job start]) / 1000.0}]
+    if {$failed || ![regexp {^[0-9]+ rows$} $output]} {
+        dict set jobs $name failure $output
+        puts "$name FAILED after [format %.1f $seconds] s: $output"
+    } else {
+        puts [format "%-16s %6.1f s  %s  %s" $name $seconds $output [dict get $job table]]
+    }
+    flush stdout
+    incr done
+}
+
+proc gmid::run_jobs {count} {
+    variable queue
+    variable running 0
+    variable limit $count
+    variable done 0
+    variable jobs
+    while {[llength $queue] && $running < $limit} {
+        launch
+    }
+    while {$done < [dict size $jobs]} {
+        vwait gmid::done
+    }
+}
+
+# MAIN
+
+proc gmid::cores {} {
+    if {[catch {exec nproc} count] || ![string is integer -strict $count] || $count < 1} {
+        error "cannot read the core count from nproc"
+    }
+    return $count
+}
+
+proc gmid::main {argv command} {
+    variable root
+    variable grid
+    variable models
+    variable jobs
+    variable queue
+    set options [dict create -limits [file join $root signoff csc_driver.limits.toml] \
+        -out [file join $root build gmid] -work [file join $root build gmid run] -prefix "" \
+        -corners {} -devices [dict keys $models] \
+        -lengths [dict get $grid lengths] -vds [dict get $grid vds] -vsb [dict get $grid vsb] \
+        -vgs_step [dict get $grid vgs_step]]
+    if {[llength $argv] % 2} {
+        error "options come in pairs: $argv"
+    }
+    foreach {key value} $argv {
+        if {![dict exists $options $key]} {
+            error "unknown option $key; the options are [dict keys $options]"
+        }
+        dict set options $key $value
+    }
+    foreach key {-limits -out -work} {
+        dict set options $key [file normalize [dict get $options $key]]
+    }
+    set grid [dict create lengths [dict get $options -lengths] vds [dict get $options -vds] \
+        vsb [dict get $options -vsb] vgs_step [dict get $options -vgs_step] vgs_max [dict get $grid vgs_max]]
+    foreach key {lengths vds vsb} {
+        set values [dict get $grid $key]
+        if {![llength $values] || [lsearch -not -regexp $values {^[0-9]*\.?[0-9]+$}] >= 0 || [llength [lsort -unique -real $values]] != [llength $values]} {
+            error "-$key must be distinct plain numbers, got {$values}"
+        }
+    }
+    vgs_points $grid
+
+    set library [library]
+    set corners [read_corners [dict get $options -limits]]
+    if {[llength [dict get $options -corners]]} {
+        set names [lmap corner $corners {dict get $corner name}]
+        foreach name [dict get $options -corners] {
+            if {$name ni $names} {
+                error "no corner $name in [dict get $options -limits]; the corners are $names"
+            }
+        }
+        set chosen {}
+        foreach corner $corners {
+            if {[dict get $corner name] in [dict get $options -corners]} {
+                lappend chosen $corner
+            }
+        }
+        set corners $chosen
+    }
+    foreach device [dict get $options -devices] {
+        if {![dict exists $models $device]} {
+            error "unknown device $device; the devices are [dict keys $models]"
+        }
+    }
+
+    file mkdir [dict get $options -out]
+    set jobs [dict create]
+    set queue {}
+    foreach corner $corners {
+        check_process $library [dict get $corner process]
+        foreach device [dict get $options -devices] {
+            set name ${device}_[dict get $corner name]
+            set folder [file join [dict get $options -work] $name]
+            file delete -force $folder
+            file mkdir $folder
+            set handle [open [file join $folder deck.sp] w]
+            puts -nonewline $handle [deck $device $corner $grid $library [file join $folder sweep.txt]]
+            close $handle
+            set job [dict create folder $folder device $device corner $corner grid $grid command $command \
+                table [file join [dict get $options -out] [dict get $options -prefix]$name.tsv]]
+            set handle [open [file join $folder job.tcl] w]
+            puts $handle $job
+            close $handle
+            dict set jobs $name $job
+            lappend queue $name
+        }
+    }
+
+    set count [cores]
+    puts "[dict size $jobs] tables, $count at a time; L {[dict get $grid lengths]} um, VDS {[dict get $grid vds]} V, VSB {[dict get $grid vsb]} V, VGS 0 to [dict get $grid vgs_max] V by [dict get $grid vgs_step] V"
+    flush stdout
+    set start [clock milliseconds]
+    run_jobs $count
+    puts [format "all tables: %.1f s" [expr {([clock milliseconds] - $start) / 1000.0}]]
+
+    set failures [dict filter $jobs script {name job} {dict exists $job failure}]
+    if {[dict size $failures]} {
+        error "[dict size $failures] of [dict size $jobs] tables failed: [dict keys $failures]"
+    }
+}
+
+if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
+    try {
+        if {[lindex $argv 0] eq "-job" && [llength $argv] == 2} {
+            gmid::work [lindex $argv 1]
+        } else {
+            gmid::main $argv [join [lmap word [list tclsh gmid/sweep.tcl {*}$argv] {
+                expr {[regexp {[^-A-Za-z0-9_./=]} $word] ? "'$word'" : $word}
+            }]]
+        }
+    } on error message {
+        puts stderr "gmid sweep: $message"
+        exit 1
+    }
+}

@@ -1,0 +1,7 @@
+[[corner]]
+name = "tt"
+process = "tt"
+temp = 27
+
+[[corner]
+name = "ss"

@@ -1,0 +1,9 @@
+[corner]
+name = "plain"
+process = "tt"
+temp = 27
+
+[[corner]]
+name = "tt"
+process = "tt"
+temp = 27

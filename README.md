@@ -10,6 +10,7 @@ Driver Using Cascade Swing Compensation in 90 nm CMOS", Section II-B.
 ## Building and testing
 
     make            # netlists (into build/cells) and layouts from the sizing files
+    make gmid       # gm/ID tables of nfet_01v8 and pfet_01v8 at every corner, into build/gmid
     make test       # Tcl tests of the netlist writer and the measurements, numpy cross-checks
     make netlists   # rewrite the committed netlists in cells/ after a sizing change
 
@@ -46,7 +47,7 @@ each with the reason it is still open.
 | folder | contents |
 |---|---|
 | kit/ | device limits with their sources |
-| gmid/ | gm/ID table sweeps and lookup (not built yet) |
+| gmid/ | gm/ID table sweeps at every corner of the locked specification, and their lookup |
 | sizer/ | netlist writer; the sizing methods are not built yet |
 | sizes/ | one sizing file per cell, read by the netlist writer and the layout |
 | cells/ | generated netlists |
@@ -58,7 +59,7 @@ each with the reason it is still open.
 | doc/ | design notes, review findings, datasheet |
 | tests/ | Tcl tests, cases, fixtures, planted faults, numpy cross-checks |
 
-Layouts are built under `build/`, which is not committed. The generated
+Layouts and gm/ID tables are built under `build/`, which is not committed; a small tt table is kept in `tests/fixtures` for the tests. The generated
 netlists in `cells/` are committed, and signoff checks that they equal the
 ones that `make` writes to `build/cells`.
 
