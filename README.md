@@ -25,11 +25,17 @@ each with the reason it is still open.
 
 ## Tools
 
-- signoff
-- ngspice, Magic, Netgen and KLayout, with the sky130A PDK under `$PDK_ROOT`
-- tclsh 8.6 with tcllib
-- python3 with numpy
-- GNU make and rsync
+| tool | used for |
+|---|---|
+| signoff | sign-off: DRC, LVS, extraction, the benches at every corner, faults |
+| ngspice | gm/ID tables, the benches, the numpy cross-checks' second simulations |
+| Magic | layout build (`layout/*.tcl`) |
+| tclsh 8.6 | netlist writer, gm/ID sweeps and lookup, command benches, tests |
+| python3 with numpy | cross-checks of the measurements |
+| GNU make, rsync | build; copying the locked limits |
+
+The sky130A PDK must be installed under `$PDK_ROOT`. Netgen and KLayout are
+run by signoff, not by the project's own scripts.
 
 ## Pins
 
@@ -55,7 +61,6 @@ each with the reason it is still open.
 | layout/ | leaf cells, tilers, block assembly, layout audit |
 | signoff/ | sign-off configurations, copies of the locked limits, pending list |
 | studies/ | node levels and fixed-gate level of the hand sizing; agreement study and fixed-gate comparison later |
-| views/ | xschem symbols, LEF abstracts, Verilog-A model (not built yet) |
 | doc/ | design notes, review findings, datasheet |
 | tests/ | Tcl tests, cases, fixtures, planted faults, numpy cross-checks |
 
