@@ -72,6 +72,26 @@ proc bench::saved_nodes {found} {
     return [lsearch -all -inline -not -exact [lsort -unique $nodes] 0]
 }
 
+# The bench node of an inner net of the driver. An RC extraction splits a net
+# into NET__* pieces, so the wiring merge must have joined them first.
+proc bench::inner_node {found net} {
+    set pattern "^xdut\\.[string tolower $net](__\\S*)?\$"
+    set nodes [lsearch -all -inline -regexp [saved_nodes $found] $pattern]
+    if {![llength $nodes]} {
+        error "the driver netlist has no net $net"
+    }
+    if {[llength $nodes] > 1} {
+        error "the driver's net $net is split into [llength $nodes] nodes ([join $nodes {, }]), so the wiring must be shorted first"
+    }
+    return [lindex $nodes 0]
+}
+
+# Channel current of a kit MOS device, from the M card inside the kit's
+# subcircuit. ngspice gives its magnitude whichever way the device is drawn.
+proc bench::drain_current {device} {
+    return "@m.[dict get $device name].m[dict get $device model]\[id\]"
+}
+
 proc bench::save_lines {nodes currents file} {
     set vectors {}
     foreach node $nodes {
