@@ -279,10 +279,13 @@ check_error environment_unset {
 
 # POWER-UP CASES
 check powerup_every_case_builds {
-    set nominal {vdd 3.3 vcore 1.8 ibias 5e-5}
+    set nominal {vdd 3.3 vcore 1.8 ibias 5e-5 tail 1.0}
     set built 0
     dict for {name case} $powerup::cases {
-        foreach source {vdd vcore ibias} {
+        foreach source {vdd vcore ibias tail} {
+            if {$source eq "tail" && ![dict exists $case tail]} {
+                continue
+            }
             powerup::source_pwl $case $source $nominal
         }
         incr built
@@ -298,6 +301,72 @@ check powerup_powerdown_starts_up {
 check powerup_ibias_open_stays_off {
     powerup::source_pwl [dict get $powerup::cases ibias_open] ibias {vdd 3.3 vcore 1.8 ibias 5e-5}
 } {pwl(0 0)}
+
+check powerup_tail_lost_keeps_ibias {
+    powerup::source_pwl [dict get $powerup::cases fault_tail_lost] ibias {vdd 3.3 vcore 1.8 ibias 5e-5 tail 1.0}
+} {pwl(0 5e-05)}
+check powerup_tail_lost_cuts_tail {
+    powerup::source_pwl [dict get $powerup::cases fault_tail_lost] tail {vdd 3.3 vcore 1.8 ibias 5e-5 tail 1.0}
+} {pwl(0 1 2e-08 1 3e-08 0)}
+
+# TAIL LOSS
+proc tail_found {netlist} {
+    return [measure::read_netlist [case $netlist] csc_driver xdut $::portmap]
+}
+
+# Before, after and the time of the largest after, as the bench checks them
+proc tail {waves} {
+    set found [tail_found tail_mirror.spice]
+    set waves [measure::read_waves [case $waves] {} [concat {*}[powerup::tail_columns $found]]]
+    set case [dict get $powerup::cases fault_tail_lost]
+    set loss [powerup::measure_tail $waves $found $case]
+    powerup::check_tail fault_tail_lost [dict get $loss current]
+    return [lmap key {before after at} {format %.6g [dict get $loss current $key]}]
+}
+
+check tail_node_merged {bench::inner_node [tail_found tail_mirror.spice] nt} xdut.nt__a_1_2n3
+check tail_node_schematic {bench::inner_node [tail_found tail_no_mirror.spice] nt} xdut.nt
+check_error tail_node_split {bench::inner_node [tail_found tail_split.spice] nt} {net nt is split into 2 nodes}
+check tail_node_after_merge {
+    set target /tmp/tail_merge_test_[pid].spice
+    bench::merge_wiring [case tail_split.spice] $target
+    try {
+        bench::inner_node [measure::read_netlist $target csc_driver xdut $::portmap] nt
+    } finally {
+        file delete $target
+    }
+} xdut.nt__a_1_2n3
+check_error tail_node_missing {bench::inner_node [tail_found one_device.spice] nt} {has no net nt}
+check tail_mirror_devices {
+    lmap device [lindex [powerup::tail_devices [tail_found tail_mirror.spice]] 1] {dict get $device name}
+} {xdut.x1 xdut.x2}
+check_error tail_no_mirror {powerup::tail_devices [tail_found tail_no_mirror.spice]} {no device mirrors the tail reference node xdut.nt}
+check tail_current_vector {
+    bench::drain_current [lindex [powerup::tail_devices [tail_found tail_mirror.spice]] 1 0]
+} {@m.xdut.x1.msky130_fd_pr__nfet_01v8[id]}
+check_error tail_just_past_limit {tail tail_past.txt} {still carries 0.000102 A at 100 ns, more than 0.05 of its 0.002 A}
+check tail_just_under_limit {tail tail_under.txt} {0.002 9.8e-05 1e-07}
+check tail_largest_early {tail tail_early.txt} {0.002 9e-05 1e-07}
+check tail_largest_late {tail tail_late.txt} {0.002 9e-05 2e-07}
+check tail_signed_currents {tail tail_signed.txt} {0.002 9.8e-05 1e-07}
+check_error tail_still_flowing {tail tail_flowing_after.txt} {the tail still carries 0.002 A}
+check_error tail_none_before {tail tail_none_before.txt} {no tail current before its tail event}
+check_error tail_missing_current {tail tail_missing_current.txt} {has no column @m.xdut.x2.msky130_fd_pr__nfet_01v8\[id\]}
+check_error tail_garbled {tail tail_garbled.txt} {not a row of finite numbers}
+check_error tail_run_too_short {tail tail_short.txt} {lies outside the run}
+check tail_reference_voltage {
+    set found [tail_found tail_mirror.spice]
+    set waves [measure::read_waves [case tail_under.txt] {} [concat {*}[powerup::tail_columns $found]]]
+    set loss [powerup::measure_tail $waves $found [dict get $powerup::cases fault_tail_lost]]
+    lmap key {before after} {format %.6g [dict get $loss voltage $key]}
+} {1.1 0.0001}
+check_error tail_event_two_steps {
+    powerup::tail_event {start {tail 1} tail {{20e-9 0 10e-9} {50e-9 1 10e-9}}}
+} {must go from level 1 to 0 in one event}
+check_error tail_event_no_start {
+    powerup::tail_event {start {vdd 1} tail {{20e-9 0 10e-9}}}
+} {key "tail" not known}
+check_error tail_no_columns {powerup::mirror_current {series {time {0 1}}} {}} {no mirror current to sum}
 
 # TERMINAL NETS
 check terminal_nets_of_extracted_device {measure::terminal_nets {name xdut.x518 d xdut.outp__label5xt84 g xdut.yb__a_1_2t3 s xdut.zb__w_3_4t5 b xdut.zb__w_3_4t6}} {d outp g yb s zb b zb}
