@@ -170,11 +170,21 @@ Second review
        Z low, M13/M14 see a VGS above 1.95 V and the supply current passes
        100 mA. A lost tail bias does the same.
      - powerup, cases fault_inputs_low (both inputs held at 0 V) and
-       fault_tail_lost, at all eleven corners.
-     - Fixed. A diode-connected 1/25 replica of M11 at X and X' (MD, MDB)
-       clamps X, so M11 mirrors the current into X instead of turning hard
-       on. The supply current in this fault is still about 110 mA, which the
-       datasheet must state.
+       fault_tail_lost (the tail reference nt pulled to VSS while VDD, vcore
+       and ibias stay up). The bench fails fault_tail_lost unless the tail
+       current falls below 5% of its level. We ran
+       ``signoff sim signoff/csc_driver.toml powerup --corner NAME`` at each
+       of the eleven corners on the extracted netlist with its wiring
+       shorted, at commit fd35bf1 on 2026-12-20. The tail current fell from
+       6.7 mA to 10.7 mA to below 0.01 uA at every corner. The largest
+       vpair_max was 1.859 V in fault_inputs_low and 1.869 V in
+       fault_tail_lost, both at sf_hot on the gate and source of M13.
+     - Fixed for stress. A diode-connected 1/25 replica of M11 at X and X'
+       (MD, MDB) clamps X, so M11 mirrors the current into X instead of
+       turning hard on. Before fd35bf1 the case fault_tail_lost ramped ibias
+       to 0 and only repeated ibias_open, because the tail is fed from VDD
+       through RT. No bench prints the supply current in these faults, so
+       the figure that the datasheet must state is still to be measured.
    * - S2
      - After a long idle input the offset loop holds a correction current,
        which adds to the pair current at the first opposite bit. The

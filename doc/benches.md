@@ -39,6 +39,17 @@ run as well:
 | powerdown_vdd_first | vpair_max | 1.451 V | 1.521 V |
 | powerdown_vdd_first | vbody_fwd_max | 0.429 V | 0.427 V |
 
+The tail is fed from VDD through RT into the diode M4, not from `ibias`, so
+the tail-loss case (fault_tail_lost) keeps every supply and `ibias` up and
+pulls the tail reference net nt to VSS instead. The bench adds a conductance
+from nt to ground that rises from 0 to 1 S over 10 ns at 20 ns. It finds nt by
+name in the merged netlist (nt, or its one `nt__*` piece after the wiring
+merge) and stops with an error if the net is missing or still split. It saves
+the channel current of every device whose gate is on nt and whose drain and
+source are not (M5 and M6). The sum of these currents at the event and its
+largest value after the ramp are printed as an info line, with the level of
+nt, and the case fails if more than 5% of the tail current is left.
+
 The measurement code is in `benches/measure.tcl`. `tests/test_measure.tcl`
 holds its cases, and `tests/crosscheck_measure.py` recomputes swing_vppd,
 vpair_max, idd_ma, jpoly_max_ua_um and vbody_fwd_max with numpy from the same
