@@ -2,6 +2,7 @@ namespace eval bench {
     variable root [file dirname [file dirname [file normalize [info script]]]]
     variable ports {vdd vcore vss inp inn outp outn ibias}
     variable portmap {vdd vdd vcore vcore vss 0 inp inp inn inn outp outp outn outn ibias ibias}
+    variable input_tolerance 0.02
 }
 
 # SIGNOFF ENVIRONMENT
@@ -196,6 +197,38 @@ proc bench::read_resistances {path} {
         dict set resistance $key $ohms
     }
     return $resistance
+}
+
+# INPUT LEVEL
+
+# The differential input at the pins, v(inp) - v(inn), over start .. stop must
+# swing expected volts peak to peak within input_tolerance. The pins sit behind
+# the 50 ohm source resistors, so this catches a stimulus at the wrong level as
+# well as an input that loads the source.
+proc bench::check_input_level {waves start stop expected} {
+    variable input_tolerance
+    if {![string is double -strict $expected] || !($expected > 0)} {
+        error "the expected input peak-to-peak must be a positive number, not '$expected'"
+    }
+    set times [measure::series $waves time]
+    set positive [measure::series $waves v(inp)]
+    set negative [measure::series $waves v(inn)]
+    if {[llength $positive] != [llength $times] || [llength $negative] != [llength $times]} {
+        error "v(inp) and v(inn) do not have one value for each time point"
+    }
+    foreach value [concat $times $positive $negative] {
+        if {![string is double -strict $value]} {
+            error "the input waveforms hold '$value', which is not a number"
+        }
+    }
+    set measured [measure::peak_to_peak $times [measure::difference $positive $negative] $start $stop]
+    note [format "input: v(inp) - v(inn) swings %.4g Vppd at the pins over %.4g to %.4g ns, set to %.4g Vppd" \
+        $measured [expr {$start * 1e9}] [expr {$stop * 1e9}] $expected]
+    if {abs($measured - $expected) > $input_tolerance * $expected} {
+        error [format "the input swings %.4g Vppd at the pins, more than %g%% from the %.4g Vppd it is set to" \
+            $measured [expr {$input_tolerance * 100}] $expected]
+    }
+    return $measured
 }
 
 # REPORT

@@ -588,6 +588,27 @@ proc measure::average {times values start stop} {
     return [expr {$area / ($stop - $start)}]
 }
 
+# Largest minus least value over start .. stop, the ends interpolated
+proc measure::peak_to_peak {times values start stop} {
+    if {!($stop > $start)} {
+        error "a peak-to-peak needs stop after start, not $start to $stop"
+    }
+    set first [locate $times $start]
+    set last [locate $times $stop]
+    set high [value_at $times $values $start]
+    set low $high
+    set ends [list $high [value_at $times $values $stop]]
+    foreach value [concat [lrange $values [expr {$first + 1}] $last] $ends] {
+        if {$value > $high} {
+            set high $value
+        }
+        if {$value < $low} {
+            set low $value
+        }
+    }
+    return [expr {$high - $low}]
+}
+
 # First crossing of a level
 proc measure::crossing {times values level start stop} {
     set i [locate $times $start]

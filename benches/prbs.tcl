@@ -81,31 +81,37 @@ proc prbs::read_stimulus {folder} {
 
 # SIMULATION
 
-proc prbs::simulate {environment found} {
+# Deck text for a run of bits under environment, with the driver's nodes in
+# found saved to waves.txt
+proc prbs::deck {environment found params bits timing} {
     variable step
     variable max_step
     variable options
     variable currents
-    set folder [dict get $environment dir]
-    set params [bench::input_params]
-    set bits [pattern]
-    set timing [timing]
-    set positive [stimulus::differential_pwl $bits $timing [dict get $params vin_diff_pp]]
-    set negative [lmap {time value} $positive {list $time [expr {-$value}]}]
+    set peak_to_peak [dict get $params vin_diff_pp]
+    set positive [stimulus::side_pwl $bits $timing $peak_to_peak 1]
+    set negative [stimulus::side_pwl $bits $timing $peak_to_peak -1]
     set stop [expr {[llength $bits] * [dict get $timing period]}]
-    write_stimulus $folder $bits $timing
 
-    set nodes [bench::saved_nodes $found]
-    set vectors [bench::save_lines $nodes $currents waves.txt]
+    set vectors [bench::save_lines [bench::saved_nodes $found] $currents waves.txt]
     set deck [bench::deck_head "csc_driver prbs at [dict get $environment corner]" $environment]
     append deck "\n* SUPPLIES\nVvdd vdd 0 {vdd}\nVvcore vcore 0 {vcore}\nIref vdd ibias {ibias_ref}\n"
     append deck "\n* DRIVER\n" [bench::driver_circuit \
-        [stimulus::pwl_text $positive] [stimulus::pwl_text [concat {*}$negative]]]
+        [stimulus::pwl_text $positive] [stimulus::pwl_text $negative]]
     append deck "\n.options $options\n.tran $step $stop 0 $max_step\n"
     append deck ".control\n" [dict get $vectors save] "\nrun\n" [dict get $vectors write] "\nrusage time\n.endc\n.end\n"
-    bench::write_file [file join $folder prbs.sp] $deck
+    return $deck
+}
+
+proc prbs::simulate {environment found} {
+    set folder [dict get $environment dir]
+    set bits [pattern]
+    set timing [timing]
+    write_stimulus $folder $bits $timing
+    bench::write_file [file join $folder prbs.sp] \
+        [deck $environment $found [bench::input_params] $bits $timing]
     set text [bench::ngspice [file join $folder prbs.sp] [file join $folder prbs.log]]
-    return [dict create seconds [bench::analysis_seconds $text] nodes [llength $nodes]]
+    return [dict create seconds [bench::analysis_seconds $text] nodes [llength [bench::saved_nodes $found]]]
 }
 
 # MEASURES
@@ -121,7 +127,7 @@ proc prbs::measure_run {folder} {
 
     set pairs [concat [measure::device_pairs $devices] \
         [measure::body_pairs $devices vdd 0] [measure::resistor_pairs $resistors]]
-    set waves [measure::read_waves [file join $folder waves.txt] $pairs [concat v(outp) v(outn) $currents]]
+    set waves [measure::read_waves [file join $folder waves.txt] $pairs [concat v(outp) v(outn) v(inp) v(inn) $currents]]
 
     set times [measure::series $waves time]
     set diff [measure::difference [measure::series $waves v(outp)] [measure::series $waves v(outn)]]
@@ -132,6 +138,7 @@ proc prbs::measure_run {folder} {
     set swing [measure::swing $times $diff [dict get $stimulus bits] $timing $lead $length]
     set start [expr {[dict get $timing first_edge] + $lead * [dict get $timing period]}]
     set stop [expr {$start + $length * [dict get $timing period]}]
+    bench::check_input_level $waves $start $stop [dict get [bench::input_params] vin_diff_pp]
     set idd 0.0
     foreach current $currents {
         set idd [expr {$idd - [measure::average $times [measure::series $waves $current] $start $stop]}]

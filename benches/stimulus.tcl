@@ -16,8 +16,9 @@ proc stimulus::prbs7 {count} {
 
 # BENCH PARAMETERS
 
-# The input's common mode, amplitude and the loads are set once, in input.spice,
-# which the decks include and the command benches read here.
+# The input's common mode, differential peak-to-peak and the loads are set
+# once, in input.spice, which the decks include and the command benches read
+# here.
 proc stimulus::input_params {path} {
     if {![file readable $path]} {
         error "no bench parameter file $path"
@@ -48,18 +49,27 @@ proc stimulus::bit_timing {period edge} {
     return [dict create period $period edge $edge first_edge [expr {$edge / 2.0}]]
 }
 
-proc stimulus::differential_pwl {bits timing amplitude} {
+# One side of a differential input of peak_to_peak volts, about the common
+# mode: sign 1 for the positive side, -1 for the negative. Each side moves by
+# a quarter of peak_to_peak, so v(p) - v(n) swings the full peak_to_peak.
+proc stimulus::side_pwl {bits timing peak_to_peak sign} {
+    if {$sign ni {1 -1}} {
+        error "the sign of an input side is 1 or -1, not '$sign'"
+    }
+    if {![string is double -strict $peak_to_peak] || !($peak_to_peak > 0)} {
+        error "the differential peak-to-peak must be a positive number, not '$peak_to_peak'"
+    }
     set period [dict get $timing period]
     set edge [dict get $timing edge]
     if {$edge <= 0 || $edge >= $period} {
         error "an edge of $edge s does not fit a bit of $period s"
     }
-    set half [expr {$amplitude / 2.0}]
+    set high [expr {$sign * $peak_to_peak / 4.0}]
     set level 0.0
     set points {}
     set k 0
     foreach bit $bits {
-        set target [expr {$bit ? $half : -$half}]
+        set target [expr {$bit ? $high : -$high}]
         if {$target != $level} {
             set start [expr {$k * $period}]
             lappend points [format %.6g $start] [format %.6g $level] \

@@ -208,10 +208,6 @@ check prbs7_no_shorter_period {
     }
     set shorter
 } 0
-check pwl_edges {
-    stimulus::differential_pwl {1 1 0} [stimulus::bit_timing 500e-12 50e-12] 0.5
-} {0 0 5e-11 0.25 1e-09 0.25 1.05e-09 -0.25 1.5e-09 -0.25}
-check_error pwl_edge_too_long {stimulus::differential_pwl {1 0} [stimulus::bit_timing 500e-12 600e-12] 0.5} {does not fit}
 check ramp_events {stimulus::ramp_pwl 0 {{1e-8 3.3 1e-6} {2e-6 0 1e-8}}} {0 0 1e-08 0 1.01e-06 3.3 2e-06 3.3 2.01e-06 0}
 check_error ramp_out_of_order {stimulus::ramp_pwl 0 {{1e-6 3.3 1e-6} {1.5e-6 0 1e-8}}} {in time order}
 check input_params_common_mode {dict get [stimulus::input_params [case input_params.spice]] vin_cm} 0.9
