@@ -1,9 +1,10 @@
-# Runs the deck of a finished prbs run again with another cap on the time step
-# and measures it as the bench does. The bench itself is left as it is.
+# Runs the deck of a finished prbs run again with another cap on the time step,
+# and optionally other .options, and measures it as the bench does. The bench
+# itself is left as it is.
 set root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
 source [file join $root benches prbs.tcl]
 
-proc rerun {run folder max_step} {
+proc rerun {run folder max_step {options ""}} {
     if {![string is double -strict $max_step] || !($max_step > 0)} {
         error "the step cap must be a positive number of seconds, not '$max_step'"
     }
@@ -28,12 +29,26 @@ proc rerun {run folder max_step} {
     }
     regexp $pattern $deck line step stop old
     regsub $pattern $deck ".tran $step $stop 0 $max_step" deck
+    if {$options ne ""} {
+        set pattern {(?n)^\.options (.*)$}
+        if {[regexp -all $pattern $deck] != 1} {
+            error "[file join $run prbs.sp] holds no single .options line"
+        }
+        regexp $pattern $deck -> old_options
+        regsub $pattern $deck ".options $options" deck
+        bench::note ".options $options, in place of $old_options"
+    }
     bench::write_file [file join $folder prbs.sp] $deck
     bench::note "the run of $run again with .tran $step $stop 0 $max_step, in place of $old"
 
-    # signoff runs ngspice with one OpenMP thread. Two threads on a shared
-    # pair of cores cost a hundred times the CPU here, so match it.
-    set ::env(OMP_NUM_THREADS) 1
+    # ngspice must start as under signoff: one thread, ngbehavior hsa and the
+    # rest of the .spiceinit that signoff wrote next to the run's spec folder.
+    # Without it the same deck took a hundred times the CPU.
+    set init [file normalize [file join $run .. .. .. spice]]
+    if {![file readable [file join $init .spiceinit]]} {
+        error "no .spiceinit of signoff at $init"
+    }
+    set ::env(SPICE_USERINIT_DIR) $init
     set started [clock milliseconds]
     set text [bench::ngspice [file join $folder prbs.sp] [file join $folder prbs.log]]
     set elapsed [expr {([clock milliseconds] - $started) / 1e3}]
@@ -42,8 +57,8 @@ proc rerun {run folder max_step} {
         [bench::analysis_seconds $text] $elapsed]
 }
 
-if {[llength $argv] != 3} {
-    puts stderr "usage: tclsh studies/step_cap/rerun.tcl RUN_FOLDER NEW_FOLDER MAX_STEP"
+if {[llength $argv] ni {3 4}} {
+    puts stderr "usage: tclsh studies/step_cap/rerun.tcl RUN_FOLDER NEW_FOLDER MAX_STEP \[OPTIONS\]"
     exit 1
 }
 if {[catch {rerun {*}$argv} message]} {
