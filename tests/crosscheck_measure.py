@@ -175,7 +175,17 @@ def figures(folder):
     swing_vppd, delay = swing(table, bits, period, first_edge, lead, length)
     print(f"numpy: output delay {delay * 1e12:.4g} ps")
     return {"swing_vppd": swing_vppd, "vpair_max": vpair, "idd_ma": idd * 1e3,
-            "jpoly_max_ua_um": max(density), "vbody_fwd_max": vbody}
+            "jpoly_max_ua_um": max(density), "vbody_fwd_max": vbody,
+            "input_vppd": input_peak_to_peak(table, start, stop)}
+
+
+def input_peak_to_peak(table, start, stop):
+    time = table["time"]
+    diff = table["v(inp)"] - table["v(inn)"]
+    inside = diff[(time > start) & (time < stop)]
+    ends = np.interp([start, stop], time, diff)
+    values = np.concatenate([inside, ends])
+    return values.max() - values.min()
 
 
 def powerup_figures(folder):
@@ -184,7 +194,12 @@ def powerup_figures(folder):
 
 
 def printed(text):
-    return {name: float(value) for name, value in re.findall(r"(?m)^(\w+) = (\S+)$", text)}
+    found = {name: float(value) for name, value in re.findall(r"(?m)^(\w+) = (\S+)$", text)}
+    # The input level is an info line, not a figure.
+    level = re.search(r"(?m)^info: input: v\(inp\) - v\(inn\) swings (\S+) Vppd", text)
+    if level:
+        found["input_vppd"] = float(level[1])
+    return found
 
 
 def tcl_figures(bench, folder, *cases):
