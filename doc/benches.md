@@ -1,9 +1,11 @@
 # Driver benches
 
-The driver benches share one input: a differential source of 50 ohm per side,
-0.5 Vppd, with a common mode of 1.2 V, and per output a 100 ohm load to VDD and
-200 fF to ground. The values live in `benches/input.spice`. The `ibias` pin is
-fed by an ideal 50 uA source from VDD.
+The driver benches share one input: a differential source of 50 ohm per side
+with a common mode of 1.2 V, and per output a 100 ohm load to VDD and 200 fF to
+ground. The values live in `benches/input.spice`. The input level vin_diff_pp
+(0.5 V) is the peak-to-peak of v(inp) - v(inn), so each side moves by a quarter
+of it (+-125 mV about the common mode). The `ibias` pin is fed by an ideal
+50 uA source from VDD.
 
 | bench | kind | figures |
 |---|---|---|
@@ -24,6 +26,47 @@ of every MOS device and both ends of every res_high_po segment, and measures:
 - jpoly_max_ua_um from the voltage across each segment and its resistance,
   which a one-segment operating point under the same corner header gives.
 
+Before any figure is printed, the bench reads v(inp) and v(inn) back from its
+own waveforms and takes the peak-to-peak of their difference over the measured
+127 bits. The run fails when that differs from vin_diff_pp by more than 2%,
+and the measured value is printed as an info line. The check is
+`bench::check_input_level`, which every bench that drives the inputs must call.
+The pins sit behind the 50 ohm source resistors and see the input capacitance
+and the Miller kick at each edge, which lift the peak-to-peak slightly above
+the source's. We measured 0.5045 Vppd on the schematic at tt and 0.5011 to
+0.5028 Vppd on the extracted netlist over the eleven corners (runs below).
+
+The deck text is built by `prbs::deck`, so the tests can read the Vinp and Vinn
+sources of a deck without running ngspice.
+
+## PRBS figures at the corners
+
+Each corner was run with `taskset -c 0,1 signoff sim signoff/csc_driver.toml
+prbs --corner NAME` on the RC extraction of today's layout, at commit 11c2f96
+(2026-12-20), two corners at a time on two cores. The CPU column is ngspice's
+analysis time of the transient.
+
+| corner | swing_vppd | vpair_max (V) | set by | idd_ma | jpoly_max_ua_um | vbody_fwd_max (V) | input (Vppd) | CPU (s) |
+|---|---|---|---|---|---|---|---|---|
+| tt | 3.553 | 1.669 | M12 DS | 58.38 | 323.1 | 0.011 | 0.5019 | 133 |
+| tt_cold | 3.711 | 1.716 | M12 DS | 64.24 | 396.3 | 0.014 | 0.5015 | 136 |
+| tt_hot | 3.339 | 1.605 | M12 DB | 53.87 | 267.0 | 0.008 | 0.5023 | 146 |
+| ss_cold | 3.696 | 1.668 | M14 DB | 66.36 | 399.2 | 0.013 | 0.5015 | 290 |
+| ss_hot | 3.235 | 1.565 | M14 DB | 53.97 | 263.4 | 0.008 | 0.5020 | 251 |
+| ff_cold | 3.707 | 1.764 | M12 DS | 63.11 | 393.7 | 0.015 | 0.5015 | 140 |
+| ff_hot | 3.310 | 1.629 | M12 DB | 54.39 | 271.7 | 0.008 | 0.5024 | 131 |
+| sf_cold | 3.654 | 1.753 | M14 DB | 51.39 | 313.3 | 0.013 | 0.5028 | 130 |
+| sf_hot | 3.236 | 1.692 | M12 DB | 62.69 | 359.6 | 0.010 | 0.5012 | 114 |
+| fs_cold | 3.722 | 1.709 | M14 DB | 55.39 | 302.5 | 0.012 | 0.5028 | 136 |
+| fs_hot | 3.081 | 1.543 | M12 DB | 67.92 | 361.5 | 0.007 | 0.5011 | 125 |
+
+The device is named by its terminal nets, which the bench prints (M12 is the
+device from ZB to VSS with its gate on X', M14 the cascode from OUTP to ZB with
+its gate on Y'). The five prbs rows are met at every corner, the supply row
+with the least margin (67.92 mA at fs_hot against 70 mA). Before commit
+11c2f96 each side of the input moved by half of vin_diff_pp, so the pins saw
+1.0 Vppd, and figures from earlier runs are not comparable with these.
+
 The powerup bench runs eight cases: VDD first with 1 us and 10 ns ramps, vcore
 first, ibias open, power-down with VDD first and with vcore first, both inputs
 held at 0 V, and the tail bias lost. The reference current is taken from the
@@ -43,7 +86,11 @@ The measurement code is in `benches/measure.tcl`. `tests/test_measure.tcl`
 holds its cases, and `tests/crosscheck_measure.py` recomputes swing_vppd,
 vpair_max, idd_ma, jpoly_max_ua_um and vbody_fwd_max with numpy from the same
 waveform files (prbs and powerup on the schematic at tt, kept in
-`tests/fixtures`) and requires agreement within 1%.
+`tests/fixtures`) and requires agreement within 1%. It also recomputes the
+input peak-to-peak at the pins that the prbs bench prints. The prbs fixture is
+rebuilt by `make prbs_fixture`, which runs prbs on the schematic at tt through
+`signoff sim` and keeps every second row of its waveforms. The committed one
+was made that way at commit 11c2f96 (2026-12-20).
 
 `tests/crosscheck_ac.py` runs the ac bench on the schematic at tt through
 signoff and simulates the same circuit again with a DC sweep of the
