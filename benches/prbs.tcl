@@ -10,11 +10,11 @@ namespace eval prbs {
     variable lead 4
     variable length 127
     variable tail 2
-    # The stress peaks last about 50 ps after each edge. A tight truncation
-    # error (trtol 0.5) puts the steps there, with a coarse cap between edges:
-    # on the schematic at tt this read vpair_max 3 mV below a 2 ps fixed step,
-    # at 30% of the points of a 10 ps cap, which the extracted netlist needs to
-    # stay near one CPU-minute.
+    # The stress peaks are spikes about 40 ps wide at the edges. A tight
+    # truncation error (trtol 0.5) puts the steps there, with a coarse cap
+    # between edges. At ff_cold on the extracted netlist this reads vpair_max
+    # 3.2 mV above a 2 ps cap at a twelfth of its CPU, and on the schematic at
+    # tt 5.6 mV below it.
     variable step 10e-12
     variable max_step 200e-12
     variable options "klu trtol=0.5"

@@ -67,6 +67,38 @@ with the least margin (67.92 mA at fs_hot against 70 mA). Before commit
 11c2f96 each side of the input moved by half of vin_diff_pp, so the pins saw
 1.0 Vppd, and figures from earlier runs are not comparable with these.
 
+## Time step
+
+The stress peaks of the prbs run are spikes about 40 ps wide at the edges. The
+bench runs with `.tran 10e-12 ... 0 200e-12` and `trtol=0.5`, so the
+truncation error puts the steps on the edges and the cap stays coarse between
+them. We checked this against a 2 ps cap at ff_cold, the corner with the
+largest vpair_max, on the extracted netlist. `studies/step_cap/rerun.tcl`
+runs the deck of a finished `signoff sim` run again with another cap (and
+optionally other `.options`), under signoff's own `.spiceinit`, and measures
+it as the bench does:
+
+    taskset -c 0,1 tclsh studies/step_cap/rerun.tcl build/runs/rc_ff_cold/spec/prbs/ff_cold build/study/ff_cold_2ps 2e-12
+
+The runs below reuse the deck of the ff_cold run in the corner table (commit
+11c2f96) with the study script of commit 928d939. The CPU is ngspice's
+analysis time, with a second simulation on the same two cores.
+
+| setting | vpair_max (V) | swing_vppd | time points | CPU (s) |
+|---|---|---|---|---|
+| sign-off: cap 200 ps, trtol 0.5 | 1.76379 | 3.70658 | 1803 | 123 |
+| cap 200 ps, trtol 0.1 | 1.76162 | 3.70548 | 2699 | 205 |
+| cap 10 ps, trtol 0.5 | 1.76113 | 3.70501 | 7045 | 320 |
+| cap 2 ps, trtol 0.5 | 1.76056 | 3.70474 | 33643 | 1437 |
+
+The sign-off setting reads vpair_max 3.2 mV above the 2 ps cap and the swing
+1.8 mV above it, at a twelfth of the CPU. Both are inside 5 mV, so the setting
+stays. Note that the error is not always on the safe side. On the schematic at
+tt (run of commit 11c2f96, same script) the sign-off setting read vpair_max
+5.6 mV below the 2 ps cap (1.75289 V against 1.75851 V), and a 1 ps cap read
+1.75887 V. A 10 ps cap (1.75572 V) or `trtol=0.1` (1.75708 V) closed only half
+of that gap there.
+
 The powerup bench runs eight cases: VDD first with 1 us and 10 ns ramps, vcore
 first, ibias open, power-down with VDD first and with vcore first, both inputs
 held at 0 V, and the tail bias lost. The reference current is taken from the
