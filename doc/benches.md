@@ -3,7 +3,7 @@
 The driver benches share one input: a differential source of 50 ohm per side
 with a common mode of 1.2 V, and per output a 100 ohm load to VDD and 200 fF to
 ground. The values live in `benches/input.spice`. The input level vin_diff_pp
-(0.5 V) is the peak-to-peak of v(inp) - v(inn), so each side moves by a quarter
+(0.5 Vppd) is the peak-to-peak of v(inp) - v(inn), so each side moves by a quarter
 of it (+-125 mV about the common mode). The `ibias` pin is fed by an ideal
 50 uA source from VDD.
 
@@ -31,9 +31,8 @@ own waveforms and takes the peak-to-peak of their difference over the measured
 127 bits. The run fails when that differs from vin_diff_pp by more than 2%,
 and the measured value is printed as an info line. The check is
 `bench::check_input_level`, which every bench that drives the inputs must call.
-The pins sit behind the 50 ohm source resistors and see the input capacitance
-and the Miller kick at each edge, which lift the peak-to-peak slightly above
-the source's. We measured 0.5045 Vppd on the schematic at tt and 0.5011 to
+The pins sit behind the 50 ohm source resistors and the input capacitance, so
+they need not follow the sources exactly. We measured 0.5045 Vppd on the schematic at tt and 0.5011 to
 0.5028 Vppd on the extracted netlist over the eleven corners (runs below).
 
 The deck text is built by `prbs::deck`, so the tests can read the Vinp and Vinn
@@ -42,7 +41,7 @@ sources of a deck without running ngspice.
 ## PRBS figures at the corners
 
 Each corner was run with `taskset -c 0,1 signoff sim signoff/csc_driver.toml
-prbs --corner NAME` on the RC extraction of today's layout, at commit 11c2f96
+prbs --corner NAME` on the RC extraction of the layout at commit 11c2f96
 (2026-12-20), two corners at a time on two cores. The CPU column is ngspice's
 analysis time of the transient.
 
