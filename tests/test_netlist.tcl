@@ -33,11 +33,11 @@ check mim_top_plate_first {lindex $lines 10} {XCA in out sky130_fd_pr__cap_mim_m
 check ends_line {lindex $lines end} {.ends small}
 
 # REFUSED INPUTS
-check_error unknown_kind {written sizes_unknown_kind.tcl} {unknown device kind 'npn'}
-check_error missing_terminal {written sizes_missing_gate.tcl} {key "gate" not known}
-check_error resistor_width_off_kit {written sizes_odd_width.tcl} {width 3.0 is not one of the kit's widths}
-check_error unknown_arrangement {written sizes_bad_arrangement.tcl} {unknown arrangement 'ladder'}
-check_error missing_sizes_file {written no_such_sizes.tcl} {couldn't read file}
+check_error unknown_kind {written sizes_unknown_kind.tcl} {sizes_unknown_kind.tcl:5: device Q1: unknown device kind 'npn'}
+check_error missing_terminal {written sizes_missing_gate.tcl} {sizes_missing_gate.tcl:5: device M1: no gate}
+check_error resistor_width_off_kit {written sizes_odd_width.tcl} {device R1: width 3.0 is not one of the kit's res_high_po widths}
+check_error unknown_arrangement {written sizes_bad_arrangement.tcl} {device R1: unknown arrangement 'ladder'}
+check_error missing_sizes_file {written no_such_sizes.tcl} {no_such_sizes.tcl: no sizing file}
 
 puts "$passed passed, $failed failed"
 exit [expr {$failed > 0}]
