@@ -6,7 +6,8 @@ NETLISTS = $(CELLS:%=cells/%.spice)
 BUILT_NETLISTS = $(CELLS:%=build/cells/%.spice)
 LAYOUTS = $(CELLS:%=build/layout/%.gds)
 
-.PHONY: all netlists layout gmid gmid_fixture test clean
+.PHONY: all netlists layout kit gmid gmid_fixture test clean
+.DELETE_ON_ERROR:
 
 # The committed netlists are rebuilt only by `make netlists`, so that signoff
 # can compare them with the copies that `make` writes to build/cells.
@@ -14,18 +15,29 @@ all: $(BUILT_NETLISTS) layout
 
 netlists: $(NETLISTS)
 
-cells/%.spice: sizes/%.tcl sizer/netlist.tcl
+cells/%.spice: sizes/%.tcl sizer/netlist.tcl sizer/sizes.tcl
 	tclsh sizer/netlist.tcl $< $@
 
-build/cells/%.spice: sizes/%.tcl sizer/netlist.tcl
+build/cells/%.spice: sizes/%.tcl sizer/netlist.tcl sizer/sizes.tcl
 	mkdir -p build/cells
 	tclsh sizer/netlist.tcl $< $@
 
 layout: $(LAYOUTS)
 
-build/layout/%.gds: sizes/%.tcl $(wildcard layout/*.tcl)
+# The sizing file is checked before Magic starts, and the old layout stays
+# in place until layout/build.tcl has a complete GDS of the cell.
+build/layout/%.gds: sizes/%.tcl sizer/sizes.tcl $(wildcard layout/*.tcl) | kit
+	tclsh sizer/sizes.tcl $<
 	mkdir -p build/layout
 	magic -dnull -noconsole -rcfile $(MAGIC_RC) layout/build.tcl </dev/null
+
+# Magic starts without complaint when its rc file is missing, then writes
+# an empty GDS, so the kit is looked for first.
+kit:
+	@if [ -z "$(PDK_ROOT)" ]; then \
+		echo "PDK_ROOT is not set; it must name the folder that holds sky130A" >&2; exit 1; fi
+	@if [ ! -f "$(MAGIC_RC)" ]; then \
+		echo "no sky130A kit under PDK_ROOT=$(PDK_ROOT): $(MAGIC_RC) is missing" >&2; exit 1; fi
 
 gmid:
 	tclsh gmid/sweep.tcl
