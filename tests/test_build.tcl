@@ -31,7 +31,10 @@ proc refusal {name} {
 }
 
 check sizes_small_accepted {dict get [refusal sizes_small.tcl] cell} small
-check sizes_project_accepted {dict size [dict get [sizes::read_file [file join $root sizes csc_driver.tcl]] devices]} 29
+check sizes_project_accepted {
+    source [file join $root sizes csc_driver.tcl]
+    expr {[sizes::read_file [file join $root sizes csc_driver.tcl]] eq $sizes}
+} 1
 check_error sizes_garbled_line {refusal sizes_garbled_line.tcl} {sizes_garbled_line\.tcl:12: device M11: 'kind' is not a list of field names and values}
 check_error sizes_no_width {refusal sizes_no_width.tcl} {sizes_no_width\.tcl:12: device M11: no width$}
 check_error sizes_negative_width {refusal sizes_negative_width.tcl} {sizes_negative_width\.tcl:12: device M11: width '-7\.0' is not a positive number}
