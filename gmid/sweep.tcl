@@ -394,11 +394,14 @@ proc gmid::main {argv command} {
         }
     }
 
+    foreach corner $corners {
+        check_process $library [dict get $corner process]
+    }
+
     file mkdir [dict get $options -out]
     set jobs [dict create]
     set queue {}
     foreach corner $corners {
-        check_process $library [dict get $corner process]
         foreach device [dict get $options -devices] {
             set name ${device}_[dict get $corner name]
             set folder [file join [dict get $options -work] $name]

@@ -38,6 +38,28 @@ check_error corners_missing_file {gmid::read_corners [case gmid_no_such.toml]} {
 check_error corners_unknown_process {gmid::check_process [gmid::library] nokit} {has no section 'nokit'}
 check corners_known_process {gmid::check_process [gmid::library] ss} {}
 
+# CORNER CHOICE
+# A refused corner stops the sweep before any folder or table is made.
+set refused_run [file join $root build gmid test_refused]
+proc refused_sweep {args} {
+    file delete -force $::refused_run
+    gmid::main [list -out [file join $::refused_run out] -work [file join $::refused_run work] {*}$args] test
+}
+check_error sweep_unknown_corner {refused_sweep -corners {tt nokit}} {no corner nokit in .*csc_driver\.limits\.toml; the corners are tt tt_cold}
+check sweep_unknown_corner_makes_nothing {file exists $refused_run} 0
+check_error sweep_unknown_process {refused_sweep -limits [case gmid_corners_nokit.toml]} {has no section 'nokit'}
+check sweep_unknown_process_makes_nothing {file exists $refused_run} 0
+check sweep_command_refuses_corner {
+    file delete -force $refused_run
+    set status 0
+    try {
+        exec [info nameofexecutable] [file join $root gmid sweep.tcl] -corners nokit -out [file join $refused_run out] -work [file join $refused_run work] 2>@1
+    } trap CHILDSTATUS {output options} {
+        set status [lindex [dict get $options -errorcode] 2]
+    }
+    list $status [regexp {^gmid sweep: no corner nokit in } $output] [regexp {while executing} $output] [file exists $refused_run]
+} {1 1 0 0}
+
 # SWEEP DECK AND LOG
 set corner {name tt process tt temp 27 res {} cap {}}
 set grid {lengths {0.15 0.5} vds {0.05 1.8} vsb {0 0.9} vgs_step 0.02 vgs_max 1.8}
