@@ -16,13 +16,18 @@ proc build_layout {root} {
     file delete -force $staging
     file mkdir $staging
 
-    drc off
-    undo disable
-    load $cell -silent
-    layout::csc_driver $sizes
-    gds write [file join $staging $cell.gds]
-    save [file join $staging $cell]
-    layout::install $staging $out $cell
+    try {
+        drc off
+        undo disable
+        load $cell -silent
+        layout::csc_driver $sizes
+        gds write [file join $staging $cell.gds]
+        save [file join $staging $cell]
+        layout::install $staging $out $cell
+    } on error {message options} {
+        file delete -force $staging
+        return -options $options $message
+    }
 }
 
 set root [file dirname [file dirname [file normalize [info script]]]]

@@ -274,6 +274,36 @@ check netlists_rebuilt_equal {
     list $status [expr {[read_bytes [file join $copy cells csc_driver.spice]] eq [read_bytes [file join $root cells csc_driver.spice]]}]
 } {0 1}
 
+# ONE REAL LAYOUT BUILD
+set copy [project_copy real_layout ""]
+set tools /nonexistent
+set pdk_root [expr {[info exists env(PDK_ROOT)] ? $env(PDK_ROOT) : "unset"}]
+lassign [run_make $copy $pdk_root layout] status output
+check real_layout_built {
+    list $status [layout::gds_structures [file join $copy build layout csc_driver.gds]] \
+        [regexp {^magic\ntech sky130A\n} [read_bytes [file join $copy build layout csc_driver.mag]]] [file exists [file join $copy build layout new]]
+} {0 csc_driver 1 0}
+if {$status} {
+    puts "real_layout: make said: $output"
+}
+
+# Magic without the kit's rc file runs with its own default technology.
+set built [list [read_bytes [file join $copy build layout csc_driver.gds]] [read_bytes [file join $copy build layout csc_driver.mag]]]
+check real_layout_refuses_other_technology {
+    set here [pwd]
+    cd $copy
+    set status 0
+    try {
+        set output [exec magic -dnull -noconsole -rcfile /dev/null layout/build.tcl </dev/null 2>@1]
+    } trap CHILDSTATUS {output options} {
+        set status [lindex [dict get $options -errorcode] 2]
+    } finally {
+        cd $here
+    }
+    list $status [regexp {layout build failed: Magic runs with the technology '[^']*', not sky130A} $output] \
+        [expr {[kept [file join $copy build layout]] eq $built}]
+} {1 1 1}
+
 file delete -force $scratch
 puts "$passed passed, $failed failed"
 exit [expr {$failed > 0}]
