@@ -31,8 +31,8 @@ build/layout/%.gds: sizes/%.tcl sizer/sizes.tcl $(wildcard layout/*.tcl) | kit
 	mkdir -p build/layout
 	magic -dnull -noconsole -rcfile $(MAGIC_RC) layout/build.tcl </dev/null
 
-# Magic starts without complaint when its rc file is missing, then writes
-# an empty GDS, so the kit is looked for first.
+# Without the kit's rc file Magic falls back to its default technology, so
+# the kit is looked for before Magic starts.
 kit:
 	@if [ -z "$(PDK_ROOT)" ]; then \
 		echo "PDK_ROOT is not set; it must name the folder that holds sky130A" >&2; exit 1; fi

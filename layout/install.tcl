@@ -52,8 +52,8 @@ proc layout::install {staging out cell} {
         error "no .mag view of $cell in $staging"
     }
 
-    set kept [lmap view $views {file tail $view}]
-    foreach old [glob -nocomplain -directory $out *.mag] {
+    set kept [list $cell.gds {*}[lmap view $views {file tail $view}]]
+    foreach old [glob -nocomplain -directory $out *.mag *.gds] {
         if {[file tail $old] ni $kept} {
             file delete $old
         }

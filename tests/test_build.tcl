@@ -100,6 +100,7 @@ proc layout_folders {name gds {mag "new mag\n"}} {
     write_file [file join $out csc_driver.gds] "old gds\n"
     write_file [file join $out csc_driver.mag] "old mag\n"
     write_file [file join $out stale.mag] "old mag\n"
+    write_file [file join $out stale.gds] "old gds\n"
     file mkdir $staging
     if {$gds ne "-"} {
         write_file [file join $staging csc_driver.gds] $gds
@@ -118,8 +119,8 @@ set out [layout_folders good $good]
 check install_good {
     layout::install [file join $out new] $out csc_driver
     list [expr {[read_bytes [file join $out csc_driver.gds]] eq $good}] [read_bytes [file join $out csc_driver.mag]] \
-        [file exists [file join $out stale.mag]] [file exists [file join $out new]]
-} [list 1 "new mag\n" 0 0]
+        [file exists [file join $out stale.mag]] [file exists [file join $out stale.gds]] [file exists [file join $out new]]
+} [list 1 "new mag\n" 0 0 0]
 
 set out [layout_folders other_cell [stream {nokit}]]
 check_error install_other_cell {layout::install [file join $out new] $out csc_driver} {holds no cell csc_driver; its cells are \{nokit\}}
