@@ -14,6 +14,23 @@ Driver Using Cascade Swing Compensation in 90 nm CMOS", Section II-B.
     make test       # Tcl tests of the netlist writer and the measurements, numpy cross-checks
     make netlists   # rewrite the committed netlists in cells/ after a sizing change
 
+The netlist and layout steps check the whole sizing file first. A fault
+stops them with its file and line, and the device and field where there
+are any. The layout step also stops before Magic starts when `PDK_ROOT`
+does not hold sky130A's Magic rc file. A failed step leaves the netlists
+and the layout of the last good build in place.
+
+`make gmid` sweeps every corner of `signoff/csc_driver.limits.toml`, which
+gives 22 tables for the 11 corners. A corner that is not in that file
+(`-corners`), or whose process the kit's model library lacks, is refused
+before anything is written. The sweep runs as many ngspice jobs at once as `nproc` reports, each with
+one thread. Under `taskset -c 6` that is one job at a time, and the sweep
+took 377 s, about 17 s per table (run at commit 7a0fd02, 2026-12-20). It
+writes 188 MB under `build/gmid`, nearly all of it the tables, and each
+running job holds up to 14 MB of raw ngspice data until its table is
+written. The last CI run reported 26 s on eight cores. That figure was not
+rerun here, and it is less than an eighth of the one-core time above.
+
 `signoff` is the project's sign-off tool. It is run from the repository root:
 
     signoff run signoff/csc_driver.toml
