@@ -26,34 +26,34 @@ proc read_bytes {path} {
 }
 
 # SIZING FILE CHECKS
-proc refusal {name} {
+proc sized {name} {
     sizes::read_file [case $name]
 }
 
-check sizes_small_accepted {dict get [refusal sizes_small.tcl] cell} small
+check sizes_small_accepted {dict get [sized sizes_small.tcl] cell} small
 check sizes_project_accepted {
     source [file join $root sizes csc_driver.tcl]
     expr {[sizes::read_file [file join $root sizes csc_driver.tcl]] eq $sizes}
 } 1
-check_error sizes_garbled_line {refusal sizes_garbled_line.tcl} {sizes_garbled_line\.tcl:12: device M11: 'kind' is not a list of field names and values}
-check_error sizes_no_width {refusal sizes_no_width.tcl} {sizes_no_width\.tcl:12: device M11: no width$}
-check_error sizes_negative_width {refusal sizes_negative_width.tcl} {sizes_negative_width\.tcl:12: device M11: width '-7\.0' is not a positive number}
-check_error sizes_zero_width {refusal sizes_zero_width.tcl} {sizes_zero_width\.tcl:5: device MA: width '0' is not a positive number}
-check_error sizes_zero_length {refusal sizes_zero_length.tcl} {sizes_zero_length\.tcl:5: device MA: length '0' is not a positive number}
-check_error sizes_zero_fingers {refusal sizes_zero_fingers.tcl} {sizes_zero_fingers\.tcl:5: device MA: fingers '0' is not a positive whole number}
-check_error sizes_fraction_segments {refusal sizes_fraction_segments.tcl} {sizes_fraction_segments\.tcl:7: device RP: segments '1\.5' is not a positive whole number}
-check_error sizes_resistor_width_past {refusal sizes_resistor_width_past.tcl} {sizes_resistor_width_past\.tcl:7: device RP: width 5\.74 is not one of the kit's res_high_po widths}
-check_error sizes_unknown_field {refusal sizes_unknown_field.tcl} {sizes_unknown_field\.tcl:6: device MB: field 'widht' does not belong to a nfet_iso}
-check_error sizes_no_kind {refusal sizes_no_kind.tcl} {sizes_no_kind\.tcl:6: device MB: no kind}
-check_error sizes_unknown_kind {refusal sizes_unknown_kind.tcl} {sizes_unknown_kind\.tcl:5: device Q1: unknown device kind 'npn'}
-check_error sizes_empty_net {refusal sizes_empty_net.tcl} {sizes_empty_net\.tcl:6: device MB: drain '' is not a net name}
-check_error sizes_device_twice {refusal sizes_device_twice.tcl} {sizes_device_twice\.tcl:6: device MA given twice}
-check_error sizes_open_brace {refusal sizes_open_brace.tcl} {sizes_open_brace\.tcl:6: braces do not pair up in this entry}
-check_error sizes_extra_brace {refusal sizes_extra_brace.tcl} {sizes_extra_brace\.tcl:6: braces do not pair up in this entry}
-check_error sizes_no_variable {refusal sizes_no_variable.tcl} {sizes_no_variable\.tcl: sets no variable sizes}
-check_error sizes_command {refusal sizes_command.tcl} {sizes_command\.tcl:1: invalid command name "file"}
+check_error sizes_garbled_line {sized sizes_garbled_line.tcl} {sizes_garbled_line\.tcl:12: device M11: 'kind' is not a list of field names and values}
+check_error sizes_no_width {sized sizes_no_width.tcl} {sizes_no_width\.tcl:12: device M11: no width$}
+check_error sizes_negative_width {sized sizes_negative_width.tcl} {sizes_negative_width\.tcl:12: device M11: width '-7\.0' is not a positive number}
+check_error sizes_zero_width {sized sizes_zero_width.tcl} {sizes_zero_width\.tcl:5: device MA: width '0' is not a positive number}
+check_error sizes_zero_length {sized sizes_zero_length.tcl} {sizes_zero_length\.tcl:5: device MA: length '0' is not a positive number}
+check_error sizes_zero_fingers {sized sizes_zero_fingers.tcl} {sizes_zero_fingers\.tcl:5: device MA: fingers '0' is not a positive whole number}
+check_error sizes_fraction_segments {sized sizes_fraction_segments.tcl} {sizes_fraction_segments\.tcl:7: device RP: segments '1\.5' is not a positive whole number}
+check_error sizes_resistor_width_past {sized sizes_resistor_width_past.tcl} {sizes_resistor_width_past\.tcl:7: device RP: width 5\.74 is not one of the kit's res_high_po widths}
+check_error sizes_unknown_field {sized sizes_unknown_field.tcl} {sizes_unknown_field\.tcl:6: device MB: field 'widht' does not belong to a nfet_iso}
+check_error sizes_no_kind {sized sizes_no_kind.tcl} {sizes_no_kind\.tcl:6: device MB: no kind}
+check_error sizes_unknown_kind {sized sizes_unknown_kind.tcl} {sizes_unknown_kind\.tcl:5: device Q1: unknown device kind 'npn'}
+check_error sizes_empty_net {sized sizes_empty_net.tcl} {sizes_empty_net\.tcl:6: device MB: drain '' is not a net name}
+check_error sizes_device_twice {sized sizes_device_twice.tcl} {sizes_device_twice\.tcl:6: device MA given twice}
+check_error sizes_open_brace {sized sizes_open_brace.tcl} {sizes_open_brace\.tcl:6: braces do not pair up in this entry}
+check_error sizes_extra_brace {sized sizes_extra_brace.tcl} {sizes_extra_brace\.tcl:6: braces do not pair up in this entry}
+check_error sizes_no_variable {sized sizes_no_variable.tcl} {sizes_no_variable\.tcl: sets no variable sizes}
+check_error sizes_command {sized sizes_command.tcl} {sizes_command\.tcl:1: invalid command name "file"}
 check sizes_command_harmless {file exists [case sizes_small.tcl]} 1
-check_error sizes_missing_file {refusal no_such_sizes.tcl} {no_such_sizes\.tcl: no sizing file}
+check_error sizes_missing_file {sized no_such_sizes.tcl} {no_such_sizes\.tcl: no sizing file}
 
 # GDS STREAMS
 proc record {type datatype {payload ""}} {
@@ -143,7 +143,7 @@ check_error install_empty_mag {layout::install [file join $out new] $out csc_dri
 check install_empty_mag_keeps_old {kept $out} [list "old gds\n" "old mag\n"]
 
 # MAKE IN A COPY
-# A stand-in magic records that it was started and fails, so each refusal
+# A stand-in magic records that it was started and fails, so each sized
 # below is seen to come before Magic. The stand-in kit has only the rc file.
 set tools [file join $scratch tools]
 write_file [file join $tools magic] "#!/bin/sh\necho started >> \"\$(pwd)/magic_started\"\nexit 1\n"
