@@ -1,50 +1,57 @@
 namespace eval layout {
     variable ring_width 0.5
     variable tap_layers {p {psd psc} n {nsd nsc}}
+
+    # A ring carries only body current, so its contacts stand apart. Each
+    # cut is its own node in the resistance extraction, and a continuous
+    # row of them made most of the net's resistor pieces.
+    variable tap_pitch 5.0
 }
 
-# RING SEGMENT
-proc layout::ring_segment {kind x0 y0 x1 y1} {
-    variable tap_layers
-    lassign [dict get $tap_layers $kind] diffusion contact
-    rect $diffusion $x0 $y0 $x1 $y1
-    rect li $x0 $y0 $x1 $y1
-    rect m1 $x0 $y0 $x1 $y1
-    if {$x1 - $x0 >= $y1 - $y0} {
-        set mid [expr {($y0 + $y1) / 2.0}]
-        set box [list $x0 [expr {$mid - 0.085}] $x1 [expr {$mid + 0.085}]]
-    } else {
-        set mid [expr {($x0 + $x1) / 2.0}]
-        set box [list [expr {$mid - 0.085}] $y0 [expr {$mid + 0.085}] $y1]
+# contact sites along a side, evenly spread, none at the ends
+proc layout::tap_sites {start end} {
+    variable tap_pitch
+    set count [expr {max(1, int(ceil(($end - $start) / $tap_pitch - 1e-6)))}]
+    set step [expr {($end - $start) / $count}]
+    set sites {}
+    for {set i 0} {$i < $count} {incr i} {
+        lappend sites [grid [expr {$start + ($i + 0.5) * $step}]]
     }
-    rect $contact {*}$box
-    rect mcon {*}$box
+    return $sites
 }
 
-# RING CORNER
-proc layout::ring_corner {kind x0 y0 x1 y1} {
+# one contact cut centred at x y
+proc layout::tap_contact {kind x y} {
     variable tap_layers
-    rect [lindex [dict get $tap_layers $kind] 0] $x0 $y0 $x1 $y1
-    rect li $x0 $y0 $x1 $y1
-    rect m1 $x0 $y0 $x1 $y1
+    set contact [lindex [dict get $tap_layers $kind] 1]
+    rect $contact [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
 }
 
 # GUARD RING
+# Tap diffusion and li all round, with single contacts on each side.
 # Returns the outer box.
 proc layout::guard_ring {kind x0 y0 x1 y1} {
     variable ring_width
+    variable tap_layers
     set w $ring_width
     set ox0 [expr {$x0 - $w}]
     set oy0 [expr {$y0 - $w}]
     set ox1 [expr {$x1 + $w}]
     set oy1 [expr {$y1 + $w}]
-    ring_corner $kind $ox0 $oy0 $x0 $y0
-    ring_corner $kind $x1 $oy0 $ox1 $y0
-    ring_corner $kind $ox0 $y1 $x0 $oy1
-    ring_corner $kind $x1 $y1 $ox1 $oy1
-    ring_segment $kind $x0 $oy0 $x1 $y0
-    ring_segment $kind $x0 $y1 $x1 $oy1
-    ring_segment $kind $ox0 $y0 $x0 $y1
-    ring_segment $kind $x1 $y0 $ox1 $y1
+    set diffusion [lindex [dict get $tap_layers $kind] 0]
+    foreach box [list [list $ox0 $oy0 $ox1 $y0] [list $ox0 $y1 $ox1 $oy1] \
+                     [list $ox0 $y0 $x0 $y1] [list $x1 $y0 $ox1 $y1]] {
+        rect $diffusion {*}$box
+        rect li {*}$box
+    }
+    set half [expr {$w / 2.0}]
+    foreach x [tap_sites $x0 $x1] {
+        tap_contact $kind $x [expr {$y0 - $half}]
+        tap_contact $kind $x [expr {$y1 + $half}]
+    }
+    foreach y [tap_sites $y0 $y1] {
+        tap_contact $kind [expr {$x0 - $half}] $y
+        tap_contact $kind [expr {$x1 + $half}] $y
+    }
     return [list $ox0 $oy0 $ox1 $oy1]
 }

@@ -87,12 +87,22 @@ proc layout::pin {net side x0 y0 x1 y1 current drops} {
                 current $share slots $slots width $width]
 }
 
-# ring pin on the bottom side
+# RING PIN
+# A met2 strap over the bottom side of the ring, tied down at each of its
+# contacts by an mcon, a met1 pad and a via1.
 proc layout::ring_pin {net inner} {
     variable ring_width
     lassign $inner x0 y0 x1 y1
     set pin [list $x0 [expr {$y0 - $ring_width}] $x1 $y0]
-    via_stack m1 m2 {*}$pin
+    set half [expr {$ring_width / 2.0}]
+    set y [expr {$y0 - $half}]
+    rect m2 {*}$pin
+    foreach x [tap_sites $x0 $x1] {
+        set pad [list [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]]
+        rect m1 {*}$pad
+        rect mcon [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
+        via via1 {*}$pad
+    }
     return [pin $net down {*}$pin 0 1]
 }
 
