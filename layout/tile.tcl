@@ -87,25 +87,6 @@ proc layout::pin {net side x0 y0 x1 y1 current drops} {
                 current $share slots $slots width $width]
 }
 
-# RING PIN
-# A met2 strap over the bottom side of the ring, tied down at each of its
-# contacts by an mcon, a met1 pad and a via1.
-proc layout::ring_pin {net inner} {
-    variable ring_width
-    lassign $inner x0 y0 x1 y1
-    set pin [list $x0 [expr {$y0 - $ring_width}] $x1 $y0]
-    set half [expr {$ring_width / 2.0}]
-    set y [expr {$y0 - $half}]
-    rect m2 {*}$pin
-    foreach x [tap_sites $x0 $x1] {
-        set pad [list [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]]
-        rect m1 {*}$pad
-        rect mcon [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
-        via via1 {*}$pad
-    }
-    return [pin $net down {*}$pin 0 1]
-}
-
 # GATE PIN
 # The gate strap is reached at both ends, over the dummies, where no drain
 # drop stands in the way, by drops as wide as the room there allows.
@@ -123,6 +104,27 @@ proc layout::gate_pin {net x0 y0 x1 y1 drain} {
     dict set pin width $width
     dict set pin slots [list [expr {$x0 + $width / 2.0}] [expr {$x1 - $width / 2.0}]]
     return $pin
+}
+
+# GATE ISLAND
+# The gate bar is cut into islands, one over each source strip, that join
+# the two fingers beside it. Each island is fed from the gate strap at its
+# middle. A continuous bar in parallel with the strap made a ladder, which
+# the extracted netlist cannot reduce to a few resistors per finger.
+proc layout::gate_island {x length row bary0 pcy0} {
+    variable sd
+    variable bar_height
+    set x0 [expr {max(0.0, $x - $length)}]
+    set x1 [expr {min($row, $x + $sd + $length)}]
+    set centre [expr {$x + $sd / 2.0}]
+    set room [expr {2.0 * min($centre - $x0, $x1 - $centre) - 0.1}]
+    set cuts [expr {int(($room - 0.17) / 0.34 + 1e-6) + 1}]
+    set half [expr {(0.17 + ($cuts - 1) * 0.34) / 2.0}]
+    set pcy1 [expr {$pcy0 + 0.17}]
+    rect poly $x0 $bary0 $x1 [expr {$bary0 + $bar_height}]
+    rect pc [expr {$centre - $half}] $pcy0 [expr {$centre + $half}] $pcy1
+    rect li [expr {$centre - $half - 0.08}] [expr {$pcy0 - 0.04}] \
+        [expr {$centre + $half + 0.08}] [expr {$pcy1 + 0.04}]
 }
 
 # NFET TILE
@@ -184,9 +186,9 @@ proc layout::nfet_tile {device} {
     set bary0 [expr {$width + $bar_gap}]
     set pcy0 [expr {$width + $pc_gap}]
     set pcy1 [expr {$pcy0 + 0.17}]
-    rect poly 0 $bary0 $row [expr {$bary0 + $bar_height}]
-    rect li 0 $pcy0 $row $pcy1
-    rect pc 0.08 $pcy0 [expr {$row - 0.08}] $pcy1
+    for {set i 0} {$i <= $fingers} {incr i 2} {
+        gate_island [expr {$i * ($sd + $length)}] $length $row $bary0 $pcy0
+    }
 
     # straps
     rect m2 0 $sy0 $row $sy1
@@ -219,7 +221,8 @@ proc layout::nfet_tile {device} {
     set inner [list [expr {$left - $ring_gap}] \
                    [expr {min(-$poly_overhang, $sy0) - $ring_gap}] \
                    [expr {$right + $dummy + $ring_gap}] [expr {$gy1 + $ring_gap}]]
-    set outer [guard_ring p {*}$inner]
+    set isolated [expr {[dict get $device kind] eq "nfet_iso"}]
+    set outer [guard_ring p {*}$inner 1]
     rect li [lindex $inner 0] $pcy0 [lindex $left_li 1] $pcy1
     rect li [lindex $right_li 0] $pcy0 [lindex $inner 2] $pcy1
 
@@ -234,9 +237,9 @@ proc layout::nfet_tile {device} {
     lappend pins [pin [dict get $device source] down 0 $sy0 $row $sy1 $source_current $source_drops]
     lappend pins $drain_pin
     lappend pins [gate_pin [dict get $device gate] $gx0 $gy0 $gx1 $gy1 $drain_pin]
-    lappend pins [ring_pin $body $inner]
+    lappend pins [ring_pin $body $inner 1]
 
-    if {[dict get $device kind] ne "nfet_iso"} {
+    if {!$isolated} {
         return [dict create pins $pins halo $halo_plain]
     }
 
@@ -256,8 +259,8 @@ proc layout::nfet_tile {device} {
         [expr {$wx1 + $nwell_inside}] [expr {$wy1 + $nwell_inside}]
     set ntap [list [expr {$wx0 - $tap_gap}] [expr {$wy0 - $tap_gap}] \
                   [expr {$wx1 + $tap_gap}] [expr {$wy1 + $tap_gap}]]
-    guard_ring n {*}$ntap
-    lappend pins [ring_pin vdd $ntap]
+    guard_ring n {*}$ntap 1
+    lappend pins [ring_pin vdd $ntap 1]
     return [dict create pins $pins halo $halo_iso]
 }
 
