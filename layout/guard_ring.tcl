@@ -2,14 +2,15 @@ namespace eval layout {
     variable ring_width 0.5
     variable tap_layers {p {psd psc} n {nsd nsc}}
 
-    # TAP CONTACTS
-    # The resistance extraction makes a node of every contact cut, and ties
-    # each finger's body to the nearest tap cuts. A transistor ring has a
-    # short row of tap_cuts cuts at every tap_pitch, with an mcon row over
-    # it; a resistor ring has one cut at every resistor_pitch.
-    variable tap_pitch 5.0
-    variable tap_cuts 1
-    variable resistor_pitch 5.0
+    # TAP CONTACT PITCH
+    # The resistance extraction makes a node of every contact cut and ties
+    # each finger's body to the tap cuts above and below it, through 585
+    # ohm a cut. Continuous contact rows made most of the extracted resistor
+    # pieces and most of the prbs bench's time; single cuts at these pitches
+    # trade that against body bias (see the note Driver benches).
+    variable well_pitch 1.0       ;# p-well ring of an isolated nfet
+    variable substrate_pitch 2.0  ;# nfet ring on the substrate, n-well ring
+    variable resistor_pitch 5.0   ;# resistor ring, li only
 }
 
 # sites along a side at no more than the pitch, none at the ends
@@ -23,25 +24,18 @@ proc layout::sites {start end pitch} {
     return $list
 }
 
-# contact region of the given length along x or y, centred at x y
-proc layout::contact_row {layer along x y length} {
-    set a [expr {$length / 2.0}]
-    set b 0.085
-    if {$along eq "y"} {
-        lassign [list $a $b] b a
-    }
-    rect $layer [expr {$x - $a}] [expr {$y - $b}] [expr {$x + $a}] [expr {$y + $b}]
+# one contact cut centred at x y
+proc layout::cut {layer x y} {
+    rect $layer [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
 }
 
 # GUARD RING
-# Tap diffusion and li all round; a transistor ring (metal 1) also has
-# met1 all round. Returns the outer box.
-proc layout::guard_ring {kind x0 y0 x1 y1 {metal 0}} {
+# Tap diffusion and li all round, with single tap cuts at the pitch. With
+# metal, met1 also runs all round and takes an mcon over each tap cut.
+# Returns the outer box.
+proc layout::guard_ring {kind x0 y0 x1 y1 pitch metal} {
     variable ring_width
     variable tap_layers
-    variable tap_pitch
-    variable tap_cuts
-    variable resistor_pitch
     lassign [dict get $tap_layers $kind] diffusion contact
     set w $ring_width
     set half [expr {$w / 2.0}]
@@ -58,46 +52,37 @@ proc layout::guard_ring {kind x0 y0 x1 y1 {metal 0}} {
         }
     }
 
-    if {$metal} {
-        set pitch $tap_pitch
-        set length [expr {0.17 + ($tap_cuts - 1) * 0.34}]
-    } else {
-        set pitch $resistor_pitch
-        set length 0.17
+    set places {}
+    foreach x [sites $x0 $x1 $pitch] {
+        lappend places [list $x [expr {$y0 - $half}]] [list $x [expr {$y1 + $half}]]
     }
-    foreach side [list [list x $x0 $x1 [expr {$y0 - $half}]] [list x $x0 $x1 [expr {$y1 + $half}]] \
-                      [list y $y0 $y1 [expr {$x0 - $half}]] [list y $y0 $y1 [expr {$x1 + $half}]]] {
-        lassign $side along start end across
-        set room [expr {$end - $start - 0.2}]
-        set size [expr {min($length, 0.17 + floor(($room - 0.17) / 0.34 + 1e-6) * 0.34)}]
-        foreach place [sites $start $end $pitch] {
-            set centre [expr {$along eq "x" ? [list $place $across] : [list $across $place]}]
-            contact_row $contact $along {*}$centre $size
-            if {$metal} {
-                contact_row mcon $along {*}$centre $size
-            }
+    foreach y [sites $y0 $y1 $pitch] {
+        lappend places [list [expr {$x0 - $half}] $y] [list [expr {$x1 + $half}] $y]
+    }
+    foreach place $places {
+        cut $contact {*}$place
+        if {$metal} {
+            cut mcon {*}$place
         }
     }
     return [list $ox0 $oy0 $ox1 $oy1]
 }
 
 # RING PIN
-# A met2 strap over the bottom side of the ring, with a via1 at each tap
-# site. A resistor ring's li meets met1 only in pads under these vias.
-proc layout::ring_pin {net inner {metal 0}} {
+# A met2 strap over the bottom side of the ring, with a via1 over each tap
+# cut. A ring without metal gets a met1 pad and an mcon under each via.
+proc layout::ring_pin {net inner pitch metal} {
     variable ring_width
-    variable tap_pitch
-    variable resistor_pitch
     lassign $inner x0 y0 x1 y1
     set pin [list $x0 [expr {$y0 - $ring_width}] $x1 $y0]
     set half [expr {$ring_width / 2.0}]
     set y [expr {$y0 - $half}]
     rect m2 {*}$pin
-    foreach x [sites $x0 $x1 [expr {$metal ? $tap_pitch : $resistor_pitch}]] {
+    foreach x [sites $x0 $x1 $pitch] {
         set pad [list [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]]
         if {!$metal} {
             rect m1 {*}$pad
-            contact_row mcon x $x $y 0.17
+            cut mcon $x $y
         }
         via via1 {*}$pad
     }

@@ -151,6 +151,8 @@ proc layout::nfet_tile {device} {
     variable nwell_outside
     variable pwell_gap
     variable halo_iso
+    variable well_pitch
+    variable substrate_pitch
 
     set width [dict get $device width]
     set length [dict get $device length]
@@ -222,7 +224,8 @@ proc layout::nfet_tile {device} {
                    [expr {min(-$poly_overhang, $sy0) - $ring_gap}] \
                    [expr {$right + $dummy + $ring_gap}] [expr {$gy1 + $ring_gap}]]
     set isolated [expr {[dict get $device kind] eq "nfet_iso"}]
-    set outer [guard_ring p {*}$inner 1]
+    set pitch [expr {$isolated ? $well_pitch : $substrate_pitch}]
+    set outer [guard_ring p {*}$inner $pitch 1]
     rect li [lindex $inner 0] $pcy0 [lindex $left_li 1] $pcy1
     rect li [lindex $right_li 0] $pcy0 [lindex $inner 2] $pcy1
 
@@ -237,7 +240,7 @@ proc layout::nfet_tile {device} {
     lappend pins [pin [dict get $device source] down 0 $sy0 $row $sy1 $source_current $source_drops]
     lappend pins $drain_pin
     lappend pins [gate_pin [dict get $device gate] $gx0 $gy0 $gx1 $gy1 $drain_pin]
-    lappend pins [ring_pin $body $inner 1]
+    lappend pins [ring_pin $body $inner $pitch 1]
 
     if {!$isolated} {
         return [dict create pins $pins halo $halo_plain]
@@ -259,8 +262,8 @@ proc layout::nfet_tile {device} {
         [expr {$wx1 + $nwell_inside}] [expr {$wy1 + $nwell_inside}]
     set ntap [list [expr {$wx0 - $tap_gap}] [expr {$wy0 - $tap_gap}] \
                   [expr {$wx1 + $tap_gap}] [expr {$wy1 + $tap_gap}]]
-    guard_ring n {*}$ntap 1
-    lappend pins [ring_pin vdd $ntap 1]
+    guard_ring n {*}$ntap $substrate_pitch 1
+    lappend pins [ring_pin vdd $ntap $substrate_pitch 1]
     return [dict create pins $pins halo $halo_iso]
 }
 
@@ -273,6 +276,7 @@ proc layout::resistor_tile {device} {
     variable jres
     variable ring_gap
     variable halo_plain
+    variable resistor_pitch
 
     set width [dict get $device width]
     set length [dict get $device length]
@@ -333,8 +337,8 @@ proc layout::resistor_tile {device} {
 
     set inner [list [expr {-$ring_gap - 0.2}] [expr {$low - $ring_gap - 0.1}] \
                    [expr {$total + $ring_gap + 0.2}] [expr {$high + $ring_gap + 0.1}]]
-    guard_ring p {*}$inner
-    lappend pins [ring_pin [dict get $device body] $inner]
+    guard_ring p {*}$inner $resistor_pitch 0
+    lappend pins [ring_pin [dict get $device body] $inner $resistor_pitch 0]
     return [dict create pins $pins halo $halo_plain]
 }
 
