@@ -2,12 +2,13 @@ namespace eval layout {
     variable ring_width 0.5
     variable tap_layers {p {psd psc} n {nsd nsc}}
 
-    # TAP CONTACT PITCH
+    # TAP CUT PITCH
     # The resistance extraction makes a node of every contact cut and ties
-    # each finger's body to the tap cuts above and below it, through 585
-    # ohm a cut. Continuous contact rows made most of the extracted resistor
-    # pieces and most of the prbs bench's time; single cuts at these pitches
-    # trade that against body bias (see the note Driver benches).
+    # each finger's body to the tap cuts above and below it, through 585 ohm
+    # a cut. Continuous contact rows made most of the extracted resistor
+    # pieces and most of the prbs bench's time. Single cuts at these pitches
+    # trade that time against body bias and bandwidth, as measured in the
+    # note Driver benches, Extraction size.
     variable well_pitch 1.0       ;# p-well ring of an isolated nfet
     variable substrate_pitch 2.0  ;# nfet ring on the substrate, n-well ring
     variable resistor_pitch 5.0   ;# resistor ring, li only

@@ -51,3 +51,111 @@ differential input and a 10 mV differential step. The DC slope must agree
 with gain_db within 0.5 dB and have the right sign, and 0.35 over the 10 to 90%
 rise time must agree with bw_ghz within 30%, which is as close as a
 single-pole reading of a multi-pole response can be held.
+
+## Extraction size
+
+The benches simulate the RC extraction of the layout, and the prbs bench's time
+follows the size of its resistor network. Magic's resistance extraction makes
+a node of every contact cut. It ties the body terminal of each finger to the
+tap cuts of its ring directly above and below the finger, through the cut's
+resistance (585 ohm for a p-tap licon in the kit's extraction rules). Two
+structures of the first layout made ladders of such nodes, which the
+reduction to device terminals keeps as dense meshes:
+
+- every guard ring carried continuous tap and mcon rows along all four sides,
+  with a via1 row under the ring pin;
+- the gate bar of each transistor was one poly and li strip with a continuous
+  contact row, fed from the gate strap at every source strip.
+
+The generator now cuts the gate bar into islands, one over each source strip,
+each joining the two fingers beside it and fed from the strap at its middle.
+A ring has tap diffusion and li all round and single tap cuts at a pitch. A
+transistor ring also has met1 all round with an mcon over each tap cut, and
+its met2 pin takes a via1 over each cut on the bottom side. A resistor ring
+keeps li alone, with a met1 pad under each via1 of its pin.
+
+| ring | tap cut pitch |
+|---|---|
+| p-well ring of an isolated nfet | 1 um |
+| nfet ring on the substrate, n-well ring | 2 um |
+| resistor ring | 5 um |
+
+Resistors in the extracted netlist, from `make all` and `signoff extract
+signoff/csc_driver.toml` at commit c0eb369 and at commit cbcc8ec:
+
+| net | c0eb369 | cbcc8ec |
+|---|---|---|
+| vss | 16,712 | 7,369 |
+| z, zb | 2,656, 2,670 | 2,367, 2,033 |
+| x, xb | 1,217, 1,112 | 634, 652 |
+| nt | 919 | 345 |
+| y, yb | 732, 801 | 211, 233 |
+| tail | 559 | 541 |
+| inp, inn | 486, 479 | 117, 120 |
+| all others | 1,085 | 955 |
+| total | 29,428 | 15,577 |
+
+The figures below come from `signoff sim signoff/csc_driver.toml prbs` and
+`... ac` with `--corner` set, on the layout of each commit. The prbs stimulus
+at both commits still drives twice the specified input, so the figures compare
+the layouts and not the specification.
+
+| figure | corner | c0eb369 | cbcc8ec |
+|---|---|---|---|
+| swing_vppd | tt | 3.8547 | 3.8584 |
+| swing_vppd | ss_cold | 3.8886 | 3.8940 |
+| swing_vppd | ff_cold | 4.0924 | 4.0972 |
+| vpair_max (V) | tt | 1.8202 | 1.8202 |
+| vpair_max (V) | ss_cold | 1.8665 | 1.8539 |
+| vpair_max (V) | ff_cold | 1.8976 | 1.8965 |
+| idd_ma | tt | 55.899 | 55.943 |
+| idd_ma | ss_cold | 62.491 | 62.549 |
+| idd_ma | ff_cold | 64.742 | 64.788 |
+| jpoly_max_ua_um | tt | 353.17 | 352.95 |
+| jpoly_max_ua_um | ss_cold | 406.62 | 406.24 |
+| jpoly_max_ua_um | ff_cold | 422.35 | 422.03 |
+| vbody_fwd_max (mV) | tt | 17.4 | 27.2 |
+| vbody_fwd_max (mV) | ss_cold | 22.5 | 34.4 |
+| vbody_fwd_max (mV) | ff_cold | 27.3 | 41.3 |
+| bw_ghz | tt | 2.9911 | 2.9555 |
+| bw_ghz | ss_hot | 2.6279 | 2.5955 |
+| gain_db | ss_hot | 17.696 | 17.693 |
+
+The sparser taps cost body tie strength in this extraction, and three figures
+move past a few mV or 1%:
+
+- vbody_fwd_max rises by 10 to 14 mV, set by a finger of M13 (junction bs),
+  still far under the 0.3 V row;
+- bw_ghz falls by 1.2% at tt and at ss_hot, to 2.596 GHz against the 2.5 GHz
+  row;
+- vpair_max at ss_cold falls by 12.6 mV. At c0eb369 it was set by the
+  drain-to-body pair of an M14 finger, at cbcc8ec by a drain-to-source pair
+  of M14.
+
+The losses come from the rings, not from the gate islands. With continuous
+ring rows the islands kept vbody_fwd_max at 17.3 mV at tt. With the p-well
+pitch at 0.5 um, bw_ghz at ss_hot was 2.601 GHz with the islands and 2.581 GHz
+with a continuous gate bar. The pitches trade CPU time against these figures.
+Each row below is the generator of cbcc8ec with one pitch changed, except the
+last, whose transistor rings keep the rows of c0eb369 and which was not
+committed:
+
+| change | resistors | vbody_fwd_max at tt | bw_ghz at ss_hot |
+|---|---|---|---|
+| none | 15,577 | 27.2 mV | 2.5955 |
+| p-well pitch 2 um | 13,888 | 41.2 mV | not run |
+| p-well pitch 0.5 um | 16,592 | 25.4 mV | 2.6005 |
+| substrate pitch 1 um | 18,360 | not run | 2.6134 |
+| continuous rows on transistor rings | 23,872 | 17.3 mV | not run |
+
+CPU time was measured on a machine shared with other jobs. The prbs deck of
+one layout took 132 s in a `signoff sim` run and 70 s when run again alone
+with ngspice, so only runs made side by side compare.
+Side by side on two cores, ngspice took 117 s of analysis on the tt prbs deck
+of c0eb369 and 81 s on that of cbcc8ec, with 189,680 and 133,405 matrix
+entries after fill-in. In `signoff sim` runs the tt deck took 164 s at
+c0eb369 and 105 s at cbcc8ec, ss_cold 162 s and 105 s, ff_cold 179 s and
+113 s. The target of one CPU-minute per corner is not met. Loading the matrix,
+mostly device evaluation, takes 30 to 40 s of each run whatever the layout.
+Side by side, the continuous-row variant took 171 s against 88 s for the
+p-well pitch of 2 um, so the ring taps hold most of the rest.
