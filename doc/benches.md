@@ -136,17 +136,24 @@ The losses come from the rings, not from the gate islands. With continuous
 ring rows the islands kept vbody_fwd_max at 17.3 mV at tt. With the p-well
 pitch at 0.5 um, bw_ghz at ss_hot was 2.601 GHz with the islands and 2.581 GHz
 with a continuous gate bar. The pitches trade CPU time against these figures.
-Each row below is the generator of cbcc8ec with one pitch changed, except the
-last, whose transistor rings keep the rows of c0eb369 and which was not
-committed:
+Each row below is the generator of cbcc8ec with one change. The last three
+changes were not committed.
 
 | change | resistors | vbody_fwd_max at tt | bw_ghz at ss_hot |
 |---|---|---|---|
 | none | 15,577 | 27.2 mV | 2.5955 |
-| p-well pitch 2 um | 13,888 | 41.2 mV | not run |
+| p-well pitch 2 um | 13,888 | 41.2 mV | 2.5924 |
 | p-well pitch 0.5 um | 16,592 | 25.4 mV | 2.6005 |
-| substrate pitch 1 um | 18,360 | not run | 2.6134 |
+| substrate pitch 1 um | 18,360 | 27.2 mV | 2.6134 |
+| pitch 0.36 um on the rings of M7, M8, MD, MDB | 17,394 | not run | 2.6093 |
+| pitch 0.36 um on the rings of M11, M12 | 20,408 | not run | 2.6192 |
 | continuous rows on transistor rings | 23,872 | 17.3 mV | not run |
+
+The bandwidth thus depends on the body ties of the output devices most, then
+on those of the X-node devices. Holding it at the value of c0eb369 needs close
+to continuous rows on these rings. The CPU time of such a layout was not
+measured; the variant with continuous rows on every transistor ring took
+about twice that of the p-well pitch of 2 um (below).
 
 CPU time was measured on a machine shared with other jobs. The prbs deck of
 one layout took 132 s in a `signoff sim` run and 70 s when run again alone
