@@ -165,4 +165,6 @@ c0eb369 and 105 s at cbcc8ec, ss_cold 162 s and 105 s, ff_cold 179 s and
 113 s. The target of one CPU-minute per corner is not met. Loading the matrix,
 mostly device evaluation, takes 30 to 40 s of each run whatever the layout.
 Side by side, the continuous-row variant took 171 s against 88 s for the
-p-well pitch of 2 um, so the ring taps hold most of the rest.
+p-well pitch of 2 um, so the ring taps hold most of the rest, and the
+substrate pitch of 1 um took 86 s against 73 s for cbcc8ec (matrix entries
+144,826 and 133,405).
