@@ -450,6 +450,78 @@ proc measure::terminal_nets {device} {
     return $nets
 }
 
+# GATE MOVEMENT
+
+# Devices whose drain is on one of the nets in drains, by drain net
+proc measure::devices_on_drains {devices drains} {
+    set found {}
+    foreach net $drains {
+        dict set found $net {}
+    }
+    foreach device $devices {
+        set net [dict get [terminal_nets $device] d]
+        if {$net in $drains} {
+            dict lappend found $net $device
+        }
+    }
+    dict for {net list} $found {
+        if {![llength $list]} {
+            error "no MOS device has its drain on $net"
+        }
+    }
+    return $found
+}
+
+proc measure::gate_columns {devices drains} {
+    set columns {}
+    dict for {net list} [devices_on_drains $devices $drains] {
+        foreach device $list {
+            lappend columns v([dict get $device g])
+        }
+    }
+    return [lsort -unique $columns]
+}
+
+# Largest peak-to-peak of any gate piece between start and stop, for each
+# drain net. An extracted gate is spread over several pieces, one a device.
+proc measure::gate_movement {devices drains waves start stop} {
+    set times [series $waves time]
+    set result {}
+    dict for {net list} [devices_on_drains $devices $drains] {
+        set worst [dict create value -Inf]
+        foreach device $list {
+            set node [dict get $device g]
+            set values [series $waves v($node)]
+            if {[llength $values] != [llength $times]} {
+                error "v($node) holds [llength $values] samples against [llength $times] times"
+            }
+            foreach value $values {
+                if {![string is double -strict $value] || $value != $value} {
+                    error "v($node) holds '$value', not a number"
+                }
+            }
+            set first [value_at $times $values $start]
+            set high $first
+            set low $first
+            set last [locate $times $stop]
+            for {set i [expr {[locate $times $start] + 1}]} {$i <= $last} {incr i} {
+                set value [lindex $values $i]
+                set high [expr {max($high, $value)}]
+                set low [expr {min($low, $value)}]
+            }
+            set final [value_at $times $values $stop]
+            set high [expr {max($high, $final)}]
+            set low [expr {min($low, $final)}]
+            if {$high - $low > [dict get $worst value]} {
+                set worst [dict create value [expr {$high - $low}] device [dict get $device name] node $node \
+                    gate [dict get [terminal_nets $device] g] low $low high $high]
+            }
+        }
+        dict set result $net $worst
+    }
+    return $result
+}
+
 # Each body junction as {label anode cathode}. An nfet whose body is not on
 # the ground net sits in an isolated p-well over a deep n-well at vdd.
 proc measure::junctions {device vdd ground} {

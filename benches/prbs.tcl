@@ -121,7 +121,8 @@ proc prbs::measure_run {folder} {
 
     set pairs [concat [measure::device_pairs $devices] \
         [measure::body_pairs $devices vdd 0] [measure::resistor_pairs $resistors]]
-    set waves [measure::read_waves [file join $folder waves.txt] $pairs [concat v(outp) v(outn) $currents]]
+    set gates [measure::gate_columns $devices {outn outp}]
+    set waves [measure::read_waves [file join $folder waves.txt] $pairs [concat v(outp) v(outn) $currents $gates]]
 
     set times [measure::series $waves time]
     set diff [measure::difference [measure::series $waves v(outp)] [measure::series $waves v(outn)]]
@@ -164,6 +165,10 @@ proc prbs::measure_run {folder} {
         [dict get $body device] [dict get $body junction] [expr {[dict get $body time] * 1e9}]]
     bench::note [format "jpoly_max_ua_um set by %s at %.4g ns" \
         [dict get $poly resistor] [expr {[dict get $poly time] * 1e9}]]
+    dict for {net moving} [measure::gate_movement $devices {outn outp} $waves $start $stop] {
+        bench::note [format "gate of the %s cascode (%s) moves %.4g mV peak to peak at %s" \
+            $net [dict get $moving gate] [expr {[dict get $moving value] * 1e3}] [dict get $moving node]]
+    }
     bench::note "[llength $devices] MOS devices, [llength $resistors] res_high_po segments,\
         [llength [dict get $found others]] other kit devices, [dict get $waves rows] time points"
 }

@@ -36,6 +36,16 @@ proc density {waves} {
     return [list [format %.6g [dict get $worst value]] [dict get $worst resistor]]
 }
 
+proc gates {netlist waves {start 1e-9} {stop 4e-9}} {
+    set devices [devices $netlist]
+    set data [measure::read_waves [case $waves] {} [measure::gate_columns $devices {outn outp}]]
+    set result {}
+    dict for {net moving} [measure::gate_movement $devices {outn outp} $data $start $stop] {
+        lappend result $net [format %.6g [dict get $moving value]] [dict get $moving device]
+    }
+    return $result
+}
+
 # PAIR VOLTAGE
 check pair_just_past_limit {stress one_device.spice pair_past.txt} {1.951 xdut.xm1 gd}
 check pair_just_under_limit {stress one_device.spice pair_under.txt} {1.949 xdut.xm1 gd}
@@ -143,6 +153,36 @@ check netlist_extracted {
     list [lmap device [dict get $found mos] {list [dict get $device name] [dict get $device d] [dict get $device b]}] \
         [lmap resistor [dict get $found resistors] {dict get $resistor key}]
 } {{{xdut.x0 xdut.outn__1 xdut.z__1} {xdut.x1 xdut.z__2 xdut.vss__3}} {{sky130_fd_pr__res_high_po_5p73 l=23.4}}}
+
+# GATE MOVEMENT
+check gates_worst_b_listed_second {gates gates_ab.spice gates_b_worse.txt} {outn 0.02 xdut.xmb outp 0.005 xdut.xmc}
+check gates_worst_b_listed_first {gates gates_ba.spice gates_b_worse.txt} {outn 0.02 xdut.xmb outp 0.005 xdut.xmc}
+check gates_worst_a_listed_first {gates gates_ab.spice gates_a_worse.txt} {outn 0.02 xdut.xma outp 0.005 xdut.xmc}
+check gates_worst_a_listed_second {gates gates_ba.spice gates_a_worse.txt} {outn 0.02 xdut.xma outp 0.005 xdut.xmc}
+check gates_window_takes_later_step {gates gates_ab.spice gates_b_worse.txt 1e-9 5e-9} {outn 0.1 xdut.xmb outp 0.005 xdut.xmc}
+check gates_window_interpolates {gates gates_ab.spice gates_b_worse.txt 1.5e-9 2.5e-9} {outn 0.01 xdut.xmb outp 0.0025 xdut.xmc}
+check gates_columns {measure::gate_columns [devices gates_ab.spice] {outn outp}} {v(xdut.ga) v(xdut.gb) v(xdut.gc)}
+check_error gates_missing_vector {gates gates_ab.spice gates_no_gc.txt} {no column v\(xdut.gc\)}
+check_error gates_vector_not_kept {
+    set devices [devices gates_ab.spice]
+    set data [measure::read_waves [case gates_b_worse.txt] {} {v(xdut.ga) v(xdut.gb)}]
+    measure::gate_movement $devices {outn outp} $data 1e-9 4e-9
+} {v\(xdut.gc\) was not kept}
+check_error gates_garbled_value {
+    set devices [devices gates_ab.spice]
+    set data [dict create series [dict create time {0 1e-9 2e-9} v(xdut.ga) {2.23 2.24 2.23} \
+        v(xdut.gb) {2.23 2,25 2.23} v(xdut.gc) {2.23 2.23 2.23}]]
+    measure::gate_movement $devices {outn outp} $data 0 2e-9
+} {v\(xdut.gb\) holds '2,25'}
+check_error gates_short_vector {
+    set devices [devices gates_ab.spice]
+    set data [dict create series [dict create time {0 1e-9 2e-9} v(xdut.ga) {2.23 2.24 2.23} \
+        v(xdut.gb) {2.23 2.25} v(xdut.gc) {2.23 2.23 2.23}]]
+    measure::gate_movement $devices {outn outp} $data 0 2e-9
+} {v\(xdut.gb\) holds 2 samples}
+check_error gates_garbled_file {gates gates_ab.spice gates_garbled.txt} {not a row of finite numbers}
+check_error gates_no_device_on_outp {measure::gate_columns [devices gates_outn_only.spice] {outn outp}} {no MOS device has its drain on outp}
+check_error gates_window_outside {gates gates_ab.spice gates_b_worse.txt 1e-9 6e-9} {outside the run}
 
 # SWING
 
