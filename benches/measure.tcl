@@ -484,7 +484,10 @@ proc measure::gate_columns {devices drains} {
 
 # Largest peak-to-peak of any gate piece between start and stop, for each
 # drain net. An extracted gate is spread over several pieces, one a device.
-proc measure::gate_movement {devices drains waves start stop} {
+# The pieces also carry the gate current of each edge through their own poly,
+# so samples, if given, are times between edges (the bit centres) at which
+# the largest peak-to-peak is taken again, as settled.
+proc measure::gate_movement {devices drains waves start stop {samples {}}} {
     set times [series $waves time]
     set result {}
     dict for {net list} [devices_on_drains $devices $drains] {
@@ -513,8 +516,17 @@ proc measure::gate_movement {devices drains waves start stop} {
             set high [expr {max($high, $final)}]
             set low [expr {min($low, $final)}]
             if {$high - $low > [dict get $worst value]} {
-                set worst [dict create value [expr {$high - $low}] device [dict get $device name] node $node \
-                    gate [dict get [terminal_nets $device] g] low $low high $high]
+                dict set worst value [expr {$high - $low}]
+                dict set worst device [dict get $device name]
+                dict set worst node $node
+                dict set worst gate [dict get [terminal_nets $device] g]
+            }
+            if {[llength $samples]} {
+                set levels [lmap t $samples {value_at $times $values $t}]
+                set spread [expr {[tcl::mathfunc::max {*}$levels] - [tcl::mathfunc::min {*}$levels]}]
+                if {![dict exists $worst settled] || $spread > [dict get $worst settled]} {
+                    dict set worst settled $spread
+                }
             }
         }
         dict set result $net $worst

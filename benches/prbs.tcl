@@ -165,9 +165,14 @@ proc prbs::measure_run {folder} {
         [dict get $body device] [dict get $body junction] [expr {[dict get $body time] * 1e9}]]
     bench::note [format "jpoly_max_ua_um set by %s at %.4g ns" \
         [dict get $poly resistor] [expr {[dict get $poly time] * 1e9}]]
-    dict for {net moving} [measure::gate_movement $devices {outn outp} $waves $start $stop] {
-        bench::note [format "gate of the %s cascode (%s) moves %.4g mV peak to peak at %s" \
-            $net [dict get $moving gate] [expr {[dict get $moving value] * 1e3}] [dict get $moving node]]
+    set centres {}
+    for {set k 0} {$k < $length} {incr k} {
+        lappend centres [expr {$start + ($k + 0.5) * [dict get $timing period] + [dict get $swing delay]}]
+    }
+    dict for {net moving} [measure::gate_movement $devices {outn outp} $waves $start $stop $centres] {
+        bench::note [format "gate of the %s cascode (%s) moves %.4g mV peak to peak at %s, %.4g mV at the bit centres" \
+            $net [dict get $moving gate] [expr {[dict get $moving value] * 1e3}] [dict get $moving node] \
+            [expr {[dict get $moving settled] * 1e3}]]
     }
     bench::note "[llength $devices] MOS devices, [llength $resistors] res_high_po segments,\
         [llength [dict get $found others]] other kit devices, [dict get $waves rows] time points"

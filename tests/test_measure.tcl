@@ -162,6 +162,26 @@ check gates_worst_a_listed_second {gates gates_ba.spice gates_a_worse.txt} {outn
 check gates_window_takes_later_step {gates gates_ab.spice gates_b_worse.txt 1e-9 5e-9} {outn 0.1 xdut.xmb outp 0.005 xdut.xmc}
 check gates_window_interpolates {gates gates_ab.spice gates_b_worse.txt 1.5e-9 2.5e-9} {outn 0.01 xdut.xmb outp 0.0025 xdut.xmc}
 check gates_columns {measure::gate_columns [devices gates_ab.spice] {outn outp}} {v(xdut.ga) v(xdut.gb) v(xdut.gc)}
+proc settled {netlist waves samples} {
+    set devices [devices $netlist]
+    set data [measure::read_waves [case $waves] {} [measure::gate_columns $devices {outn outp}]]
+    set result {}
+    dict for {net moving} [measure::gate_movement $devices {outn outp} $data 1e-9 4e-9 $samples] {
+        lappend result $net [format %.6g [dict get $moving settled]]
+    }
+    return $result
+}
+check gates_settled_b_listed_second {settled gates_ab.spice gates_b_worse.txt {1.5e-9 2e-9 3e-9}} {outn 0.02 outp 0.005}
+check gates_settled_b_listed_first {settled gates_ba.spice gates_b_worse.txt {1.5e-9 2e-9 3e-9}} {outn 0.02 outp 0.005}
+check gates_settled_a_listed_first {settled gates_ab.spice gates_a_worse.txt {1.5e-9 2e-9 3e-9}} {outn 0.02 outp 0.005}
+check gates_settled_a_listed_second {settled gates_ba.spice gates_a_worse.txt {1.5e-9 2e-9 3e-9}} {outn 0.02 outp 0.005}
+check gates_settled_between_samples {settled gates_ab.spice gates_b_worse.txt {1.5e-9 3e-9}} {outn 0.01 outp 0.0025}
+check gates_settled_without_samples {
+    set devices [devices gates_ab.spice]
+    set data [measure::read_waves [case gates_b_worse.txt] {} [measure::gate_columns $devices {outn outp}]]
+    dict exists [measure::gate_movement $devices {outn outp} $data 1e-9 4e-9] outn settled
+} 0
+check_error gates_settled_sample_outside {settled gates_ab.spice gates_b_worse.txt {1.5e-9 7e-9}} {outside the run}
 check_error gates_missing_vector {gates gates_ab.spice gates_no_gc.txt} {no column v\(xdut.gc\)}
 check_error gates_vector_not_kept {
     set devices [devices gates_ab.spice]
