@@ -134,13 +134,67 @@ one device lag the falling rail. It stands in the pending list.
 
 ## Fixed-gate level
 
-The fixed-gate rule holds Y at the highest level that keeps M13 saturated at
-the bottom of the swing, Y = OUT_min + VGS13(41 mA) - VDSAT13. From
-`studies/levels/fixed_gate.sp` at tt, VGS13 at 41 mA is 1.189 V and the BSIM
-VDSAT is 0.223 V, so with OUT_min = 1.25 V the level is 2.216 V. The
-y_node_fixed fault ties the gates of M13 and M14 to a res_high_po divider of
-VDD at this level. In the sign-off run of commit e466608 the fault raised the
-worst vpair_max only from 1.898 V to 1.928 V (ss_cold), so at this swing the
-fixed gate still holds the stress row and the fault is a listed miss. An
-earlier layout of the same circuit gave 1.961 V under the fault and was
-caught, which shows how thin the difference is near 3.6 Vppd.
+The y_node_fixed fault replaces the CSC gate drive of M13 and M14 by a fixed
+level, and the stress row must then fail. The level follows the fixed-gate
+rule, the highest gate level that keeps M13 saturated at the bottom of the
+swing:
+
+    Y = OUT_min + VGS13(I_max) - VDSAT13
+
+OUT_min and I_max are taken from the DC transfer of the schematic at the
+largest input that the specified 0.5 Vppd PRBS gives, +0.25 V differential
+with 100 ohm loads to VDD. The longest runs of the pattern settle close to
+this level, and the DC point does not depend on the PRBS stimulus or on the
+fault itself, where the output undershoots by a different amount after each
+edge. VGS13 and VDSAT13 are M13's own BSIM operating point at that current.
+`studies/levels/corners.tcl` runs one ngspice process per corner of the
+locked specification and writes `studies/levels/corners.txt`. The table is
+from that script at commit 1089160 (2026-12-20).
+
+| corner | OUT_min (V) | I_max (mA) | VGS13 (V) | VDSAT13 (V) | Y rule (V) | CSC Y, top to bottom (V) |
+|---|---|---|---|---|---|---|
+| tt | 1.411 | 37.8 | 1.130 | 0.212 | 2.329 | 2.302 to 1.551 |
+| tt_cold | 1.408 | 41.7 | 1.139 | 0.165 | 2.382 | 2.324 to 1.546 |
+| tt_hot | 1.377 | 35.2 | 1.121 | 0.268 | 2.229 | 2.271 to 1.569 |
+| ss_cold | 1.365 | 42.7 | 1.217 | 0.193 | 2.389 | 2.345 to 1.600 |
+| ss_hot | 1.354 | 35.7 | 1.179 | 0.292 | 2.241 | 2.279 to 1.590 |
+| ff_cold | 1.474 | 40.3 | 1.033 | 0.127 | 2.380 | 2.266 to 1.560 |
+| ff_hot | 1.539 | 32.2 | 1.039 | 0.250 | 2.328 | 2.240 to 1.610 |
+| sf_cold | 1.517 | 34.0 | 1.029 | 0.152 | 2.394 | 2.298 to 1.343 |
+| sf_hot | 1.410 | 39.8 | 1.134 | 0.280 | 2.264 | 2.314 to 1.736 |
+| fs_cold | 1.424 | 35.7 | 1.123 | 0.154 | 2.392 | 2.286 to 1.370 |
+| fs_hot | 1.300 | 42.2 | 1.251 | 0.296 | 2.254 | 2.320 to 1.776 |
+
+A fixed level must keep M13 saturated at every corner, so the fault uses the
+lowest, 2.229 V at tt_hot. It is set to 2.23 V. The earlier 2.216 V came from
+the plan's 41 mA and an OUT_min of 1.25 V, which this driver does not reach at
+0.5 Vppd input.
+
+### Bias of the fixed gate
+
+Each gate gets its own bias, so that M13 and M14 do not kick each other
+through a shared node. The gate is kicked at each edge through Cgd of M13,
+as OUT moves by 2 V or more, and through Cgs, as Z moves by about 1.3 V. M13
+is 252 um wide and has 210 fF of gate capacitance at the bottom of the swing
+(ngspice operating point at tt), most of it to the source, besides the drain
+overlap. With the gate held by an ideal source at 2.23 V on the schematic at
+tt, the integrated gate current spans 400 fC over the PRBS at 0.5 Vppd input
+and 540 fC at 1.0 Vppd, so at least 20 pF is needed per gate for 20 mV.
+
+- A source follower would have to sink the edge current of several mA, which
+  the supply budget does not allow, so the gate is held by decoupling.
+- A slow divider lets the node settle at the mean of the two states, where
+  each edge moves it by Q/C. A divider that recovers within a bit would move
+  it by 2Q/C.
+- The divider is a res_high_po of 2.85 um in three equal-width segments,
+  1.45 kohm from VDD and 3.02 kohm to VSS at tt. It draws 0.74 mA and has a
+  Thevenin resistance of 0.98 kohm. The segments are nearly alike, so the
+  ratio moves little with the resistor corner.
+- Sixteen MIM capacitors of 38 x 38 um, about 47 pF at tt and 41 pF at the
+  low capacitor corner, hold each gate. The KLayout deck refuses a MIM
+  capacitor that is wider than 40 um both ways (capm.6). The time constant
+  is about 45 ns.
+
+On the schematic with 1.0 Vppd input the node moves 16 mV at ff_cold, against
+27 mV with ten capacitors. The figures on the extraction follow with the
+fault's sign-off runs.
