@@ -190,11 +190,13 @@ and 540 fC at 1.0 Vppd, so at least 20 pF is needed per gate for 20 mV.
   1.45 kohm from VDD and 3.02 kohm to VSS at tt. It draws 0.74 mA and has a
   Thevenin resistance of 0.98 kohm. The segments are nearly alike, so the
   ratio moves little with the resistor corner.
-- Sixteen MIM capacitors of 38 x 38 um, about 47 pF at tt and 41 pF at the
-  low capacitor corner, hold each gate. The KLayout deck refuses a MIM
+- Twenty-four MIM capacitors of 38 x 38 um, about 70 pF at tt and 62 pF at
+  the low capacitor corner, hold each gate. The KLayout deck refuses a MIM
   capacitor that is wider than 40 um both ways (capm.6). The time constant
-  is about 45 ns.
+  is about 70 ns.
 
-On the schematic with 1.0 Vppd input the node moves 16 mV at ff_cold, against
-27 mV with ten capacitors. The figures on the extraction follow with the
-fault's sign-off runs.
+Sixteen capacitors per gate were tried first. On the extraction they held the
+gate within 17.6 mV at the bit centres at 0.5 Vppd input (tt_hot) and within
+19.8 mV at 1.0 Vppd (ff_cold), too close to 20 mV, so the count was raised to
+twenty-four. The bias adds about 130,000 um2 to the fault's layout, which
+is 280,000 um2 in all.
