@@ -472,28 +472,54 @@ proc measure::devices_on_drains {devices drains} {
     return $found
 }
 
-proc measure::gate_columns {devices drains} {
-    set columns {}
+# The net of a node, without the instance prefix and the NET__ piece suffix
+proc measure::piece_net {node} {
+    regsub {__.*$} [lindex [split $node .] end] "" net
+    return $net
+}
+
+# Every piece of the gate nets of the devices on each drain net: their gate
+# nodes and those of nodes that lie on the same nets
+proc measure::gate_pieces {devices drains {nodes {}}} {
+    set pieces {}
     dict for {net list} [devices_on_drains $devices $drains] {
+        set found {}
+        set gates {}
         foreach device $list {
-            lappend columns v([dict get $device g])
+            dict set found [dict get $device g] [dict get $device name]
+            lappend gates [piece_net [dict get $device g]]
+        }
+        foreach node $nodes {
+            if {[piece_net $node] in $gates && ![dict exists $found $node]} {
+                dict set found $node ""
+            }
+        }
+        dict set pieces $net $found
+    }
+    return $pieces
+}
+
+proc measure::gate_columns {devices drains {nodes {}}} {
+    set columns {}
+    dict for {net found} [gate_pieces $devices $drains $nodes] {
+        foreach node [dict keys $found] {
+            lappend columns v($node)
         }
     }
     return [lsort -unique $columns]
 }
 
 # Largest peak-to-peak of any gate piece between start and stop, for each
-# drain net. An extracted gate is spread over several pieces, one a device.
-# The pieces also carry the gate current of each edge through their own poly,
-# so samples, if given, are times between edges (the bit centres) at which
-# the largest peak-to-peak is taken again, as settled.
-proc measure::gate_movement {devices drains waves start stop {samples {}}} {
+# drain net. Every piece carries edge current through its own poly and the
+# gate route, so samples, if given, are times between edges (the bit centres)
+# at which the largest (settled) and the least (quiet) peak-to-peak of any
+# piece are taken as well. The quietest piece is often the bias node.
+proc measure::gate_movement {devices drains waves start stop {samples {}} {nodes {}}} {
     set times [series $waves time]
     set result {}
-    dict for {net list} [devices_on_drains $devices $drains] {
+    dict for {net found} [gate_pieces $devices $drains $nodes] {
         set worst [dict create value -Inf]
-        foreach device $list {
-            set node [dict get $device g]
+        dict for {node device} $found {
             set values [series $waves v($node)]
             if {[llength $values] != [llength $times]} {
                 error "v($node) holds [llength $values] samples against [llength $times] times"
@@ -515,17 +541,22 @@ proc measure::gate_movement {devices drains waves start stop {samples {}}} {
             set final [value_at $times $values $stop]
             set high [expr {max($high, $final)}]
             set low [expr {min($low, $final)}]
-            if {$high - $low > [dict get $worst value]} {
-                dict set worst value [expr {$high - $low}]
-                dict set worst device [dict get $device name]
+            set spread [expr {$high - $low}]
+            if {$spread > [dict get $worst value]} {
+                dict set worst value $spread
+                dict set worst device $device
                 dict set worst node $node
-                dict set worst gate [dict get [terminal_nets $device] g]
+                dict set worst gate [piece_net $node]
             }
             if {[llength $samples]} {
                 set levels [lmap t $samples {value_at $times $values $t}]
                 set spread [expr {[tcl::mathfunc::max {*}$levels] - [tcl::mathfunc::min {*}$levels]}]
                 if {![dict exists $worst settled] || $spread > [dict get $worst settled]} {
                     dict set worst settled $spread
+                }
+                if {![dict exists $worst quiet] || $spread < [dict get $worst quiet]} {
+                    dict set worst quiet $spread
+                    dict set worst quiet_node $node
                 }
             }
         }

@@ -121,7 +121,7 @@ proc prbs::measure_run {folder} {
 
     set pairs [concat [measure::device_pairs $devices] \
         [measure::body_pairs $devices vdd 0] [measure::resistor_pairs $resistors]]
-    set gates [measure::gate_columns $devices {outn outp}]
+    set gates [measure::gate_columns $devices {outn outp} [bench::saved_nodes $found]]
     set waves [measure::read_waves [file join $folder waves.txt] $pairs [concat v(outp) v(outn) $currents $gates]]
 
     set times [measure::series $waves time]
@@ -169,10 +169,12 @@ proc prbs::measure_run {folder} {
     for {set k 0} {$k < $length} {incr k} {
         lappend centres [expr {$start + ($k + 0.5) * [dict get $timing period] + [dict get $swing delay]}]
     }
-    dict for {net moving} [measure::gate_movement $devices {outn outp} $waves $start $stop $centres] {
-        bench::note [format "gate of the %s cascode (%s) moves %.4g mV peak to peak at %s, %.4g mV at the bit centres" \
-            $net [dict get $moving gate] [expr {[dict get $moving value] * 1e3}] [dict get $moving node] \
-            [expr {[dict get $moving settled] * 1e3}]]
+    set moving [measure::gate_movement $devices {outn outp} $waves $start $stop $centres [bench::saved_nodes $found]]
+    dict for {net gate} $moving {
+        bench::note [format "gate of the %s cascode (%s) moves %.4g mV peak to peak at %s, %.4g mV at the bit centres,\
+            %.4g mV there at its quietest piece %s" $net [dict get $gate gate] [expr {[dict get $gate value] * 1e3}] \
+            [dict get $gate node] [expr {[dict get $gate settled] * 1e3}] [expr {[dict get $gate quiet] * 1e3}] \
+            [dict get $gate quiet_node]]
     }
     bench::note "[llength $devices] MOS devices, [llength $resistors] res_high_po segments,\
         [llength [dict get $found others]] other kit devices, [dict get $waves rows] time points"

@@ -182,6 +182,24 @@ check gates_settled_without_samples {
     dict exists [measure::gate_movement $devices {outn outp} $data 1e-9 4e-9] outn settled
 } 0
 check_error gates_settled_sample_outside {settled gates_ab.spice gates_b_worse.txt {1.5e-9 7e-9}} {outside the run}
+proc quiet {netlist nodes} {
+    set devices [devices $netlist]
+    set data [measure::read_waves [case gates_pieces.txt] {} [measure::gate_columns $devices {outn outp} $nodes]]
+    set result {}
+    dict for {net moving} [measure::gate_movement $devices {outn outp} $data 1e-9 4e-9 {1.5e-9 2e-9 3e-9} $nodes] {
+        lappend result $net [format %.6g [dict get $moving quiet]] [dict get $moving quiet_node] \
+            [format %.6g [dict get $moving value]]
+    }
+    return $result
+}
+check gates_piece_columns {
+    measure::gate_columns [devices gates_ab.spice] {outn outp} {xdut.nd xdut.gb__1 xdut.ga__2}
+} {v(xdut.ga) v(xdut.ga__2) v(xdut.gb) v(xdut.gb__1) v(xdut.gc)}
+check gates_quiet_listed_first {quiet gates_ab.spice {xdut.ga__2 xdut.gb__1 xdut.nd}} {outn 0.003 xdut.ga__2 0.02 outp 0.005 xdut.gc 0.005}
+check gates_quiet_listed_second {quiet gates_ab.spice {xdut.nd xdut.gb__1 xdut.ga__2}} {outn 0.003 xdut.ga__2 0.02 outp 0.005 xdut.gc 0.005}
+check gates_quiet_devices_reversed {quiet gates_ba.spice {xdut.gb__1 xdut.ga__2}} {outn 0.003 xdut.ga__2 0.02 outp 0.005 xdut.gc 0.005}
+check gates_quiet_device_piece {quiet gates_ab.spice {xdut.nd}} {outn 0.019 xdut.ga 0.02 outp 0.005 xdut.gc 0.005}
+check piece_net_names {lmap node {xdut.yfixb__a_4714_68252t45 xdut.y outn xdut.x1.n__3} {measure::piece_net $node}} {yfixb y outn n}
 check_error gates_missing_vector {gates gates_ab.spice gates_no_gc.txt} {no column v\(xdut.gc\)}
 check_error gates_vector_not_kept {
     set devices [devices gates_ab.spice]
