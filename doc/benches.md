@@ -25,13 +25,15 @@ of every MOS device and both ends of every res_high_po segment, and measures:
   which a one-segment operating point under the same corner header gives.
 
 It also prints, as info lines, how far the gates of M13 and M14 (the devices
-whose drains are outn and outp) move over the measured window. The first
-figure is the largest peak-to-peak of any gate piece. On the extraction every
-finger's piece carries its share of the edge current through its own poly and
-the gate strap, so this figure holds spikes of a few hundred mV during edges
-even when the gate is held stiff. The second figure is the largest spread of
-any piece sampled at the bit centres, which shows the level between edges. In
-the normal driver both show the CSC movement of Y and Y'.
+whose drains are outn and outp) move over the measured window. A gate net's
+pieces are the gate nodes of those devices and every saved node on the same
+net. The first figure is the largest peak-to-peak of any piece. On the
+extraction every finger's piece carries its share of the edge current through
+its own poly and the gate route, so this figure holds spikes of a few hundred
+mV during edges even when the gate is held stiff. The second figure is the largest spread of
+any piece sampled at the bit centres, and the third the least, with the piece
+that gives it. The quietest piece is often the node where the gate is biased.
+In the normal driver all three show the CSC movement of Y and Y'.
 
 The powerup bench runs eight cases: VDD first with 1 us and 10 ns ramps, vcore
 first, ibias open, power-down with VDD first and with vcore first, both inputs

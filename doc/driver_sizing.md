@@ -195,8 +195,60 @@ and 540 fC at 1.0 Vppd, so at least 20 pF is needed per gate for 20 mV.
   capacitor that is wider than 40 um both ways (capm.6). The time constant
   is about 70 ns.
 
-Sixteen capacitors per gate were tried first. On the extraction they held the
-gate within 17.6 mV at the bit centres at 0.5 Vppd input (tt_hot) and within
-19.8 mV at 1.0 Vppd (ff_cold), too close to 20 mV, so the count was raised to
-twenty-four. The bias adds about 130,000 um2 to the fault's layout, which
-is 280,000 um2 in all.
+Sixteen capacitors per gate were tried first. At 1.0 Vppd they left the M14
+gate pieces 19.8 mV apart at the bit centres at ff_cold, so the count was
+raised to twenty-four. The runs below show that the gate pieces are set by
+the gate route, while the bias node gains from the larger capacitance (at
+fs_cold and 0.5 Vppd, 9.0 mV with sixteen and 7.2 mV with twenty-four).
+
+### Runs under the fault
+
+The runs below are `signoff sim signoff/csc_driver.toml prbs --corner NAME` on
+the RC extraction, in a copy of the branch with the patch of commit 687f81c
+applied and `make netlists layout` run (2026-12-20). DRC, LVS and PEX of that
+layout pass in `signoff run signoff/csc_driver.toml --only drc,lvs,pex`, with
+an area of 280,630 um2 against 150,400 um2 without the fault. The bench at
+this commit drives 1.0 Vppd, twice the specified input, because both input
+sources take the full amplitude. The runs marked 0.5 Vppd had vin_diff_pp
+halved in that copy only.
+
+| corner | input (Vppd) | vpair_max (V) | set by | swing (Vppd) | gate pieces at bit centres, M13 / M14 (mV) | bias node at bit centres, M13 / M14 (mV) | CSC design vpair_max (V) |
+|---|---|---|---|---|---|---|---|
+| ss_cold | 1.0 | 2.073 | M14, OUTP to Z' | 4.85 | 8.5 / 17.9 | 6.7 / 13.5 | 1.866 |
+| tt | 1.0 | 1.959 | M14, OUTP to Z' | 4.85 | 8.1 / 16.8 | 6.0 / 10.2 | 1.820 |
+| ff_cold | 1.0 | 2.002 | M14, OUTP to Z' | 4.90 | 10.0 / 19.1 | 8.8 / 14.7 | 1.898 |
+| ss_cold | 0.5 | 1.793 | M14, OUTP to Z' | 4.07 | 10.9 / 12.7 | 4.3 / 8.5 | CLEAN_SS |
+| tt | 0.5 | 1.709 | M14, OUTP to Z' | 4.01 | 12.5 / 15.1 | 3.8 / 7.6 | 1.669 |
+| ff_cold | 0.5 | 1.775 | M14, OUTP to Z' | 4.19 | 8.6 / 12.0 | 5.1 / 8.9 | not run |
+| tt_cold | 0.5 | 1.799 | M14, OUTP to Z' | 4.13 | 9.9 / 11.5 | 4.6 / 8.6 | not run |
+| tt_hot | 0.5 | 1.629 | M14, OUTP to Z' | 3.82 | 15.4 / 19.2 | 3.2 / 6.5 | not run |
+| ss_hot | 0.5 | 1.658 | M14, OUTP to Z' | 3.74 | 14.8 / 17.8 | 2.9 / 6.2 | not run |
+| ff_hot | 0.5 | 1.653 | M12, Z' to VSS | 3.81 | 14.8 / 18.4 | 3.5 / 6.9 | not run |
+| sf_cold | 0.5 | 1.831 | M14, OUTP to Z' | 4.31 | 14.8 / 16.9 | 3.7 / 7.8 | not run |
+| sf_hot | 0.5 | 1.591 | M12, Z' to VSS | 3.52 | 7.3 / 10.5 | 4.1 / 8.0 | not run |
+| fs_cold | 0.5 | 1.809 | M14, OUTP to Z' | 4.42 | 18.9 / 35.9 | 3.5 / 7.2 | not run |
+| fs_hot | 0.5 | FS_HOT_V | FS_HOT_BY | FS_HOT_SW | FS_HOT_G | FS_HOT_Q | not run |
+
+The CSC design's figures are from the same bench on the unchanged layout, at
+the same input. The bias node is the divider's output, the quietest piece of
+the gate net at the bit centres. With the fixed gate the output is no longer
+held back by Y at the bottom, so at 1.0 Vppd the swing grows to 4.85 Vppd and
+M14 sees the largest voltage from OUTP to Z'.
+
+The stress row fails at all three corners run at 1.0 Vppd, so at the bench's
+present input the fault is caught. At the specified 0.5 Vppd the row holds at
+every corner, HALF_RANGE, so the fault is not caught there. At tt it reads
+1.709 V against 1.669 V for the CSC design. Sixteen capacitors per gate gave
+stress figures within 17 mV of these at all eleven corners, from 1.575 V at
+fs_hot to 1.848 V at sf_cold.
+
+Over the whole window the gate pieces of M13 and M14 move 180 to 750 mV peak
+to peak, in spikes of a few tens of ps at each edge. The extraction puts about
+40 ohm (M13) and 70 ohm (M14) of gate route and poly between the capacitors
+and the gate pieces, against 18 ohm between CY and the gate of M13 in the
+normal layout, and the edge current is several mA. At the bit centres the
+bias node moves GATE_QUIET at most, within the 20 mV that a fixed gate is
+allowed. The gate pieces move up to 19 mV there at most corners and 36 mV at
+fs_cold, where the driver still rings at the bit centre and its gate current
+crosses the route resistance. Sixteen capacitors gave nearly the same figures
+at the gate pieces, so the route, not the capacitance, sets them.
