@@ -135,9 +135,9 @@ one device lag the falling rail. It stands in the pending list.
 ## Fixed-gate level
 
 The y_node_fixed fault replaces the CSC gate drive of M13 and M14 by a fixed
-level, and the stress row must then fail. The level follows the fixed-gate
-rule, the highest gate level that keeps M13 saturated at the bottom of the
-swing:
+level, under which signoff expects the stress row to fail. The level follows
+the fixed-gate rule, the highest gate level that keeps M13 saturated at the
+bottom of the swing:
 
     Y = OUT_min + VGS13(I_max) - VDSAT13
 
@@ -217,7 +217,7 @@ halved in that copy only.
 | ss_cold | 1.0 | 2.073 | M14, OUTP to Z' | 4.85 | 8.5 / 17.9 | 6.7 / 13.5 | 1.866 |
 | tt | 1.0 | 1.959 | M14, OUTP to Z' | 4.85 | 8.1 / 16.8 | 6.0 / 10.2 | 1.820 |
 | ff_cold | 1.0 | 2.002 | M14, OUTP to Z' | 4.90 | 10.0 / 19.1 | 8.8 / 14.7 | 1.898 |
-| ss_cold | 0.5 | 1.793 | M14, OUTP to Z' | 4.07 | 10.9 / 12.7 | 4.3 / 8.5 | CLEAN_SS |
+| ss_cold | 0.5 | 1.793 | M14, OUTP to Z' | 4.07 | 10.9 / 12.7 | 4.3 / 8.5 | 1.668 |
 | tt | 0.5 | 1.709 | M14, OUTP to Z' | 4.01 | 12.5 / 15.1 | 3.8 / 7.6 | 1.669 |
 | ff_cold | 0.5 | 1.775 | M14, OUTP to Z' | 4.19 | 8.6 / 12.0 | 5.1 / 8.9 | not run |
 | tt_cold | 0.5 | 1.799 | M14, OUTP to Z' | 4.13 | 9.9 / 11.5 | 4.6 / 8.6 | not run |
@@ -227,7 +227,7 @@ halved in that copy only.
 | sf_cold | 0.5 | 1.831 | M14, OUTP to Z' | 4.31 | 14.8 / 16.9 | 3.7 / 7.8 | not run |
 | sf_hot | 0.5 | 1.591 | M12, Z' to VSS | 3.52 | 7.3 / 10.5 | 4.1 / 8.0 | not run |
 | fs_cold | 0.5 | 1.809 | M14, OUTP to Z' | 4.42 | 18.9 / 35.9 | 3.5 / 7.2 | not run |
-| fs_hot | 0.5 | FS_HOT_V | FS_HOT_BY | FS_HOT_SW | FS_HOT_G | FS_HOT_Q | not run |
+| fs_hot | 0.5 | 1.571 | M14, OUTP to Z' | 3.38 | 7.4 / 10.2 | 3.8 / 7.7 | not run |
 
 The CSC design's figures are from the same bench on the unchanged layout, at
 the same input. The bias node is the divider's output, the quietest piece of
@@ -237,8 +237,9 @@ M14 sees the largest voltage from OUTP to Z'.
 
 The stress row fails at all three corners run at 1.0 Vppd, so at the bench's
 present input the fault is caught. At the specified 0.5 Vppd the row holds at
-every corner, HALF_RANGE, so the fault is not caught there. At tt it reads
-1.709 V against 1.669 V for the CSC design. Sixteen capacitors per gate gave
+every corner, from 1.571 V at fs_hot to 1.831 V at sf_cold, so the fault is
+not caught there. At tt it reads 1.709 V against 1.669 V for the CSC design,
+and at ss_cold 1.793 V against 1.668 V. Sixteen capacitors per gate gave
 stress figures within 17 mV of these at all eleven corners, from 1.575 V at
 fs_hot to 1.848 V at sf_cold.
 
@@ -247,8 +248,8 @@ to peak, in spikes of a few tens of ps at each edge. The extraction puts about
 40 ohm (M13) and 70 ohm (M14) of gate route and poly between the capacitors
 and the gate pieces, against 18 ohm between CY and the gate of M13 in the
 normal layout, and the edge current is several mA. At the bit centres the
-bias node moves GATE_QUIET at most, within the 20 mV that a fixed gate is
-allowed. The gate pieces move up to 19 mV there at most corners and 36 mV at
+bias node moves at most 14.7 mV at 1.0 Vppd and 8.9 mV at 0.5 Vppd, within
+20 mV. The gate pieces move up to 19 mV there at most corners and 36 mV at
 fs_cold, where the driver still rings at the bit centre and its gate current
 crosses the route resistance. Sixteen capacitors gave nearly the same figures
 at the gate pieces, so the route, not the capacitance, sets them.
