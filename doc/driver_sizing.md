@@ -253,3 +253,9 @@ bias node moves at most 14.7 mV at 1.0 Vppd and 8.9 mV at 0.5 Vppd, within
 fs_cold, where the driver still rings at the bit centre and its gate current
 crosses the route resistance. Sixteen capacitors gave nearly the same figures
 at the gate pieces, so the route, not the capacitance, sets them.
+
+On the schematic, where each gate is one node, it moves at most 10.3 mV over
+the whole window at 1.0 Vppd (ff_cold) and 6.8 mV at 0.5 Vppd (ss_cold) at
+all eleven corners. These runs are the prbs bench started outside signoff,
+with the model cards that `studies/levels/corners.tcl` writes for each
+corner.
