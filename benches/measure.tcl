@@ -450,6 +450,121 @@ proc measure::terminal_nets {device} {
     return $nets
 }
 
+# GATE MOVEMENT
+
+# Devices whose drain is on one of the nets in drains, by drain net
+proc measure::devices_on_drains {devices drains} {
+    set found {}
+    foreach net $drains {
+        dict set found $net {}
+    }
+    foreach device $devices {
+        set net [dict get [terminal_nets $device] d]
+        if {$net in $drains} {
+            dict lappend found $net $device
+        }
+    }
+    dict for {net list} $found {
+        if {![llength $list]} {
+            error "no MOS device has its drain on $net"
+        }
+    }
+    return $found
+}
+
+# The net of a node, without the instance prefix and the NET__ piece suffix
+proc measure::piece_net {node} {
+    regsub {__.*$} [lindex [split $node .] end] "" net
+    return $net
+}
+
+# Every piece of the gate nets of the devices on each drain net: their gate
+# nodes and those of nodes that lie on the same nets
+proc measure::gate_pieces {devices drains {nodes {}}} {
+    set pieces {}
+    dict for {net list} [devices_on_drains $devices $drains] {
+        set found {}
+        set gates {}
+        foreach device $list {
+            dict set found [dict get $device g] [dict get $device name]
+            lappend gates [piece_net [dict get $device g]]
+        }
+        foreach node $nodes {
+            if {[piece_net $node] in $gates && ![dict exists $found $node]} {
+                dict set found $node ""
+            }
+        }
+        dict set pieces $net $found
+    }
+    return $pieces
+}
+
+proc measure::gate_columns {devices drains {nodes {}}} {
+    set columns {}
+    dict for {net found} [gate_pieces $devices $drains $nodes] {
+        foreach node [dict keys $found] {
+            lappend columns v($node)
+        }
+    }
+    return [lsort -unique $columns]
+}
+
+# Largest peak-to-peak of any gate piece between start and stop, for each
+# drain net. Every piece carries edge current through its own poly and the
+# gate route, so samples, if given, are times between edges (the bit centres)
+# at which the largest (settled) and the least (quiet) peak-to-peak of any
+# piece are taken as well. The quietest piece is often the bias node.
+proc measure::gate_movement {devices drains waves start stop {samples {}} {nodes {}}} {
+    set times [series $waves time]
+    set result {}
+    dict for {net found} [gate_pieces $devices $drains $nodes] {
+        set worst [dict create value -Inf]
+        dict for {node device} $found {
+            set values [series $waves v($node)]
+            if {[llength $values] != [llength $times]} {
+                error "v($node) holds [llength $values] samples against [llength $times] times"
+            }
+            foreach value $values {
+                if {![string is double -strict $value] || $value != $value} {
+                    error "v($node) holds '$value', not a number"
+                }
+            }
+            set first [value_at $times $values $start]
+            set high $first
+            set low $first
+            set last [locate $times $stop]
+            for {set i [expr {[locate $times $start] + 1}]} {$i <= $last} {incr i} {
+                set value [lindex $values $i]
+                set high [expr {max($high, $value)}]
+                set low [expr {min($low, $value)}]
+            }
+            set final [value_at $times $values $stop]
+            set high [expr {max($high, $final)}]
+            set low [expr {min($low, $final)}]
+            set spread [expr {$high - $low}]
+            if {$spread > [dict get $worst value]} {
+                dict set worst value $spread
+                dict set worst device $device
+                dict set worst node $node
+                dict set worst gate [piece_net $node]
+            }
+            if {[llength $samples]} {
+                set levels [lmap t $samples {value_at $times $values $t}]
+                set spread [expr {[tcl::mathfunc::max {*}$levels] - [tcl::mathfunc::min {*}$levels]}]
+                if {![dict exists $worst settled] || $spread > [dict get $worst settled]} {
+                    dict set worst settled $spread
+                }
+                if {![dict exists $worst quiet] || $spread < [dict get $worst quiet]} {
+                    dict set worst quiet $spread
+                    dict set worst quiet_node $node
+                }
+            }
+        }
+        dict set result $net $worst
+    }
+    return $result
+}
+
 # Each body junction as {label anode cathode}. An nfet whose body is not on
 # the ground net sits in an isolated p-well over a deep n-well at vdd.
 proc measure::junctions {device vdd ground} {

@@ -127,7 +127,8 @@ proc prbs::measure_run {folder} {
 
     set pairs [concat [measure::device_pairs $devices] \
         [measure::body_pairs $devices vdd 0] [measure::resistor_pairs $resistors]]
-    set waves [measure::read_waves [file join $folder waves.txt] $pairs [concat v(outp) v(outn) v(inp) v(inn) $currents]]
+    set gates [measure::gate_columns $devices {outn outp} [bench::saved_nodes $found]]
+    set waves [measure::read_waves [file join $folder waves.txt] $pairs [concat v(outp) v(outn) v(inp) v(inn) $currents $gates]]
 
     set times [measure::series $waves time]
     set diff [measure::difference [measure::series $waves v(outp)] [measure::series $waves v(outn)]]
@@ -171,6 +172,17 @@ proc prbs::measure_run {folder} {
         [dict get $body device] [dict get $body junction] [expr {[dict get $body time] * 1e9}]]
     bench::note [format "jpoly_max_ua_um set by %s at %.4g ns" \
         [dict get $poly resistor] [expr {[dict get $poly time] * 1e9}]]
+    set centres {}
+    for {set k 0} {$k < $length} {incr k} {
+        lappend centres [expr {$start + ($k + 0.5) * [dict get $timing period] + [dict get $swing delay]}]
+    }
+    set moving [measure::gate_movement $devices {outn outp} $waves $start $stop $centres [bench::saved_nodes $found]]
+    dict for {net gate} $moving {
+        bench::note [format "gate of the %s cascode (%s) moves %.4g mV peak to peak at %s, %.4g mV at the bit centres,\
+            %.4g mV there at its quietest piece %s" $net [dict get $gate gate] [expr {[dict get $gate value] * 1e3}] \
+            [dict get $gate node] [expr {[dict get $gate settled] * 1e3}] [expr {[dict get $gate quiet] * 1e3}] \
+            [dict get $gate quiet_node]]
+    }
     bench::note "[llength $devices] MOS devices, [llength $resistors] res_high_po segments,\
         [llength [dict get $found others]] other kit devices, [dict get $waves rows] time points"
 }

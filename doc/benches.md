@@ -35,6 +35,17 @@ The pins sit behind the 50 ohm source resistors and the input capacitance, so
 they need not follow the sources exactly. We measured 0.5045 Vppd on the schematic at tt and 0.5011 to
 0.5028 Vppd on the extracted netlist over the eleven corners (runs below).
 
+It also prints, as info lines, how far the gates of M13 and M14 (the devices
+whose drains are outn and outp) move over the measured window. A gate net's
+pieces are the gate nodes of those devices and every saved node on the same
+net. The first figure is the largest peak-to-peak of any piece. On the
+extraction every finger's piece carries its share of the edge current through
+its own poly and the gate route, so this figure holds spikes of a few hundred
+mV during edges even when the gate is held stiff. The second figure is the largest spread of
+any piece sampled at the bit centres, and the third the least, with the piece
+that gives it. The quietest piece is often the node where the gate is biased.
+In the normal driver all three show the CSC movement of Y and Y'.
+
 The deck text is built by `prbs::deck`, so the tests can read the Vinp and Vinn
 sources of a deck without running ngspice.
 

@@ -134,13 +134,128 @@ one device lag the falling rail. It stands in the pending list.
 
 ## Fixed-gate level
 
-The fixed-gate rule holds Y at the highest level that keeps M13 saturated at
-the bottom of the swing, Y = OUT_min + VGS13(41 mA) - VDSAT13. From
-`studies/levels/fixed_gate.sp` at tt, VGS13 at 41 mA is 1.189 V and the BSIM
-VDSAT is 0.223 V, so with OUT_min = 1.25 V the level is 2.216 V. The
-y_node_fixed fault ties the gates of M13 and M14 to a res_high_po divider of
-VDD at this level. In the sign-off run of commit e466608 the fault raised the
-worst vpair_max only from 1.898 V to 1.928 V (ss_cold), so at this swing the
-fixed gate still holds the stress row and the fault is a listed miss. An
-earlier layout of the same circuit gave 1.961 V under the fault and was
-caught, which shows how thin the difference is near 3.6 Vppd.
+The y_node_fixed fault replaces the CSC gate drive of M13 and M14 by a fixed
+level, under which signoff expects the stress row to fail. The level follows
+the fixed-gate rule, the highest gate level that keeps M13 saturated at the
+bottom of the swing:
+
+    Y = OUT_min + VGS13(I_max) - VDSAT13
+
+OUT_min and I_max are taken from the DC transfer of the schematic at the
+largest input that the specified 0.5 Vppd PRBS gives, +0.25 V differential
+with 100 ohm loads to VDD. The longest runs of the pattern settle close to
+this level, and the DC point does not depend on the PRBS stimulus or on the
+fault itself, where the output undershoots by a different amount after each
+edge. VGS13 and VDSAT13 are M13's own BSIM operating point at that current.
+`studies/levels/corners.tcl` runs one ngspice process per corner of the
+locked specification and writes `studies/levels/corners.txt`. The table is
+from that script at commit 1089160 (2026-12-20).
+
+| corner | OUT_min (V) | I_max (mA) | VGS13 (V) | VDSAT13 (V) | Y rule (V) | CSC Y, top to bottom (V) |
+|---|---|---|---|---|---|---|
+| tt | 1.411 | 37.8 | 1.130 | 0.212 | 2.329 | 2.302 to 1.551 |
+| tt_cold | 1.408 | 41.7 | 1.139 | 0.165 | 2.382 | 2.324 to 1.546 |
+| tt_hot | 1.377 | 35.2 | 1.121 | 0.268 | 2.229 | 2.271 to 1.569 |
+| ss_cold | 1.365 | 42.7 | 1.217 | 0.193 | 2.389 | 2.345 to 1.600 |
+| ss_hot | 1.354 | 35.7 | 1.179 | 0.292 | 2.241 | 2.279 to 1.590 |
+| ff_cold | 1.474 | 40.3 | 1.033 | 0.127 | 2.380 | 2.266 to 1.560 |
+| ff_hot | 1.539 | 32.2 | 1.039 | 0.250 | 2.328 | 2.240 to 1.610 |
+| sf_cold | 1.517 | 34.0 | 1.029 | 0.152 | 2.394 | 2.298 to 1.343 |
+| sf_hot | 1.410 | 39.8 | 1.134 | 0.280 | 2.264 | 2.314 to 1.736 |
+| fs_cold | 1.424 | 35.7 | 1.123 | 0.154 | 2.392 | 2.286 to 1.370 |
+| fs_hot | 1.300 | 42.2 | 1.251 | 0.296 | 2.254 | 2.320 to 1.776 |
+
+A fixed level must keep M13 saturated at every corner, so the fault uses the
+lowest, 2.229 V at tt_hot. It is set to 2.23 V. The earlier 2.216 V came from
+the plan's 41 mA and an OUT_min of 1.25 V, which this driver does not reach at
+0.5 Vppd input.
+
+### Bias of the fixed gate
+
+Each gate gets its own bias, so that M13 and M14 do not kick each other
+through a shared node. The gate is kicked at each edge through Cgd of M13,
+as OUT moves by 2 V or more, and through Cgs, as Z moves by about 1.3 V. M13
+is 252 um wide and has 210 fF of gate capacitance at the bottom of the swing
+(ngspice operating point at tt), most of it to the source, besides the drain
+overlap. With the gate held by an ideal source at 2.23 V on the schematic at
+tt, the integrated gate current spans 400 fC over the PRBS at 0.5 Vppd input
+and 540 fC at 1.0 Vppd, so at least 20 pF is needed per gate for 20 mV.
+
+- A source follower would have to sink the edge current of several mA, which
+  the supply budget does not allow, so the gate is held by decoupling.
+- A slow divider lets the node settle at the mean of the two states, where
+  each edge moves it by Q/C. A divider that recovers within a bit would move
+  it by 2Q/C.
+- The divider is a res_high_po of 2.85 um in three equal-width segments,
+  1.45 kohm from VDD and 3.02 kohm to VSS at tt. It draws 0.74 mA and has a
+  Thevenin resistance of 0.98 kohm. The segments are nearly alike, so the
+  ratio moves little with the resistor corner.
+- Twenty-four MIM capacitors of 38 x 38 um, about 70 pF at tt and 62 pF at
+  the low capacitor corner, hold each gate. The KLayout deck refuses a MIM
+  capacitor that is wider than 40 um both ways (capm.6). The time constant
+  is about 70 ns.
+
+Sixteen capacitors per gate were tried first. At 1.0 Vppd they left the M14
+gate pieces 19.8 mV apart at the bit centres at ff_cold, so the count was
+raised to twenty-four. The runs below show that the gate pieces are set by
+the gate route, while the bias node gains from the larger capacitance (at
+fs_cold and 0.5 Vppd, 9.0 mV with sixteen and 7.2 mV with twenty-four).
+
+### Runs under the fault
+
+The runs below are `signoff sim signoff/csc_driver.toml prbs --corner NAME` on
+the RC extraction, in a copy of the branch with the patch of commit 687f81c
+applied and `make netlists layout` run (2026-12-20). DRC, LVS and PEX of that
+layout pass in `signoff run signoff/csc_driver.toml --only drc,lvs,pex`, with
+an area of 280,630 um2 against 150,400 um2 without the fault. The bench at
+this commit drives 1.0 Vppd, twice the specified input, because both input
+sources take the full amplitude. The runs marked 0.5 Vppd had vin_diff_pp
+halved in that copy only.
+
+| corner | input (Vppd) | vpair_max (V) | set by | swing (Vppd) | gate pieces at bit centres, M13 / M14 (mV) | bias node at bit centres, M13 / M14 (mV) | CSC design vpair_max (V) |
+|---|---|---|---|---|---|---|---|
+| ss_cold | 1.0 | 2.073 | M14, OUTP to Z' | 4.85 | 8.5 / 17.9 | 6.7 / 13.5 | 1.866 |
+| tt | 1.0 | 1.959 | M14, OUTP to Z' | 4.85 | 8.1 / 16.8 | 6.0 / 10.2 | 1.820 |
+| ff_cold | 1.0 | 2.002 | M14, OUTP to Z' | 4.90 | 10.0 / 19.1 | 8.8 / 14.7 | 1.898 |
+| ss_cold | 0.5 | 1.793 | M14, OUTP to Z' | 4.07 | 10.9 / 12.7 | 4.3 / 8.5 | 1.668 |
+| tt | 0.5 | 1.709 | M14, OUTP to Z' | 4.01 | 12.5 / 15.1 | 3.8 / 7.6 | 1.669 |
+| ff_cold | 0.5 | 1.775 | M14, OUTP to Z' | 4.19 | 8.6 / 12.0 | 5.1 / 8.9 | not run |
+| tt_cold | 0.5 | 1.799 | M14, OUTP to Z' | 4.13 | 9.9 / 11.5 | 4.6 / 8.6 | not run |
+| tt_hot | 0.5 | 1.629 | M14, OUTP to Z' | 3.82 | 15.4 / 19.2 | 3.2 / 6.5 | not run |
+| ss_hot | 0.5 | 1.658 | M14, OUTP to Z' | 3.74 | 14.8 / 17.8 | 2.9 / 6.2 | not run |
+| ff_hot | 0.5 | 1.653 | M12, Z' to VSS | 3.81 | 14.8 / 18.4 | 3.5 / 6.9 | not run |
+| sf_cold | 0.5 | 1.831 | M14, OUTP to Z' | 4.31 | 14.8 / 16.9 | 3.7 / 7.8 | not run |
+| sf_hot | 0.5 | 1.591 | M12, Z' to VSS | 3.52 | 7.3 / 10.5 | 4.1 / 8.0 | not run |
+| fs_cold | 0.5 | 1.809 | M14, OUTP to Z' | 4.42 | 18.9 / 35.9 | 3.5 / 7.2 | not run |
+| fs_hot | 0.5 | 1.571 | M14, OUTP to Z' | 3.38 | 7.4 / 10.2 | 3.8 / 7.7 | not run |
+
+The CSC design's figures are from the same bench on the unchanged layout, at
+the same input. The bias node is the divider's output, the quietest piece of
+the gate net at the bit centres. With the fixed gate the output is no longer
+held back by Y at the bottom, so at 1.0 Vppd the swing grows to 4.85 Vppd and
+M14 sees the largest voltage from OUTP to Z'.
+
+The stress row fails at all three corners run at 1.0 Vppd, so at the bench's
+present input the fault is caught. At the specified 0.5 Vppd the row holds at
+every corner, from 1.571 V at fs_hot to 1.831 V at sf_cold, so the fault is
+not caught there. At tt it reads 1.709 V against 1.669 V for the CSC design,
+and at ss_cold 1.793 V against 1.668 V. Sixteen capacitors per gate gave
+stress figures within 17 mV of these at all eleven corners, from 1.575 V at
+fs_hot to 1.848 V at sf_cold.
+
+Over the whole window the gate pieces of M13 and M14 move 180 to 750 mV peak
+to peak, in spikes of a few tens of ps at each edge. The extraction puts about
+40 ohm (M13) and 70 ohm (M14) of gate route and poly between the capacitors
+and the gate pieces, against 18 ohm between CY and the gate of M13 in the
+normal layout, and the edge current is several mA. At the bit centres the
+bias node moves at most 14.7 mV at 1.0 Vppd and 8.9 mV at 0.5 Vppd, within
+20 mV. The gate pieces move up to 19 mV there at most corners and 36 mV at
+fs_cold, where the driver still rings at the bit centre and its gate current
+crosses the route resistance. Sixteen capacitors gave nearly the same figures
+at the gate pieces, so the route, not the capacitance, sets them.
+
+On the schematic, where each gate is one node, it moves at most 10.3 mV over
+the whole window at 1.0 Vppd (ff_cold) and 6.8 mV at 0.5 Vppd (ss_cold) at
+all eleven corners. These runs are the prbs bench started outside signoff,
+with the model cards that `studies/levels/corners.tcl` writes for each
+corner.
