@@ -11,8 +11,9 @@ Driver Using Cascade Swing Compensation in 90 nm CMOS", Section II-B.
 
     make            # netlists (into build/cells) and layouts from the sizing files
     make gmid       # gm/ID tables of nfet_01v8 and pfet_01v8 at every corner, into build/gmid
-    make test       # Tcl tests of the netlist writer and the measurements, numpy cross-checks
+    make test       # Tcl tests of the build, netlist writer, measurements and studies, numpy cross-checks
     make netlists   # rewrite the committed netlists in cells/ after a sizing change
+    make prbs_fixture  # rebuild the prbs waveform fixture of the tests (schematic, tt)
 
 The netlist and layout steps check the whole sizing file first. A fault
 stops them with its file and line, and the device and field where there
@@ -71,14 +72,14 @@ run by signoff, not by the project's own scripts.
 |---|---|
 | kit/ | device limits with their sources |
 | gmid/ | gm/ID table sweeps at every corner of the locked specification, and their lookup |
-| sizer/ | netlist writer; the sizing methods are not built yet |
+| sizer/ | sizing-file check and netlist writer; the sizing methods are not built yet |
 | sizes/ | one sizing file per cell, read by the netlist writer and the layout |
 | cells/ | generated netlists |
 | benches/ | ngspice decks and Tcl command benches |
-| layout/ | leaf cells, tilers, block assembly, layout audit |
+| layout/ | leaf cells, tilers, block assembly, build and install of the GDS |
 | signoff/ | sign-off configurations, copies of the locked limits, pending list |
-| studies/ | node levels and fixed-gate level of the hand sizing; agreement study and fixed-gate comparison later |
-| doc/ | design notes, review findings, datasheet |
+| studies/ | node levels of the hand sizing, the fixed-gate level at every corner, the prbs time-step check |
+| doc/ | design notes and review findings |
 | tests/ | Tcl tests, cases, fixtures, planted faults, numpy cross-checks |
 
 Layouts and gm/ID tables are built under `build/`, which is not committed; a small tt table is kept in `tests/fixtures` for the tests. The generated

@@ -115,7 +115,8 @@ held at 0 V, and the tail bias lost. The reference current is taken from the
 VDD domain, so it falls with VDD in the power-down cases. The ramps are 10 ns
 or slower, so the bench shorts every wiring resistor of the extracted netlist
 before it simulates, which cuts its time from several CPU-minutes per corner to
-about 6 s. At tt we ran two cases on the full RC extraction of the sign-off
+about 20 s of ngspice analysis for the eight cases at tt (run of commit fd35bf1,
+2026-12-20). At tt we ran two cases on the full RC extraction of the sign-off
 run as well:
 
 | case | figure | full RC | wiring shorted |
