@@ -107,12 +107,13 @@ First review
        the sizer's saturation rule gives. The comparison sweeps 2.0 to
        4.5 Vppd at five corners. A fault not caught at the driver's swing
        stays a listed miss, and no level is chosen to make it fail.
-     - Fault y_node_fixed, which ties the gates of M13 and M14 to the
-       fixed-gate level of the hand calculation (note "Driver sizing, first
-       cut", section Fixed-gate level). At the first cut's swing it raises
-       vpair_max only to 1.928 V, so it is not caught and stands in the
-       pending list with that figure. Pending: the fixed-gate comparison
-       study.
+     - Fault y_node_fixed, which holds each gate of M13 and M14 at the
+       fixed-gate rule's lowest corner level, 2.23 V, through its own divider
+       and MIM decoupling (note "Driver sizing, first cut", section
+       Fixed-gate level). At the specified 0.5 Vppd input it raises
+       vpair_max at most to 1.83 V (sf_cold), so it is not caught and stands
+       in the pending list with that figure. Pending: the fixed-gate
+       comparison study.
    * - R7
      - Three transient benches at eleven corners, at the plan's cap of
        3 minutes each, take 99 CPU-minutes, and a PRBS run from an unsettled

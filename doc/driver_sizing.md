@@ -50,7 +50,12 @@ We depart from the plan in seven places, each for a reason found in simulation.
   net). With 400 fF the Y time constant matches the output's and the figure
   drops to 1.88 V. The plan keeps every RC network off the cascode gates, so
   this is a deliberate departure. It also raised the small-signal bandwidth
-  of that schematic from 3.2 to 3.4 GHz.
+  of that schematic from 3.2 to 3.4 GHz. These figures were taken with the
+  prbs input at 1.0 Vppd, twice the specified level, as every prbs figure
+  before commit 11c2f96. At the true 0.5 Vppd the review of the first cut
+  found 2.07 V at tt without CY. CY and CYB are an RC network on the cascode
+  gates, which the specification excludes, so they stand in the pending list
+  until the sized driver replaces them.
 
 ## Devices
 
@@ -113,24 +118,30 @@ figures after extraction follow.
 
 ## Results after extraction
 
-From `signoff run signoff/csc_driver.toml` in a clean clone of commit e466608,
-on the RC extraction of the layout at all eleven corners.
+From `.ci/run` in a clean clone of commit 7ba5fb7 (2026-12-20, pinned to six
+cores), which runs `signoff run signoff/csc_driver.toml` on the RC extraction
+of the layout at all eleven corners. The prbs input is the specified 0.5 Vppd
+and the guard rings have the sparser taps of the note Driver benches, section
+Extraction size. The first-cut column is the run of commit e466608, whose prbs
+input was 1.0 Vppd, so its prbs rows are not comparable.
 
-| row | limit | worst | corner | best |
-|---|---|---|---|---|
-| swing | at least 2.0 Vppd | 3.58 Vppd | ss_hot | 4.09 Vppd |
-| stress | at most 1.95 V | 1.898 V | ff_cold | 1.746 V |
-| gain | at least 14 dB | 16.9 dB | fs_hot | 19.5 dB |
-| bandwidth | at least 2.5 GHz | 2.63 GHz | ss_hot | 3.24 GHz |
-| supply | at most 70 mA | 64.7 mA | ff_cold | 49.1 mA |
-| powerup_stress | at most 1.95 V | 1.859 V | sf_hot | 1.773 V |
-| pullup_density | at most 500 uA/um | 422 uA/um | ff_cold | 291 uA/um |
-| body_forward | at most 0.3 V | 0.027 V | ff_cold | 0.011 V |
-| powerup_body_forward | at most 0.3 V | 0.496 V (missed) | fs_cold | 0.375 V |
+| row | limit | worst | corner | best | first cut, worst |
+|---|---|---|---|---|---|
+| swing | at least 2.0 Vppd | 3.08 Vppd | fs_hot | 3.72 Vppd | 3.58 Vppd (ss_hot) |
+| stress | at most 1.95 V | 1.765 V | ff_cold | 1.544 V | 1.898 V (ff_cold) |
+| gain | at least 14 dB | 16.89 dB | fs_hot | 19.55 dB | 16.9 dB (fs_hot) |
+| bandwidth | at least 2.5 GHz | 2.596 GHz | ss_hot | 3.21 GHz | 2.63 GHz (ss_hot) |
+| supply | at most 70 mA | 67.99 mA | fs_hot | 51.4 mA | 64.7 mA (ff_cold) |
+| powerup_stress | at most 1.95 V | 1.869 V | sf_hot | 1.783 V | 1.859 V (sf_hot) |
+| pullup_density | at most 500 uA/um | 399 uA/um | ss_cold | 263 uA/um | 422 uA/um (ff_cold) |
+| body_forward | at most 0.3 V | 0.026 V | sf_cold | 0.013 V | 0.027 V (ff_cold) |
+| powerup_body_forward | at most 0.3 V | 0.495 V (missed) | fs_cold | 0.374 V | 0.496 V (fs_cold) |
 
 The powerup_body_forward row misses in the power-down case where VDD falls in
 10 ns. The isolated p-well of the bias replica M10R and the substrate side of
-one device lag the falling rail. It stands in the pending list.
+one device lag the falling rail. It stands in the pending list. The supply row
+has the least margin, 2 mA at fs_hot. The sparser taps cost 1.2% of bandwidth
+at ss_hot (2.628 GHz before them, same ac bench).
 
 ## Fixed-gate level
 
