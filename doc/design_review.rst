@@ -111,7 +111,8 @@ First review
        fixed-gate rule's lowest corner level, 2.23 V, through its own divider
        and MIM decoupling (note "Driver sizing, first cut", section
        Fixed-gate level). At the specified 0.5 Vppd input it raises
-       vpair_max at most to 1.83 V (sf_cold), so it is not caught and stands
+       vpair_max at most to 1.821 V (sf_cold, CI run of commit 7ba5fb7),
+       so it is not caught and stands
        in the pending list with that figure. Pending: the fixed-gate
        comparison study.
    * - R7

@@ -270,3 +270,11 @@ the whole window at 1.0 Vppd (ff_cold) and 6.8 mV at 0.5 Vppd (ss_cold) at
 all eleven corners. These runs are the prbs bench started outside signoff,
 with the model cards that `studies/levels/corners.tcl` writes for each
 corner.
+
+In the CI run of commit 7ba5fb7 (clean clone, 2026-12-20), which takes the
+fault through signoff on the layout with the sparser guard-ring taps at the
+specified 0.5 Vppd input, the stress row under the fault read 1.570 V
+(fs_hot) to 1.821 V (sf_cold), against 1.544 V to 1.765 V for the CSC
+design, so the fault is not caught. The swing grew to 3.38 to 4.42 Vppd. The
+quietest piece of each gate net moved at most 8.9 mV at the bit centres, the
+gate pieces up to 36.4 mV (M14, fs_cold), and up to 469 mV over the window.
