@@ -29,8 +29,8 @@ one thread. Under `taskset -c 6` that is one job at a time, and the sweep
 took 377 s, about 17 s per table (run at commit 7a0fd02, 2026-12-20). It
 writes 188 MB under `build/gmid`, nearly all of it the tables, and each
 running job holds up to 14 MB of raw ngspice data until its table is
-written. The last CI run reported 26 s on eight cores. That figure was not
-rerun here, and it is less than an eighth of the one-core time above.
+written. In `.ci/run` on a clean clone of commit 7ba5fb7 the stage took
+254 s pinned to two cores and 89 s pinned to six.
 
 `signoff` is the project's sign-off tool. It is run from the repository root:
 

@@ -51,31 +51,31 @@ sources of a deck without running ngspice.
 
 ## PRBS figures at the corners
 
-Each corner was run with `taskset -c 0,1 signoff sim signoff/csc_driver.toml
-prbs --corner NAME` on the RC extraction of the layout at commit 11c2f96
-(2026-12-20), two corners at a time on two cores. The CPU column is ngspice's
-analysis time of the transient.
+The table is the prbs bench in `.ci/run` on a clean clone of commit 7ba5fb7
+(2026-12-20, six cores), on the RC extraction of the layout with the guard-ring
+taps of the section Extraction size. The CPU column is ngspice's analysis time
+of the transient; setup and the waveform write add 25 s to 30 s per run.
 
 | corner | swing_vppd | vpair_max (V) | set by | idd_ma | jpoly_max_ua_um | vbody_fwd_max (V) | input (Vppd) | CPU (s) |
 |---|---|---|---|---|---|---|---|---|
-| tt | 3.553 | 1.669 | M12 DS | 58.38 | 323.1 | 0.011 | 0.5019 | 133 |
-| tt_cold | 3.711 | 1.716 | M12 DS | 64.24 | 396.3 | 0.014 | 0.5015 | 136 |
-| tt_hot | 3.339 | 1.605 | M12 DB | 53.87 | 267.0 | 0.008 | 0.5023 | 146 |
-| ss_cold | 3.696 | 1.668 | M14 DB | 66.36 | 399.2 | 0.013 | 0.5015 | 290 |
-| ss_hot | 3.235 | 1.565 | M14 DB | 53.97 | 263.4 | 0.008 | 0.5020 | 251 |
-| ff_cold | 3.707 | 1.764 | M12 DS | 63.11 | 393.7 | 0.015 | 0.5015 | 140 |
-| ff_hot | 3.310 | 1.629 | M12 DB | 54.39 | 271.7 | 0.008 | 0.5024 | 131 |
-| sf_cold | 3.654 | 1.753 | M14 DB | 51.39 | 313.3 | 0.013 | 0.5028 | 130 |
-| sf_hot | 3.236 | 1.692 | M12 DB | 62.69 | 359.6 | 0.010 | 0.5012 | 114 |
-| fs_cold | 3.722 | 1.709 | M14 DB | 55.39 | 302.5 | 0.012 | 0.5028 | 136 |
-| fs_hot | 3.081 | 1.543 | M12 DB | 67.92 | 361.5 | 0.007 | 0.5011 | 125 |
+| tt | 3.554 | 1.669 | M12 DS | 58.45 | 323.0 | 0.020 | 0.5019 | 116 |
+| tt_cold | 3.713 | 1.716 | M12 DS | 64.33 | 396.2 | 0.019 | 0.5015 | 115 |
+| tt_hot | 3.340 | 1.606 | M12 DB | 53.92 | 266.8 | 0.020 | 0.5022 | 107 |
+| ss_cold | 3.698 | 1.661 | M12 DS | 66.45 | 399.1 | 0.018 | 0.5015 | 116 |
+| ss_hot | 3.235 | 1.560 | M14 DB | 54.02 | 263.4 | 0.019 | 0.5020 | 102 |
+| ff_cold | 3.710 | 1.765 | M12 DS | 63.20 | 393.7 | 0.019 | 0.5015 | 111 |
+| ff_hot | 3.311 | 1.630 | M12 DB | 54.45 | 271.5 | 0.021 | 0.5024 | 101 |
+| sf_cold | 3.658 | 1.744 | M14 DB | 51.45 | 313.0 | 0.026 | 0.5027 | 107 |
+| sf_hot | 3.237 | 1.693 | M12 DB | 62.76 | 359.5 | 0.014 | 0.5012 | 102 |
+| fs_cold | 3.723 | 1.703 | M14 DB | 55.46 | 302.2 | 0.025 | 0.5028 | 123 |
+| fs_hot | 3.081 | 1.544 | M12 DB | 67.99 | 361.4 | 0.013 | 0.5011 | 110 |
 
 The device is named by its terminal nets, which the bench prints (M12 is the
 device from ZB to VSS with its gate on X', M14 the cascode from OUTP to ZB with
 its gate on Y'). The five prbs rows are met at every corner, the supply row
-with the least margin (67.92 mA at fs_hot against 70 mA). Before commit
+with the least margin (67.99 mA at fs_hot against 70 mA). Before commit
 11c2f96 each side of the input moved by half of vin_diff_pp, so the pins saw
-1.0 Vppd, and figures from earlier runs are not comparable with these.
+1.0 Vppd, and figures from earlier runs are not comparable with these. On the layout of commit 11c2f96, with the continuous tap rows, the same bench gave stress figures within 9 mV and supply within 0.1 mA of these, with 0.007 V to 0.015 V of forward body bias.
 
 ## Time step
 
@@ -90,8 +90,8 @@ it as the bench does:
 
     taskset -c 0,1 tclsh studies/step_cap/rerun.tcl build/runs/rc_ff_cold/spec/prbs/ff_cold build/study/ff_cold_2ps 2e-12
 
-The runs below reuse the deck of the ff_cold run in the corner table (commit
-11c2f96) with the study script of commit 928d939. The CPU is ngspice's
+The runs below reuse the deck of an ff_cold prbs run at commit 11c2f96, on
+the layout with continuous tap rows, with the study script of commit 928d939. The CPU is ngspice's
 analysis time, with a second simulation on the same two cores.
 
 | setting | vpair_max (V) | swing_vppd | time points | CPU (s) |
