@@ -103,8 +103,14 @@ proc bench::save_lines {nodes currents file} {
     foreach vector $vectors {
         lappend lines "save $vector"
     }
-    return [dict create save [join $lines \n] \
-        write "set wr_singlescale\nset wr_vecnames\nwrdata $file [join $vectors]"]
+    # write takes at most a thousand arguments, so the rawfile gets the whole
+    # plot, which the save lines limit to these vectors.
+    if {[file extension $file] eq ".raw"} {
+        set write "set filetype=binary\nwrite $file"
+    } else {
+        set write "set wr_singlescale\nset wr_vecnames\nwrdata $file [join $vectors]"
+    }
+    return [dict create save [join $lines \n] write $write]
 }
 
 # NGSPICE
@@ -129,7 +135,7 @@ proc bench::ngspice {deck log} {
     set handle [open $log]
     set text [read $handle]
     close $handle
-    set pattern {^\s*((Error|ERROR|Fatal|FATAL)\M|error:)|simulation\(s\) aborted|Timestep too small|no such command|is not a valid .* line, ignored|^Undefined parameter|Unable to open|no such vector|failed!|doAnalyses:}
+    set pattern {^\s*((Error|ERROR|Fatal|FATAL)\M|error:)|simulation\(s\) aborted|Timestep too small|no such command|too many args|is not a valid .* line, ignored|^Undefined parameter|Unable to open|no such vector|failed!|doAnalyses:}
     foreach line [split $text \n] {
         if {[regexp $pattern $line]} {
             error "ngspice: [string trim $line]; see $log"

@@ -246,13 +246,137 @@ proc measure::flatten {cells cell prefix nodemap globals foundName above} {
 
 # WAVEFORMS
 
-# Files from wrdata hold a thousand columns over thousands of rows, so rows are
+# Waveform files hold a thousand columns over thousands of rows, so rows are
 # not kept: each pair {a b} of nodes is tracked as the extremes of V(a) - V(b),
-# and only the columns in keep are returned whole.
+# and only the columns in keep are returned whole. A path ending in .raw is
+# read as an ngspice binary rawfile, any other as wrdata text.
 proc measure::read_waves {path pairs keep} {
     if {![file readable $path]} {
         error "no waveform file at $path"
     }
+    if {[file extension $path] eq ".raw"} {
+        return [read_raw $path $pairs $keep]
+    }
+    return [read_text $path $pairs $keep]
+}
+
+# Column numbers by lower-case name, with ground as an extra constant column
+# after the file's own.
+proc measure::wave_columns {path names} {
+    if {[lindex $names 0] ne "time"} {
+        error "$path: the header begins with '[lindex $names 0]', not time"
+    }
+    set column {}
+    set k 0
+    foreach name $names {
+        if {[dict exists $column $name]} {
+            error "$path: the column $name appears twice"
+        }
+        dict set column $name $k
+        incr k
+    }
+    dict set column v(0) [llength $names]
+    return $column
+}
+
+# Which columns each tracked pair and each kept series reads
+proc measure::wave_plan {path column pairs keep} {
+    set index {}
+    set tracked {}
+    foreach pair $pairs {
+        lassign $pair a b
+        set key [pair_key $a $b]
+        if {[dict exists $tracked $key]} {
+            continue
+        }
+        lassign $key a b
+        foreach node [list $a $b] {
+            if {![dict exists $column v($node)]} {
+                error "$path has no column v($node)"
+            }
+        }
+        dict set tracked $key [expr {[llength $index] / 2}]
+        lappend index [dict get $column v($a)] [dict get $column v($b)]
+    }
+    set kept {}
+    foreach name [linsert $keep 0 time] {
+        if {![dict exists $column $name] || $name eq "v(0)"} {
+            error "$path has no column $name"
+        }
+        lappend kept [dict get $column $name]
+    }
+    set count [expr {[llength $index] / 2}]
+    return [dict create index $index tracked $tracked kept $kept keep $keep \
+        high [lrepeat $count -Inf] low [lrepeat $count Inf] \
+        high_time [lrepeat $count 0.0] low_time [lrepeat $count 0.0] \
+        series [lrepeat [llength $kept] {}] rows 0 previous -Inf]
+}
+
+# Folds one row, ground included, into the plan held in planName.
+proc measure::take_row {planName row where} {
+    upvar 1 $planName plan
+    set time [lindex $row 0]
+    set previous [dict get $plan previous]
+    if {$time < $previous} {
+        error "$where: time runs back from $previous to $time"
+    }
+    dict set plan previous $time
+    set high [dict get $plan high]
+    set low [dict get $plan low]
+    set high_time [dict get $plan high_time]
+    set low_time [dict get $plan low_time]
+    set series [dict get $plan series]
+    dict set plan high {}
+    dict set plan low {}
+    dict set plan high_time {}
+    dict set plan low_time {}
+    dict set plan series {}
+    set k 0
+    foreach {ia ib} [dict get $plan index] {
+        set difference [expr {[lindex $row $ia] - [lindex $row $ib]}]
+        if {$difference > [lindex $high $k]} {
+            lset high $k $difference
+            lset high_time $k $time
+        }
+        if {$difference < [lindex $low $k]} {
+            lset low $k $difference
+            lset low_time $k $time
+        }
+        incr k
+    }
+    set k 0
+    foreach i [dict get $plan kept] {
+        lset series $k end+1 [lindex $row $i]
+        incr k
+    }
+    dict set plan high $high
+    dict set plan low $low
+    dict set plan high_time $high_time
+    dict set plan low_time $low_time
+    dict set plan series $series
+    dict incr plan rows
+}
+
+proc measure::wave_result {path plan} {
+    set rows [dict get $plan rows]
+    if {$rows < 2} {
+        error "$path holds $rows rows of data"
+    }
+    set extremes {}
+    dict for {key k} [dict get $plan tracked] {
+        dict set extremes $key [list [lindex [dict get $plan high] $k] [lindex [dict get $plan high_time] $k] \
+            [lindex [dict get $plan low] $k] [lindex [dict get $plan low_time] $k]]
+    }
+    set kept_series {}
+    foreach name [linsert [dict get $plan keep] 0 time] values [dict get $plan series] {
+        dict set kept_series $name $values
+    }
+    return [dict create rows $rows extremes $extremes series $kept_series]
+}
+
+# WRDATA TEXT
+
+proc measure::read_text {path pairs keep} {
     set handle [open $path]
     try {
         set header ""
@@ -261,59 +385,12 @@ proc measure::read_waves {path pairs keep} {
             error "$path is empty"
         }
         set names [regexp -all -inline {\S+} [string tolower $header]]
-        if {[lindex $names 0] ne "time"} {
-            error "$path: the header begins with '[lindex $names 0]', not time"
-        }
         set columns [llength $names]
-        set column {}
-        set k 0
-        foreach name $names {
-            if {[dict exists $column $name]} {
-                error "$path: the column $name appears twice"
-            }
-            dict set column $name $k
-            incr k
-        }
-        # Ground reads from an extra constant column after the file's own.
-        dict set column v(0) $columns
-
-        set index {}
-        set tracked {}
-        foreach pair $pairs {
-            lassign $pair a b
-            set key [pair_key $a $b]
-            if {[dict exists $tracked $key]} {
-                continue
-            }
-            lassign $key a b
-            foreach node [list $a $b] {
-                if {![dict exists $column v($node)]} {
-                    error "$path has no column v($node)"
-                }
-            }
-            dict set tracked $key [expr {[llength $index] / 2}]
-            lappend index [dict get $column v($a)] [dict get $column v($b)]
-        }
-        set count [expr {[llength $index] / 2}]
-        set high [lrepeat $count -Inf]
-        set low [lrepeat $count Inf]
-        set high_time [lrepeat $count 0.0]
-        set low_time [lrepeat $count 0.0]
-
-        set kept {}
-        foreach name [linsert $keep 0 time] {
-            if {![dict exists $column $name] || $name eq "v(0)"} {
-                error "$path has no column $name"
-            }
-            lappend kept [dict get $column $name]
-        }
-        set series [lrepeat [llength $kept] {}]
+        set plan [wave_plan $path [wave_columns $path $names] $pairs $keep]
 
         set number {[-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:[eE][-+]?[0-9]+)?}
         set number_row "^\\s*(?:$number\\s+)*$number\\s*\$"
-        set rows 0
         set line_number 1
-        set previous -Inf
         while {[gets $handle line] >= 0} {
             incr line_number
             if {[string trim $line] eq ""} {
@@ -327,46 +404,103 @@ proc measure::read_waves {path pairs keep} {
             }
             set row $line
             lappend row 0.0
-            set time [lindex $row 0]
-            if {$time < $previous} {
-                error "$path line $line_number: time runs back from $previous to $time"
-            }
-            set previous $time
-            set k 0
-            foreach {ia ib} $index {
-                set difference [expr {[lindex $row $ia] - [lindex $row $ib]}]
-                if {$difference > [lindex $high $k]} {
-                    lset high $k $difference
-                    lset high_time $k $time
-                }
-                if {$difference < [lindex $low $k]} {
-                    lset low $k $difference
-                    lset low_time $k $time
-                }
-                incr k
-            }
-            set k 0
-            foreach i $kept {
-                lset series $k end+1 [lindex $row $i]
-                incr k
-            }
-            incr rows
+            take_row plan $row "$path line $line_number"
         }
     } finally {
         close $handle
     }
-    if {$rows < 2} {
-        error "$path holds $rows rows of data"
+    return [wave_result $path $plan]
+}
+
+# BINARY RAWFILE
+
+# Header of an ngspice binary rawfile, up to its Binary: line, as a dict of
+# its fields, the variable names and the byte offset of the data.
+proc measure::raw_header {path handle} {
+    set fields {}
+    set names {}
+    set line_number 0
+    while {true} {
+        if {[gets $handle line] < 0} {
+            error "$path: the header ends before a Binary: line"
+        }
+        incr line_number
+        if {$line eq "Binary:"} {
+            break
+        }
+        if {$line eq "Values:"} {
+            error "$path is an ASCII rawfile, not a binary one"
+        }
+        if {[dict exists $fields Variables]} {
+            if {![regexp {^\t(\d+)\t(\S+)\t\S} $line -> number name]} {
+                error "$path header line $line_number: not a variable line"
+            }
+            if {$number != [llength $names]} {
+                error "$path header line $line_number: variable $number out of order"
+            }
+            lappend names [string tolower $name]
+            continue
+        }
+        if {![regexp {^([A-Za-z][A-Za-z. ]*):\s*(.*)$} $line -> key value]} {
+            error "$path header line $line_number: not a field of a rawfile header"
+        }
+        dict set fields $key [string trim $value]
     }
-    set extremes {}
-    dict for {key k} $tracked {
-        dict set extremes $key [list [lindex $high $k] [lindex $high_time $k] [lindex $low $k] [lindex $low_time $k]]
+    foreach key {Flags {No. Variables} {No. Points} Variables} {
+        if {![dict exists $fields $key]} {
+            error "$path: the header gives no $key"
+        }
     }
-    set kept_series {}
-    foreach name [linsert $keep 0 time] values $series {
-        dict set kept_series $name $values
+    if {[dict exists $fields Dimensions]} {
+        error "$path holds a multi-dimensional plot"
     }
-    return [dict create rows $rows extremes $extremes series $kept_series]
+    set flags [string tolower [dict get $fields Flags]]
+    if {"complex" in $flags} {
+        error "$path holds complex data, not a real transient"
+    }
+    if {"real" ni $flags || [lsearch -all -inline -not -exact $flags real] ni {{} padded}} {
+        error "$path: the flags '[dict get $fields Flags]' are not those of real, padded data"
+    }
+    foreach key {{No. Variables} {No. Points}} {
+        set value [dict get $fields $key]
+        if {![string is digit -strict $value]} {
+            error "$path: $key is '$value', not a count"
+        }
+    }
+    if {[dict get $fields {No. Variables}] != [llength $names]} {
+        error "$path: the header counts [dict get $fields {No. Variables}] variables and names [llength $names]"
+    }
+    return [dict create fields $fields names $names start [tell $handle]]
+}
+
+# Binary rawfiles hold one little-endian double for every variable at every
+# point, time first, as ngspice writes real data on x86 hosts.
+proc measure::read_raw {path pairs keep} {
+    set handle [open $path rb]
+    try {
+        set header [raw_header $path $handle]
+        set data [read $handle]
+    } finally {
+        close $handle
+    }
+    set names [dict get $header names]
+    set variables [llength $names]
+    set points [dict get $header fields {No. Points}]
+    set expected [expr {$variables * $points * 8}]
+    if {[string length $data] != $expected} {
+        error "$path holds [string length $data] bytes of data, not $expected for $points points of $variables variables"
+    }
+    set plan [wave_plan $path [wave_columns $path $names] $pairs $keep]
+    for {set point 0} {$point < $points} {incr point} {
+        binary scan $data @[expr {$point * $variables * 8}]q$variables row
+        # A NaN or an infinite value leaves the sum NaN or infinite.
+        if {[catch {::tcl::mathop::+ {*}$row} sum] || $sum != $sum || abs($sum) == Inf} {
+            error "$path point $point: not a row of finite numbers"
+        }
+        lappend row 0.0
+        take_row plan $row "$path point $point"
+    }
+    return [wave_result $path $plan]
 }
 
 proc measure::pair_key {a b} {

@@ -82,7 +82,7 @@ proc prbs::read_stimulus {folder} {
 # SIMULATION
 
 # Deck text for a run of bits under environment, with the driver's nodes in
-# found saved to waves.txt
+# found saved to the binary rawfile waves.raw
 proc prbs::deck {environment found params bits timing} {
     variable step
     variable max_step
@@ -93,7 +93,7 @@ proc prbs::deck {environment found params bits timing} {
     set negative [stimulus::side_pwl $bits $timing $peak_to_peak -1]
     set stop [expr {[llength $bits] * [dict get $timing period]}]
 
-    set vectors [bench::save_lines [bench::saved_nodes $found] $currents waves.txt]
+    set vectors [bench::save_lines [bench::saved_nodes $found] $currents waves.raw]
     set deck [bench::deck_head "csc_driver prbs at [dict get $environment corner]" $environment]
     append deck "\n* SUPPLIES\nVvdd vdd 0 {vdd}\nVvcore vcore 0 {vcore}\nIref vdd ibias {ibias_ref}\n"
     append deck "\n* DRIVER\n" [bench::driver_circuit \
@@ -116,8 +116,19 @@ proc prbs::simulate {environment found} {
 
 # MEASURES
 
-# Measures a finished run in folder: its netlist cells.spice, waveforms
-# waves.txt, segment resistances segments.txt and stimulus record stimulus.txt.
+# A run folder holds waves.raw, and the committed fixture waves.txt.
+proc prbs::wave_file {folder} {
+    foreach name {waves.raw waves.txt} {
+        set path [file join $folder $name]
+        if {[file exists $path]} {
+            return $path
+        }
+    }
+    error "no waveform file in $folder (waves.raw or waves.txt)"
+}
+
+# Measures a finished run in folder: its netlist cells.spice, waveforms,
+# segment resistances segments.txt and stimulus record stimulus.txt.
 proc prbs::measure_run {folder} {
     variable currents
     set found [bench::driver_netlist [file join $folder cells.spice]]
@@ -128,7 +139,7 @@ proc prbs::measure_run {folder} {
     set pairs [concat [measure::device_pairs $devices] \
         [measure::body_pairs $devices vdd 0] [measure::resistor_pairs $resistors]]
     set gates [measure::gate_columns $devices {outn outp} [bench::saved_nodes $found]]
-    set waves [measure::read_waves [file join $folder waves.txt] $pairs [concat v(outp) v(outn) v(inp) v(inn) $currents $gates]]
+    set waves [measure::read_waves [wave_file $folder] $pairs [concat v(outp) v(outn) v(inp) v(inn) $currents $gates]]
 
     set times [measure::series $waves time]
     set diff [measure::difference [measure::series $waves v(outp)] [measure::series $waves v(outn)]]

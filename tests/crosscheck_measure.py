@@ -11,6 +11,7 @@ ROOT = Path(__file__).resolve().parent.parent
 FIXTURE = ROOT / "tests" / "fixtures" / "prbs_tt"
 POWERUP_FIXTURE = ROOT / "tests" / "fixtures" / "powerup_tt"
 POWERUP_CASE = "powerdown_vdd_first"
+RAW_FIXTURE = ROOT / "tests" / "fixtures" / "raw_rc"
 TOLERANCE = 0.01
 
 PORTS = {"vdd": "vdd", "vcore": "vcore", "vss": "0", "inp": "inp", "inn": "inn",
@@ -87,10 +88,31 @@ def devices(path):
 
 # WAVEFORMS
 
+def raw_waves(path):
+    """An ngspice binary rawfile of real data: names, then rows of little-endian doubles."""
+    blob = path.read_bytes()
+    marker = blob.find(b"\nBinary:\n")
+    if marker < 0:
+        raise SystemExit(f"{path}: no Binary: line")
+    header = blob[:marker].decode().split("\n")
+    fields = dict(line.split(":", 1) for line in header if not line.startswith("\t") and ":" in line)
+    if fields["Flags"].split() != ["real"]:
+        raise SystemExit(f"{path}: flags {fields['Flags'].strip()}")
+    names = [line.split("\t")[2].lower() for line in header if line.startswith("\t")]
+    points = int(fields["No. Points"])
+    data = np.frombuffer(blob[marker + 9:], dtype="<f8")
+    if len(names) != int(fields["No. Variables"]) or data.size != points * len(names):
+        raise SystemExit(f"{path}: {data.size} values for {points} points of {len(names)} variables")
+    return names, data.reshape(points, len(names))
+
+
 def waves(path):
-    with open(path) as handle:
-        names = handle.readline().split()
-    data = np.loadtxt(path, skiprows=1, ndmin=2)
+    if path.suffix == ".raw":
+        names, data = raw_waves(path)
+    else:
+        with open(path) as handle:
+            names = handle.readline().split()
+        data = np.loadtxt(path, skiprows=1, ndmin=2)
     if data.shape[0] < 2 or data.shape[1] != len(names):
         raise SystemExit(f"{path}: {data.shape} does not match {len(names)} columns")
     table = {name: data[:, k] for k, name in enumerate(names)}
@@ -158,9 +180,15 @@ def stress_and_body(found, table):
     return worst_stress[0], worst_body[0]
 
 
+def wave_file(folder):
+    """A run folder holds waves.raw, the fixture waves.txt."""
+    raw = folder / "waves.raw"
+    return raw if raw.exists() else folder / "waves.txt"
+
+
 def figures(folder):
     found = devices(folder / "cells.spice")
-    table = waves(folder / "waves.txt")
+    table = waves(wave_file(folder))
     resistance = {}
     for line in (folder / "segments.txt").read_text().strip().split("\n"):
         ohms, key = line.split(" ", 1)
@@ -210,6 +238,15 @@ def tcl_figures(bench, folder, *cases):
     return printed(done.stdout)
 
 
+def raw_against_text():
+    """The small rawfile fixture read here against its wrdata text."""
+    names, data = raw_waves(RAW_FIXTURE / "rc.raw")
+    text = np.loadtxt(RAW_FIXTURE / "rc.txt", skiprows=1, ndmin=2)
+    agree = data.shape == text.shape and np.allclose(data, text, rtol=1e-8, atol=1e-30)
+    print(f"{'ok  ' if agree else 'FAIL'} raw fixture: {data.shape[0]} points of {len(names)} variables against wrdata text")
+    return not agree
+
+
 def compare(label, ours, tcl):
     failures = 0
     for name, value in ours.items():
@@ -226,12 +263,16 @@ def compare(label, ours, tcl):
 # FIXTURE
 
 def shortened(source, target, keep_every):
-    """Every keep_every-th row and the last, at 7 digits."""
-    lines = source.read_text().strip().split("\n")
-    rows = lines[1:]
+    """Every keep_every-th row and the last, at 7 digits, as wrdata text."""
+    if source.suffix == ".raw":
+        names, data = raw_waves(source)
+        head, rows = " ".join(names), [list(row) for row in data]
+    else:
+        lines = source.read_text().strip().split("\n")
+        head, rows = " ".join(lines[0].split()), [[float(word) for word in line.split()] for line in lines[1:]]
     kept = rows[::keep_every] + ([rows[-1]] if (len(rows) - 1) % keep_every else [])
-    short = [" ".join(f"{float(word):.7g}" for word in row.split()) for row in kept]
-    target.write_text("\n".join([" ".join(lines[0].split())] + short) + "\n")
+    short = [" ".join(f"{value:.7g}" for value in row) for row in kept]
+    target.write_text("\n".join([head] + short) + "\n")
 
 
 def make_fixture(run, keep_every):
@@ -239,7 +280,7 @@ def make_fixture(run, keep_every):
     FIXTURE.mkdir(parents=True, exist_ok=True)
     for name in ("cells.spice", "segments.txt", "stimulus.txt"):
         shutil.copy(run / name, FIXTURE / name)
-    shortened(run / "waves.txt", FIXTURE / "waves.txt", keep_every)
+    shortened(wave_file(run), FIXTURE / "waves.txt", keep_every)
 
 
 def make_powerup_fixture(run):
@@ -276,7 +317,8 @@ def main():
         if arguments.make_powerup_fixture:
             make_powerup_fixture(arguments.make_powerup_fixture)
         return 0
-    failures = compare("prbs fixture", figures(FIXTURE), tcl_figures("prbs", FIXTURE))
+    failures = raw_against_text()
+    failures += compare("prbs fixture", figures(FIXTURE), tcl_figures("prbs", FIXTURE))
     failures += compare("powerup fixture", powerup_figures(POWERUP_FIXTURE), tcl_figures("powerup", POWERUP_FIXTURE, POWERUP_CASE))
     if arguments.live:
         folder, tcl = live_run()
