@@ -493,8 +493,10 @@ proc measure::read_raw {path pairs keep} {
     set plan [wave_plan $path [wave_columns $path $names] $pairs $keep]
     for {set point 0} {$point < $points} {incr point} {
         binary scan $data @[expr {$point * $variables * 8}]q$variables row
-        # A NaN or an infinite value leaves the sum NaN or infinite.
-        if {[catch {::tcl::mathop::+ {*}$row} sum] || $sum != $sum || abs($sum) == Inf} {
+        # Tcl refuses NaN as an operand, and an infinite value leaves the sum
+        # infinite. The loop is several times faster than tcl::mathop::+ on the row.
+        set sum 0.0
+        if {[catch {foreach value $row {set sum [expr {$sum + $value}]}}] || abs($sum) == Inf} {
             error "$path point $point: not a row of finite numbers"
         }
         lappend row 0.0
