@@ -241,8 +241,10 @@ def tcl_figures(bench, folder, *cases):
 def raw_against_text():
     """The small rawfile fixture read here against its wrdata text."""
     names, data = raw_waves(RAW_FIXTURE / "rc.raw")
-    text = np.loadtxt(RAW_FIXTURE / "rc.txt", skiprows=1, ndmin=2)
-    agree = data.shape == text.shape and np.allclose(data, text, rtol=1e-8, atol=1e-30)
+    text = waves(RAW_FIXTURE / "rc.txt")
+    agree = sorted(names) == sorted(name for name in text if name != "v(0)") and all(
+        text[name].shape == data[:, k].shape and np.allclose(data[:, k], text[name], rtol=1e-8, atol=1e-30)
+        for k, name in enumerate(names))
     print(f"{'ok  ' if agree else 'FAIL'} raw fixture: {data.shape[0]} points of {len(names)} variables against wrdata text")
     return not agree
 
@@ -262,11 +264,23 @@ def compare(label, ours, tcl):
 
 # FIXTURE
 
+def saved_order(deck):
+    """time and the vectors of the deck's save lines, the column order of wrdata."""
+    return ["time"] + [line.split()[1].lower() for line in deck.read_text().split("\n") if line.startswith("save ")]
+
+
 def shortened(source, target, keep_every):
     """Every keep_every-th row and the last, at 7 digits, as wrdata text."""
     if source.suffix == ".raw":
         names, data = raw_waves(source)
-        head, rows = " ".join(names), [list(row) for row in data]
+        # The rawfile holds the plot in ngspice's own order.
+        order = saved_order(source.parent / "prbs.sp")
+        if sorted(order) != sorted(names):
+            raise SystemExit(f"{source}: the variables are not the saved vectors of prbs.sp")
+        # Values are first rounded to the eleven digits that wrdata prints under
+        # signoff, which makes the fixture equal to one made from a text run.
+        head = " ".join(order)
+        rows = [[float(f"{value:.10e}") for value in row] for row in data[:, [names.index(name) for name in order]]]
     else:
         lines = source.read_text().strip().split("\n")
         head, rows = " ".join(lines[0].split()), [[float(word) for word in line.split()] for line in lines[1:]]
