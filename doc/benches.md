@@ -49,6 +49,15 @@ In the normal driver all three show the CSC movement of Y and Y'.
 The deck text is built by `prbs::deck`, so the tests can read the Vinp and Vinn
 sources of a deck without running ngspice.
 
+The prbs bench keeps its waveforms as an ngspice binary rawfile (`waves.raw`,
+32 MB at tt against 72 MB of `wrdata` text), which `measure::read_raw` reads
+with `binary scan`, while the powerup bench and the committed prbs fixture stay
+in text. On the RC extraction at tt (`signoff sim signoff/csc_driver.toml prbs
+--corner tt` at commit 29610f5, against c35704d) the whole bench took 127 s
+instead of 150 s, of which ngspice took 117 s instead of 135 s and the
+measurement 9 s instead of 14 s. Every printed figure and info line was the
+same in both runs.
+
 ## PRBS figures at the corners
 
 The table is the prbs bench in `.ci/run` on a clean clone of commit 7ba5fb7
@@ -143,8 +152,11 @@ waveform files (prbs and powerup on the schematic at tt, kept in
 `tests/fixtures`) and requires agreement within 1%. It also recomputes the
 input peak-to-peak at the pins that the prbs bench prints. The prbs fixture is
 rebuilt by `make prbs_fixture`, which runs prbs on the schematic at tt through
-`signoff sim` and keeps every second row of its waveforms. The committed one
-was made that way at commit 11c2f96 (2026-12-20).
+`signoff sim` and keeps every second row of its waveforms, written as text in
+the column order and the digits of `wrdata`. The committed one was made that
+way at commit 11c2f96 (2026-12-20), and the rawfile route gives it byte for
+byte. `tests/test_raw.tcl` reads a small rawfile of an RC deck (`make
+raw_fixture`) against the `wrdata` text of the same run.
 
 `tests/crosscheck_ac.py` runs the ac bench on the schematic at tt through
 signoff and simulates the same circuit again with a DC sweep of the
