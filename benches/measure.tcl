@@ -415,7 +415,7 @@ proc measure::read_text {path pairs keep} {
 # BINARY RAWFILE
 
 # Header of an ngspice binary rawfile, up to its Binary: line, as a dict of
-# its fields, the variable names and the byte offset of the data.
+# its fields and the variable names
 proc measure::raw_header {path handle} {
     set fields {}
     set names {}
@@ -470,7 +470,7 @@ proc measure::raw_header {path handle} {
     if {[dict get $fields {No. Variables}] != [llength $names]} {
         error "$path: the header counts [dict get $fields {No. Variables}] variables and names [llength $names]"
     }
-    return [dict create fields $fields names $names start [tell $handle]]
+    return [dict create fields $fields names $names]
 }
 
 # Binary rawfiles hold one little-endian double for every variable at every
