@@ -21,7 +21,7 @@ Clp outp 0 {cload}
 Cln outn 0 {cload}
 Ediff diff 0 outp outn 1
 
-.ac dec 100 10e6 100e9
+.ac dec 50 10e6 20e9
 
 * MEASURES
 * The -3 dB level refers to a measured value, which a .meas card cannot take

@@ -13,6 +13,12 @@ of it (+-125 mV about the common mode). The `ibias` pin is fed by an ideal
 | prbs | Tcl command | swing_vppd, vpair_max, idd_ma, jpoly_max_ua_um, vbody_fwd_max |
 | powerup | Tcl command | vpair_max, vbody_fwd_max, and both for every case |
 
+The ac bench sweeps 50 points per decade from 10 MHz to 20 GHz. On the
+extraction at ss_hot (deck of the CI run of commit 7ba5fb7) this reads
+bw_ghz 2.595005 against 2.595473 with 100 points per decade up to 100 GHz,
+and gain_db alike, at 35 s of CPU against 50 s. A bandwidth above 20 GHz
+would leave the measure without a crossing, which fails the run.
+
 The prbs bench runs 133 bits of PRBS7 at 2 Gb/s (four lead-in bits, one period,
 two more) from the operating point at zero input. It saves the four terminals
 of every MOS device and both ends of every res_high_po segment, and measures:
@@ -63,7 +69,8 @@ same in both runs.
 The table is the prbs bench in `.ci/run` on a clean clone of commit 7ba5fb7
 (2026-12-20, six cores), on the RC extraction of the layout with the guard-ring
 taps of the section Extraction size. The CPU column is ngspice's analysis time
-of the transient; setup and the waveform write add 25 s to 30 s per run.
+of the transient; setup and the text waveform write of that run added 25 s to
+30 s per run, which the binary rawfile (below) cuts by about 20 s.
 
 | corner | swing_vppd | vpair_max (V) | set by | idd_ma | jpoly_max_ua_um | vbody_fwd_max (V) | input (Vppd) | CPU (s) |
 |---|---|---|---|---|---|---|---|---|
