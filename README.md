@@ -91,7 +91,25 @@ ones that `make` writes to `build/cells`.
 
 `.ci/run` installs what it uses and runs `make test`, then `signoff run` on
 `signoff/csc_driver.toml` and `signoff/fc_ota.toml`. It prints
-`signoff/pending` and the time of every stage.
+`signoff/pending` and the time of every stage, and fails once it has run
+past 55 minutes.
+
+On a clean clone of commit 8de626d with an empty HOME, pinned to two cores
+(`taskset -c 0,1 bash .ci/run`), it took 2,397 s (2026-12-20):
+
+| stage | seconds |
+|---|---|
+| packages | 5 |
+| build | 24 |
+| gmid | 263 |
+| test | 53 |
+| signoff csc_driver (drc 20, lvs 13, pex 22, spec 1,161, faults 887) | 2,050 |
+| signoff fc_ota | 2 |
+
+signoff shares its cores among the faults that it runs side by side, so
+`.ci/run` passes it `-j` of the core count times the number of faults.
+Without that, the y_node_fixed fault ran its eleven corners one at a time,
+and the same run on commit 7ba5fb7 took 4,181 s and failed the budget.
 
 ## Locked limits
 
