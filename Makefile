@@ -6,7 +6,7 @@ NETLISTS = $(CELLS:%=cells/%.spice)
 BUILT_NETLISTS = $(CELLS:%=build/cells/%.spice)
 LAYOUTS = $(CELLS:%=build/layout/%.gds)
 
-.PHONY: all netlists layout kit gmid gmid_fixture prbs_fixture raw_fixture test clean
+.PHONY: all netlists layout kit gmid gmid_fixture prbs_fixture test clean
 .DELETE_ON_ERROR:
 
 # The committed netlists are rebuilt only by `make netlists`, so that signoff
@@ -49,9 +49,6 @@ gmid_fixture:
 prbs_fixture:
 	signoff sim signoff/csc_driver.toml prbs --schematic --corner tt --out build/benches/fixture
 	$(PYTHON) tests/crosscheck_measure.py --make-fixture build/benches/fixture/spec/prbs/tt --keep-every 2
-
-raw_fixture:
-	cd tests/fixtures/raw_rc && ngspice -b ../../cases/raw_rc.sp >/dev/null
 
 test:
 	tclsh tests/run.tcl

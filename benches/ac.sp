@@ -20,6 +20,7 @@ Rln outn vdd {rload}
 Clp outp 0 {cload}
 Cln outn 0 {cload}
 Ediff diff 0 outp outn 1
+Einput input 0 inp inn 1
 
 .ac dec 50 10e6 20e9
 
@@ -29,6 +30,14 @@ Ediff diff 0 outp outn 1
 .control
 run
 meas ac gain_db find vdb(diff) at=100e6
+* The gain refers to the 1 V differential source; the run stops when the
+* pins at 100 MHz see it more than 2% off.
+meas ac input_diff find vm(input) at=100e6
+let input_error = abs(input_diff - 1)
+if input_error > 0.02
+  echo ac: the differential input at the pins is not the 1 V of the source within 2%
+  quit 1
+end
 let gain_rel = vdb(diff) - gain_db
 meas ac f3db when gain_rel=-3 fall=1 from=100e6
 let bw_ghz = f3db / 1e9

@@ -3,6 +3,7 @@ import re
 import shutil
 import subprocess
 import sys
+import tempfile
 from pathlib import Path
 
 import numpy as np
@@ -11,7 +12,7 @@ ROOT = Path(__file__).resolve().parent.parent
 FIXTURE = ROOT / "tests" / "fixtures" / "prbs_tt"
 POWERUP_FIXTURE = ROOT / "tests" / "fixtures" / "powerup_tt"
 POWERUP_CASE = "powerdown_vdd_first"
-RAW_FIXTURE = ROOT / "tests" / "fixtures" / "raw_rc"
+RAW_DECK = ROOT / "tests" / "cases" / "raw_rc.sp"
 TOLERANCE = 0.01
 
 PORTS = {"vdd": "vdd", "vcore": "vcore", "vss": "0", "inp": "inp", "inn": "inn",
@@ -239,13 +240,18 @@ def tcl_figures(bench, folder, *cases):
 
 
 def raw_against_text():
-    """The small rawfile fixture read here against its wrdata text."""
-    names, data = raw_waves(RAW_FIXTURE / "rc.raw")
-    text = waves(RAW_FIXTURE / "rc.txt")
+    """A small rawfile read here against the wrdata text of the same run."""
+    with tempfile.TemporaryDirectory() as folder:
+        done = subprocess.run(["ngspice", "-b", str(RAW_DECK)], cwd=folder, capture_output=True, text=True)
+        run = Path(folder)
+        if done.returncode != 0 or not (run / "rc.raw").exists() or not (run / "rc.txt").exists():
+            raise SystemExit(f"the rawfile deck {RAW_DECK} did not run: {done.stdout[-400:]}")
+        names, data = raw_waves(run / "rc.raw")
+        text = waves(run / "rc.txt")
     agree = sorted(names) == sorted(name for name in text if name != "v(0)") and all(
         text[name].shape == data[:, k].shape and np.allclose(data[:, k], text[name], rtol=1e-8, atol=1e-30)
         for k, name in enumerate(names))
-    print(f"{'ok  ' if agree else 'FAIL'} raw fixture: {data.shape[0]} points of {len(names)} variables against wrdata text")
+    print(f"{'ok  ' if agree else 'FAIL'} raw reader: {data.shape[0]} points of {len(names)} variables against wrdata text")
     return not agree
 
 

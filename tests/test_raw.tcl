@@ -6,9 +6,24 @@ source [file join $root benches prbs.tcl]
 
 set cases [file join $root tests cases]
 source [file join $root tests testing.tcl]
-set fixture [file join $root tests fixtures raw_rc]
 set scratch [file join /tmp raw_test_[pid]]
 file mkdir $scratch
+
+# RC RUN
+# The rawfile and the wrdata text of one small run are made here, so that no
+# waveform is committed. ngspice writes them into its working folder.
+set fixture [file join $scratch rc_run]
+file mkdir $fixture
+set here [pwd]
+cd $fixture
+set status [catch {exec ngspice -b [file join $cases raw_rc.sp] > ngspice.log 2>@1} message]
+cd $here
+foreach name {rc.raw rc.txt ac.raw} {
+    if {![file exists [file join $fixture $name]]} {
+        puts "FAIL raw_rc_run: ngspice wrote no $name (status $status: $message)"
+        incr failed
+    }
+}
 
 set columns {v(in) v(mid) v(x1.inner) v(out) i(vin)}
 set pairs {{in out} {out in} {x1.inner 0} {mid in}}

@@ -1,4 +1,4 @@
-raw reader fixture, written by make raw_fixture
+raw reader test deck, run by tests/test_raw.tcl and tests/crosscheck_measure.py
 Vin in 0 pulse(0 1.8 0.2n 0.1n 0.1n 1n 2.5n)
 R1 in mid 1k
 C1 mid 0 0.2p

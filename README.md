@@ -14,7 +14,6 @@ Driver Using Cascade Swing Compensation in 90 nm CMOS", Section II-B.
     make test       # Tcl tests of the build, netlist writer, measurements and studies, numpy cross-checks
     make netlists   # rewrite the committed netlists in cells/ after a sizing change
     make prbs_fixture  # rebuild the prbs waveform fixture of the tests (schematic, tt)
-    make raw_fixture   # rebuild the small rawfile fixture of the raw reader's tests
 
 The netlist and layout steps check the whole sizing file first. A fault
 stops them with its file and line, and the device and field where there

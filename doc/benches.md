@@ -17,7 +17,11 @@ The ac bench sweeps 50 points per decade from 10 MHz to 20 GHz. On the
 extraction at ss_hot (deck of the CI run of commit 7ba5fb7) this reads
 bw_ghz 2.595005 against 2.595473 with 100 points per decade up to 100 GHz,
 and gain_db alike, at 35 s of CPU against 50 s. A bandwidth above 20 GHz
-would leave the measure without a crossing, which fails the run.
+would leave the measure without a crossing, which fails the run. The deck
+also reads the differential input at the pins at 100 MHz (input_diff, 0.99997
+on the schematic at tt) and quits with an error when it is more than 2% off
+the 1 V of the source, to which the gain refers; a copy with the limit set to
+1e-5 failed its run under `signoff sim` as intended.
 
 The prbs bench runs 133 bits of PRBS7 at 2 Gb/s (four lead-in bits, one period,
 two more) from the operating point at zero input. It saves the four terminals
@@ -162,8 +166,9 @@ rebuilt by `make prbs_fixture`, which runs prbs on the schematic at tt through
 `signoff sim` and keeps every second row of its waveforms, written as text in
 the column order and the digits of `wrdata`. The committed one was made that
 way at commit 11c2f96 (2026-12-20), and the rawfile route gives it byte for
-byte. `tests/test_raw.tcl` reads a small rawfile of an RC deck (`make
-raw_fixture`) against the `wrdata` text of the same run.
+byte. `tests/test_raw.tcl` and `tests/crosscheck_measure.py` run a small RC
+deck (`tests/cases/raw_rc.sp`) and read its rawfile against the `wrdata` text
+of the same run. The run is made at test time, so no rawfile is committed.
 
 `tests/crosscheck_ac.py` runs the ac bench on the schematic at tt through
 signoff and simulates the same circuit again with a DC sweep of the
