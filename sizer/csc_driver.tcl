@@ -1,0 +1,631 @@
+#!/usr/bin/env tclsh
+# Usage: tclsh sizer/csc_driver.tcl ?-spec FILE? ?-out FILE? ?-report FILE? ?-tables DIR? ?-mode csc|fixed_gate?
+
+set sizer_folder [file dirname [file normalize [info script]]]
+source [file join $sizer_folder driver.tcl]
+source [file join $sizer_folder smallsignal.tcl]
+source [file join $sizer_folder sizes.tcl]
+source [file join $sizer_folder .. kit limits.tcl]
+
+namespace eval sizer {
+    variable root [file dirname [file dirname [file normalize [info script]]]]
+    variable specification_keys {
+        swing_vppd load_ohm pullup_ohm load_pf source_ohm vdd vcore input_cm input_pp input_range
+        ibias_ua ibias_tolerance cm_tolerance corners supply_ma reserve_ma gain_db bandwidth_ghz
+        pullup_ua_um
+    }
+    variable method_keys {
+        design_corner output_min_ma output_gmid mirror_ratio cascode_gmid z_top_margin z_floor_margin
+        y_floor_margin tail_margin tail_gmid tail_reference_ma replica_ua resistor_ua_um ry_floor_ma
+        steering_low steering_high delay_ratio_max capacitor_side wiring_ff reserve_ff
+        fixed_gate_capacitors fixed_gate_divider_ua
+    }
+    variable margin 0.1
+    variable fixed_gate_margin_corner ""
+}
+
+# INPUT
+
+# The specification file is run in a safe interpreter and may only set the
+# variables specification and method.
+proc sizer::read_specification {path} {
+    variable specification_keys
+    variable method_keys
+    if {![file isfile $path] || ![file readable $path]} {
+        error "$path: no specification file"
+    }
+    set handle [open $path]
+    set text [read $handle]
+    close $handle
+    set child [interp create -safe]
+    try {
+        if {[catch {$child eval $text} message]} {
+            error "$path: $message"
+        }
+        foreach name {specification method} {
+            if {![$child eval [list info exists $name]]} {
+                error "$path: sets no variable $name"
+            }
+        }
+        set specification [$child eval {set specification}]
+        set method [$child eval {set method}]
+    } finally {
+        interp delete $child
+    }
+    foreach {name value keys} [list specification $specification $specification_keys method $method $method_keys] {
+        if {![string is list $value] || [llength $value] % 2} {
+            error "$path: $name is not a list of names and values"
+        }
+        foreach key [dict keys $value] {
+            if {$key ni $keys} {
+                error "$path: unknown $name entry '$key'"
+            }
+        }
+        foreach key $keys {
+            if {![dict exists $value $key]} {
+                error "$path: $name has no $key"
+            }
+        }
+    }
+    foreach key $specification_keys {
+        if {$key eq "corners"} {
+            continue
+        }
+        set value [dict get $specification $key]
+        if {![string is double -strict $value] || $value < 0} {
+            error "$path: specification $key '$value' is not a non-negative number"
+        }
+    }
+    foreach key {swing_vppd load_ohm pullup_ohm source_ohm vdd input_pp supply_ma pullup_ua_um} {
+        if {[dict get $specification $key] <= 0} {
+            error "$path: specification $key must be above zero"
+        }
+    }
+    foreach key $method_keys {
+        if {$key in {design_corner wiring_ff reserve_ff}} {
+            continue
+        }
+        set value [dict get $method $key]
+        if {![string is double -strict $value] || $value < 0} {
+            error "$path: method $key '$value' is not a non-negative number"
+        }
+    }
+    foreach key {wiring_ff reserve_ff} {
+        set value [dict get $method $key]
+        if {![string is list $value] || [llength $value] % 2} {
+            error "$path: method $key is not a list of nodes and capacitances"
+        }
+        foreach node {x y z out} {
+            if {![dict exists $value $node] || ![string is double -strict [dict get $value $node]]} {
+                error "$path: method $key has no capacitance for node $node"
+            }
+        }
+    }
+    return [dict create specification $specification method $method path $path]
+}
+
+proc sizer::load_corners {input} {
+    set corners [corners $input]
+    dict set input corners $corners
+    dict set input corner_names [lmap corner $corners {dict get $corner name}]
+    return $input
+}
+
+proc sizer::corners {input} {
+    variable root
+    set path [dict get $input specification corners]
+    if {[file pathtype $path] eq "relative"} {
+        set path [file join $root $path]
+    }
+    return [gmid::read_corners $path]
+}
+
+# DEVICES
+
+proc sizer::fet {kind drain gate source body width length fingers} {
+    return [dict create kind $kind drain $drain gate $gate source $source body $body \
+        width $width length $length fingers $fingers]
+}
+
+# Gate-source voltage at which a device carries the current given.
+proc sizer::vgs_for {device corner current vds {vsb 0.0}} {
+    set low 0.0
+    set high 1.8
+    if {[device::current $device $corner $high $vds $vsb] < $current} {
+        error "a [dict get $device kind] of [dict get $device fingers] x [dict get $device width] um cannot carry [format %.3g [expr {$current * 1e3}]] mA below VGS 1.8 V at $corner"
+    }
+    for {set k 0} {$k < 40} {incr k} {
+        set middle [expr {0.5 * ($low + $high)}]
+        if {[device::current $device $corner $middle $vds $vsb] < $current} {
+            set low $middle
+        } else {
+            set high $middle
+        }
+    }
+    return [expr {0.5 * ($low + $high)}]
+}
+
+# Current per um of a finger of the width given at gm/ID target.
+proc sizer::density {kind width length gmid vds corner} {
+    set table [device::table $kind $width $corner]
+    set point [gmid::lookup $table L $length VDS $vds VSB 0 gmid $gmid]
+    return [list [dict get $point ID] [dict get $point VGS]]
+}
+
+proc sizer::resistor {plus minus width ohms current density corner {arrangement parallel}} {
+    if {$arrangement eq "parallel"} {
+        set segments [expr {max(1, int(ceil($current * 1e6 / ($density * $width) - 1e-9)))}]
+    } else {
+        set segments [expr {max(1, int(ceil($ohms / 20000.0)))}]
+        if {$current * 1e6 > $density * $width} {
+            error "[format %.0f $ohms] ohm in series of $width um segments carries [format %.0f [expr {$current * 1e6 / $width}]] uA/um"
+        }
+    }
+    set length [device::resistor_length $width $ohms $segments $arrangement $corner]
+    if {$length < 1.0} {
+        error "[format %.1f $ohms] ohm from $plus to $minus needs $segments segments of [format %.2f $length] um, below 1 um"
+    }
+    return [dict create kind res_high_po plus $plus minus $minus body vss width $width \
+        length [format %.2f $length] segments $segments arrangement $arrangement]
+}
+
+# THE METHOD
+
+# Sizes the driver at the design corner for the swing and one steering
+# fraction of the pair (the share of the tail current that the pair moves at
+# the specified input amplitude). Returns the devices and the design levels.
+proc sizer::design {input steering mode} {
+    variable margin
+    set spec [dict get $input specification]
+    set method [dict get $input method]
+    set corner [dict get $method design_corner]
+    set vdd [dict get $spec vdd]
+    set limit [kit::limit nfet_01v8 vds_max]
+
+    # output current range
+    set pullup [dict get $spec pullup_ohm]
+    set load [dict get $spec load_ohm]
+    set rl [expr {$pullup * $load / ($pullup + $load)}]
+    set i_min [expr {[dict get $method output_min_ma] * 1e-3}]
+    set i_step [expr {[dict get $spec swing_vppd] / 2.0 / $rl}]
+    set i_max [expr {$i_min + $i_step}]
+    set i_q [expr {0.5 * ($i_min + $i_max)}]
+    set out_high [expr {$vdd - $rl * $i_min}]
+    set out_low [expr {$vdd - $rl * $i_max}]
+
+    # output devices
+    lassign [density nfet 7 0.15 [dict get $method output_gmid] 0.6 $corner] j_out
+    set output_fingers [expr {max(2, int(round($i_q / ($j_out * 7.0))))}]
+    set m11 [fet nfet z x vss vss 7 0.15 $output_fingers]
+    set m13 [fet nfet_iso outn y z z 7 0.15 $output_fingers]
+
+    # levels at both ends of the swing
+    set vdsat_low [dict get [device::point $m11 $corner [vgs_for $m11 $corner $i_max 0.6] 0.6 0] VDSAT]
+    set z_low [expr {$vdsat_low + $margin + [dict get $method z_floor_margin]}]
+    set vgs13_max [vgs_for $m13 $corner $i_max [expr {$out_low - $z_low}]]
+    set vdsat13 [dict get [device::point $m13 $corner $vgs13_max [expr {$out_low - $z_low}] 0] VDSAT]
+    if {$out_low - $z_low < $vdsat13 + $margin} {
+        error "bound output_saturation: OUT at the bottom of the swing, [format %.3f $out_low] V, leaves M13 [format %.3f [expr {$out_low - $z_low - $vdsat13}]] V above VDSAT with Z at its floor [format %.3f $z_low] V, under the $margin V margin, at $corner"
+    }
+    set z_high [expr {$out_high - ($limit - $margin) + [dict get $method z_top_margin]}]
+    if {$z_high > $limit - $margin} {
+        error "bound z_window: Z at the top of the swing would be [format %.3f $z_high] V, above [expr {$limit - $margin}] V on M11, at $corner"
+    }
+    set y_high [expr {$z_high + [vgs_for $m13 $corner $i_min [expr {$out_high - $z_high}]]}]
+    set y_low [expr {$z_low + $vgs13_max}]
+    set x_high [vgs_for $m11 $corner $i_max $z_low]
+    set x_low [vgs_for $m11 $corner $i_min $z_high]
+    set z_mid [expr {0.5 * ($z_low + $z_high)}]
+    set x_q [vgs_for $m11 $corner $i_q $z_mid]
+
+    # X-node diode, a mirror of M11
+    set diode_fingers [expr {max(1, int(round($output_fingers / [dict get $method mirror_ratio])))}]
+    set ratio [expr {double($output_fingers) / $diode_fingers}]
+    set i_diode [expr {$i_q / $ratio}]
+    set md [fet nfet x x vss vss 7 0.15 $diode_fingers]
+
+    set devices [dict create]
+    set levels [dict create out_high $out_high out_low $out_low z_high $z_high z_low $z_low \
+        y_high $y_high y_low $y_low x_high $x_high x_low $x_low x_q $x_q i_min $i_min i_max $i_max i_q $i_q \
+        mirror_ratio $ratio steering $steering load_ohm $rl]
+
+    set density [dict get $method resistor_ua_um]
+    if {$mode eq "csc"} {
+        # cascode feed of X: M10 carries the diode's current at rest, so the
+        # replica (M10R over MDR) is a true scale of M10 over MD
+        set y_mid [expr {0.5 * ($y_high + $y_low)}]
+        lassign [density nfet 2 0.15 [dict get $method cascode_gmid] [expr {$y_mid - $x_q}] $corner] j_cascode
+        set cascode_fingers [expr {max(1, int(round($i_diode / ($j_cascode * 2.0))))}]
+        set multiple [expr {max(1, int(round(double($cascode_fingers) / $diode_fingers)))}]
+
+        # M10 grows until R_Y carries its floor at the top of the swing: a
+        # wider M10 moves more current over the X swing, so R_Y can be lower
+        set floor [expr {[dict get $method ry_floor_ma] * 1e-3}]
+        while 1 {
+            set cascode_fingers [expr {$diode_fingers * $multiple}]
+            set m10 [fet nfet_iso yb ibias x x 2 0.15 $cascode_fingers]
+            set vb [expr {$x_q + [vgs_for $m10 $corner $i_diode [expr {$y_mid - $x_q}]]}]
+            set i_feed_low [device::current $m10 $corner [expr {$vb - $x_high}] [expr {$y_high - $x_high}] 0]
+            set i_feed_high [device::current $m10 $corner [expr {$vb - $x_low}] [expr {$y_low - $x_low}] 0]
+            if {$i_feed_high - $i_feed_low <= 0} {
+                error "bound y_swing: M10 does not move its current between the X levels at $corner"
+            }
+
+            # Y divider: R_Y from VDD, R_S to VSS
+            set rp [expr {($y_high - $y_low) / ($i_feed_high - $i_feed_low)}]
+            set divider [expr {$y_high + $i_feed_low * $rp}]
+            if {$divider >= $vdd} {
+                error "bound y_divider: Y at the top of the swing needs a divider of [format %.3f $divider] V, above VDD"
+            }
+            set ry [expr {$rp * $vdd / $divider}]
+            set rs [expr {$rp * $vdd / ($vdd - $divider)}]
+            set i_ry_low [expr {($vdd - $y_high) / $ry}]
+            if {$i_ry_low >= $floor} {
+                break
+            }
+            if {$cascode_fingers >= 200} {
+                error "bound ry_floor: R_Y carries [format %.2f [expr {$i_ry_low * 1e3}]] mA at the top of the swing with M10 at $cascode_fingers fingers, below the floor of [dict get $method ry_floor_ma] mA, at $corner"
+            }
+            incr multiple
+        }
+        set i_ry_high [expr {($vdd - $y_low) / $ry}]
+        set delta_feed [expr {$i_feed_high - $i_feed_low}]
+        dict set levels vb $vb
+        dict set levels r_y $ry
+        dict set levels r_s $rs
+        dict set levels gm10_r_y [expr {[dict get [device::point $m10 $corner [expr {$vb - $x_q}] [expr {$y_mid - $x_q}] 0] gm] * $rp}]
+    } else {
+        set delta_feed 0.0
+        set i_diode_feed 0.0
+    }
+
+    # X node: R_X carries the pair's half current at rest
+    set delta_x [expr {$x_high - $x_low}]
+    set share [expr {$steering - $delta_x / (2.0 * ($vdd - $x_q))}]
+    if {$mode ne "csc"} {
+        # without the cascode feed, R_X also carries the diode's current at rest
+        set share [expr {$steering - $delta_x / (2.0 * ($vdd - $x_q)) * 1.0}]
+    }
+    if {$share <= 0.05} {
+        error "bound steering: the pair would have to steer more than [format %.2f $steering] of its tail to move X by [format %.3f $delta_x] V at $corner"
+    }
+    set i_tail [expr {($delta_feed + $i_step / $ratio) / $share}]
+    if {$mode eq "csc"} {
+        set rx [expr {($vdd - $x_q) / ($i_tail / 2.0)}]
+    } else {
+        set rx [expr {($vdd - $x_q) / ($i_tail / 2.0 + $i_diode)}]
+    }
+
+    # input pair: fingers that steer the fraction asked at the input amplitude
+    set amplitude [expr {[dict get $spec input_pp] / 2.0}]
+    set cm [dict get $spec input_cm]
+    set pair_fingers [pair_fingers $corner $i_tail $amplitude $cm $x_q $steering]
+    puts stderr "debug: i_tail [format %.4g $i_tail] rx [format %.4g $rx] pair $pair_fingers levels $levels"
+    set m7 [fet nfet x inn tail vss 5 0.15 $pair_fingers]
+    set m8 [fet nfet xb inp tail vss 5 0.15 $pair_fingers]
+
+    # tail: saturated with margin at the stated input common mode at every
+    # corner; the pair's gate-source voltage sets the room the tail has
+    set room {}
+    foreach other [dict get $input corner_names] {
+        dict set room $other [tail_voltage $m7 $other [expr {$i_tail / 2.0}] $cm $x_q]
+    }
+    set v_tail [dict get $room $corner]
+    lassign [density nfet 5 0.5 [dict get $method tail_gmid] [expr {max(0.05, $v_tail)}] $corner] j_tail
+    set tail_fingers [expr {max(2, 2 * int(ceil($i_tail / ($j_tail * 5.0) / 2.0)))}]
+    while 1 {
+        set tail_device [fet nfet tail nt vss vss 5 0.5 $tail_fingers]
+        set worst ""
+        foreach {other available} $room {
+            set vds [expr {max(0.05, $available)}]
+            set vdsat [dict get [device::point $tail_device $other [vgs_for $tail_device $other $i_tail $vds] $vds 0] VDSAT]
+            set left [expr {$available - $vdsat}]
+            if {$worst eq "" || $left < [lindex $worst 0]} {
+                set worst [list $left $other]
+            }
+        }
+        if {[lindex $worst 0] >= [dict get $method tail_margin]} {
+            break
+        }
+        if {$tail_fingers >= 400} {
+            error "bound tail_margin: the tail has [format %.3f [lindex $worst 0]] V above VDSAT at common mode [format %.2f $cm] V with $tail_fingers fingers, under [dict get $method tail_margin] V, at [lindex $worst 1]"
+        }
+        incr tail_fingers 2
+    }
+    set m5 [fet nfet tail nt vss vss 5 0.5 [expr {$tail_fingers / 2}]]
+    set m6 [fet nfet tail nt vss vss 5 0.5 [expr {$tail_fingers / 2}]]
+
+    # tail reference: one finger of the tail's leaf from VDD through RT
+    set reference_current [expr {$i_tail / $tail_fingers}]
+    set m4 [fet nfet nt nt vss vss 5 0.5 1]
+    set nt [vgs_for $m4 $corner $reference_current 0.6]
+    set nt [vgs_for $m4 $corner $reference_current $nt]
+    set rt [expr {($vdd - $nt) / $reference_current}]
+
+    dict set devices M4 $m4
+    dict set devices M5 $m5
+    dict set devices M6 $m6
+    dict set devices M7 $m7
+    dict set devices M8 $m8
+    if {$mode eq "csc"} {
+        dict set devices M9 [fet nfet_iso y ibias xb xb 2 0.15 $cascode_fingers]
+        dict set devices M10 $m10
+    }
+    dict set devices M11 $m11
+    dict set devices M12 [fet nfet zb xb vss vss 7 0.15 $output_fingers]
+    dict set devices M13 $m13
+    dict set devices M14 [fet nfet_iso outp yb zb zb 7 0.15 $output_fingers]
+
+    # resistors
+    set i_rx [expr {($vdd - $x_low) / $rx}]
+    dict set devices RX [resistor vdd x 5.73 $rx $i_rx $density $corner]
+    dict set devices RXB [resistor vdd xb 5.73 $rx $i_rx $density $corner]
+    if {$mode eq "csc"} {
+        dict set devices RY [resistor vdd y 5.73 $ry $i_ry_high $density $corner]
+        dict set devices RYB [resistor vdd yb 5.73 $ry $i_ry_high $density $corner]
+        dict set devices RS [resistor y vss 5.73 $rs [expr {$y_high / $rs}] $density $corner]
+        dict set devices RSB [resistor yb vss 5.73 $rs [expr {$y_high / $rs}] $density $corner]
+    } else {
+        set divider_current [expr {[dict get $method fixed_gate_divider_ua] * 1e-6}]
+        dict set levels y_fixed_target $y_low
+    }
+    dict set devices RT [resistor vdd nt 0.69 $rt $reference_current $density $corner series]
+
+    if {$mode eq "csc"} {
+        # gate bias replica: one finger of MD's leaf under M10's fingers over
+        # the same ratio
+        set replica_scale $diode_fingers
+        set replica_current [expr {$i_diode / $replica_scale}]
+        set iref [expr {[dict get $spec ibias_ua] * 1e-6}]
+        if {$replica_current <= 1.5 * $iref} {
+            error "bound replica: the replica carries [format %.0f [expr {$replica_current * 1e6}]] uA, too little above the [dict get $spec ibias_ua] uA reference to hold the gate when ibias moves"
+        }
+        set mdr [fet nfet xr xr vss vss 7 0.15 1]
+        set m10r [fet nfet_iso ibias ibias xr xr 2 0.15 [expr {$cascode_fingers / $replica_scale}]]
+        set xr [vgs_for $mdr $corner $replica_current 0.6]
+        set xr [vgs_for $mdr $corner $replica_current $xr]
+        set vgs_r [vgs_for $m10r $corner $replica_current 0.6]
+        set vgs_r [vgs_for $m10r $corner $replica_current $vgs_r]
+        set vb_replica [expr {$xr + $vgs_r}]
+        set rb [expr {($vdd - $vb_replica) / ($replica_current - $iref)}]
+        dict set devices RB [resistor vdd ibias 1.41 $rb $replica_current $density $corner series]
+        dict set devices M10R $m10r
+        dict set devices MDR $mdr
+        dict set levels vb_replica $vb_replica
+    }
+    dict set devices MD $md
+    dict set devices MDB [fet nfet xb xb vss vss 7 0.15 $diode_fingers]
+
+    # negative-capacitance pair
+    set side [dict get $method capacitor_side]
+    dict set devices CN [dict create kind cap_mim top x bottom outp width $side length $side]
+    dict set devices CNB [dict create kind cap_mim top xb bottom outn width $side length $side]
+
+    if {$mode ne "csc"} {
+        # fixed gate: a divider per gate and MIM to hold it
+        dict set devices RY [dict create kind res_high_po plus vdd minus y body vss width 0.69 length 10 segments 1 arrangement series]
+        dict set devices RYB [dict create kind res_high_po plus vdd minus yb body vss width 0.69 length 10 segments 1 arrangement series]
+        dict set devices RS [dict create kind res_high_po plus y minus vss body vss width 0.69 length 10 segments 1 arrangement series]
+        dict set devices RSB [dict create kind res_high_po plus yb minus vss body vss width 0.69 length 10 segments 1 arrangement series]
+    }
+
+    # pull-ups, sized for the peak current at the low resistor corner
+    set peak [expr {($vdd - $out_low) / $pullup}]
+    set pullup_segments [expr {int(ceil($peak * 1.25 * 1e6 / ([dict get $method resistor_ua_um] * 5.73)))}]
+    set segment_length [device::resistor_length 5.73 $pullup $pullup_segments parallel $corner]
+    dict set devices RPN [dict create kind res_high_po plus vdd minus outn body vss width 5.73 \
+        length [format %.2f $segment_length] segments $pullup_segments arrangement parallel]
+    dict set devices RPP [dict create kind res_high_po plus vdd minus outp body vss width 5.73 \
+        length [format %.2f $segment_length] segments $pullup_segments arrangement parallel]
+
+    dict set levels i_tail $i_tail
+    dict set levels r_x $rx
+    dict set levels r_t $rt
+    dict set levels v_tail $v_tail
+    return [dict create devices $devices levels $levels]
+}
+
+# Fingers of W = 5 um at which the pair, with the tail current given, moves
+# the fraction asked of its tail at the input amplitude.
+# More fingers steer more of the tail at the same input, so the pair is the
+# widest that stays at or under the fraction asked.
+proc sizer::pair_fingers {corner i_tail amplitude cm x_q steering} {
+    set chosen ""
+    foreach fingers {2 4 6 8 10 12 14 16 18 20 22 24 28 32 36 40 48 56 64} {
+        if {[steered $corner $fingers $i_tail $amplitude $cm $x_q] > $steering} {
+            break
+        }
+        set chosen $fingers
+    }
+    if {$chosen eq ""} {
+        error "bound steering: even 2 fingers steer more than [format %.2f $steering] of the tail at +-[expr {$amplitude / 2}] V per input"
+    }
+    return $chosen
+}
+
+proc sizer::steered {corner fingers i_tail amplitude cm x_q} {
+    set pair [fet nfet x inn tail vss 5 0.15 $fingers]
+    set low 0.0
+    set high $cm
+    for {set k 0} {$k < 40} {incr k} {
+        set tail [expr {0.5 * ($low + $high)}]
+        set sum [expr {[device::current $pair $corner [expr {$cm + $amplitude / 2 - $tail}] [expr {$x_q - $tail}] $tail] \
+            + [device::current $pair $corner [expr {$cm - $amplitude / 2 - $tail}] [expr {$x_q - $tail}] $tail]}]
+        if {$sum > $i_tail} {
+            set low $tail
+        } else {
+            set high $tail
+        }
+    }
+    set on [device::current $pair $corner [expr {$cm + $amplitude / 2 - $tail}] [expr {$x_q - $tail}] $tail]
+    set off [device::current $pair $corner [expr {$cm - $amplitude / 2 - $tail}] [expr {$x_q - $tail}] $tail]
+    return [expr {($on - $off) / $i_tail}]
+}
+
+proc sizer::tail_voltage {pair corner current cm x_q} {
+    set low 0.0
+    set high $cm
+    for {set k 0} {$k < 40} {incr k} {
+        set tail [expr {0.5 * ($low + $high)}]
+        if {[device::current $pair $corner [expr {$cm - $tail}] [expr {$x_q - $tail}] $tail] > $current} {
+            set low $tail
+        } else {
+            set high $tail
+        }
+    }
+    return $tail
+}
+
+# PREDICTION
+
+proc sizer::conditions {input corner_name vin {ibias_scale 1.0} {cm_shift 0.0}} {
+    set spec [dict get $input specification]
+    set cm [expr {[dict get $spec input_cm] + $cm_shift}]
+    return [dict create vdd [dict get $spec vdd] ibias [expr {[dict get $spec ibias_ua] * 1e-6 * $ibias_scale}] \
+        load [dict get $spec load_ohm] inp [expr {$cm + $vin / 2.0}] inn [expr {$cm - $vin / 2.0}]]
+}
+
+proc sizer::operate {input devices corner vin {ibias_scale 1.0} {cm_shift 0.0}} {
+    set sizes [dict create devices $devices]
+    set circuit [driver::circuit $sizes $corner [conditions $input $corner $vin $ibias_scale $cm_shift]]
+    try {
+        set operating [driver::solve $circuit]
+        dict set operating ohms [driver::get $circuit ohms]
+    } finally {
+        driver::release $circuit
+    }
+    set spec [dict get $input specification]
+    set currents [dict get $operating currents]
+    set outputs [expr {[dict get $operating devices M13 ID] + [dict get $operating devices M14 ID]}]
+    set supply [expr {$outputs + [dict get $currents RX] + [dict get $currents RXB] + [dict get $currents RY] \
+        + [dict get $currents RYB] + [dict get $currents RT] + [dict get $spec ibias_ua] * 1e-6 * $ibias_scale}]
+    if {[dict exists $currents RB]} {
+        set supply [expr {$supply + [dict get $currents RB]}]
+    }
+    dict set operating supply $supply
+    set nodes [dict get $operating nodes]
+    dict set operating differential [expr {[dict get $nodes outp] - [dict get $nodes outn]}]
+    return $operating
+}
+
+# Largest terminal pair of every MOS device of an operating point.
+proc sizer::largest_pair {devices operating} {
+    set nodes [dict get $operating nodes]
+    set worst [list 0.0 "" ""]
+    foreach {name device} $devices {
+        if {[dict get $device kind] ni {nfet nfet_iso pfet}} {
+            continue
+        }
+        set terminals {drain gate source body}
+        foreach {first second label} {gate source GS gate drain GD drain source DS gate body GB drain body DB source body SB} {
+            set value [expr {abs([dict get $nodes [dict get $device $first]] - [dict get $nodes [dict get $device $second]])}]
+            if {$value > [lindex $worst 0]} {
+                set worst [list $value $name $label]
+            }
+        }
+    }
+    return $worst
+}
+
+# The half circuit at rest, for gain and bandwidth, with the wiring
+# allowance and the offset loop's reserve at each node.
+proc sizer::small_signal {input devices operating corner} {
+    set spec [dict get $input specification]
+    set method [dict get $input method]
+    set points [dict get $operating devices]
+    set ohms [dict get $operating ohms]
+    foreach name {M7 M9 M10 M11 M13 MD} {
+        if {[dict exists $points $name]} {
+            set p($name) [dict get $points $name]
+        }
+    }
+    set wiring [dict get $method wiring_ff]
+    set reserve [dict get $method reserve_ff]
+    foreach node {x y z out} {
+        set extra($node) [expr {([dict get $wiring $node] + [dict get $reserve $node]) * 1e-15}]
+    }
+    set cn [device::capacitance [dict get $devices CN] $corner]
+    set stamps [list \
+        g g gnd [expr {1.0 / [dict get $spec source_ohm]}] \
+        m x g [dict get $p(M7) gm] g x gnd [dict get $p(M7) gds] \
+        c g gnd [dict get $p(M7) CGS] c g x [dict get $p(M7) CGD] c x gnd [dict get $p(M7) CDB] \
+        g x gnd [expr {1.0 / [dict get $ohms RX]}] \
+        g x gnd [expr {[dict get $p(MD) gm] + [dict get $p(MD) gds]}] \
+        c x gnd [expr {[dict get $p(MD) CGS] + [dict get $p(MD) CDB]}] \
+        m z x [dict get $p(M11) gm] g z gnd [dict get $p(M11) gds] \
+        c x gnd [dict get $p(M11) CGS] c x z [dict get $p(M11) CGD] c z gnd [dict get $p(M11) CDB] \
+        m out y [dict get $p(M13) gm] m out z [expr {-[dict get $p(M13) gm]}] g out z [dict get $p(M13) gds] \
+        m z y [expr {-[dict get $p(M13) gm]}] m z z [dict get $p(M13) gm] \
+        c y z [dict get $p(M13) CGS] c y out [dict get $p(M13) CGD] c out z [dict get $p(M13) CDB] \
+        g out gnd [expr {1.0 / [dict get $ohms RPN] + 1.0 / [dict get $spec load_ohm]}] \
+        c out gnd [expr {[dict get $spec load_pf] * 1e-12}] \
+        c x -out $cn c out -x $cn \
+        c x gnd $extra(x) c y gnd $extra(y) c z gnd $extra(z) c out gnd $extra(out)]
+    if {[info exists p(M10)]} {
+        lappend stamps \
+            g x gnd [dict get $p(M10) gm] g x -y [dict get $p(M10) gds] c x gnd [dict get $p(M10) CGS] c x -y [dict get $p(M10) CDB] \
+            m y x [dict get $p(M9) gm] g y -x [dict get $p(M9) gds] c y gnd [dict get $p(M9) CGD] c y -x [dict get $p(M9) CDB] \
+            g y gnd [expr {1.0 / [dict get $ohms RY] + 1.0 / [dict get $ohms RS]}]
+    } else {
+        # the fixed gate is an AC ground
+        lappend stamps g y gnd 1.0
+    }
+    return [dict create stamps $stamps source_ohm [dict get $spec source_ohm]]
+}
+
+# Time constants of X at the two ends of the swing: the X capacitance over
+# the conductance at the level that an edge settles to.
+proc sizer::x_time_constant {input devices operating node corner} {
+    set method [dict get $input method]
+    set points [dict get $operating devices]
+    set ohms [dict get $operating ohms]
+    lassign [expr {$node eq "x" ? {M7 MD M10 M11 RX} : {M8 MDB M9 M12 RXB}}] pair diode cascode output resistor
+    set conductance [expr {1.0 / [dict get $ohms $resistor] + [dict get $points $diode gm] + [dict get $points $diode gds] + [dict get $points $pair gds]}]
+    set capacitance [expr {[dict get $points $output CGG] + [dict get $points $diode CGG] + [dict get $points $pair CDB] \
+        + [dict get $points $pair CGD] + ([dict get $method wiring_ff x] + [dict get $method reserve_ff x]) * 1e-15 \
+        + [device::capacitance [dict get $devices CN] $corner]}]
+    if {[dict exists $points $cascode]} {
+        set conductance [expr {$conductance + [dict get $points $cascode gm]}]
+        set capacitance [expr {$capacitance + [dict get $points $cascode CGS]}]
+    }
+    return [expr {$capacitance / $conductance}]
+}
+
+proc sizer::predict {input devices corner} {
+    variable margin
+    set spec [dict get $input specification]
+    set amplitude [expr {[dict get $spec input_pp] / 2.0}]
+    set high [operate $input $devices $corner $amplitude]
+    set low [operate $input $devices $corner [expr {-$amplitude}]]
+    set rest [operate $input $devices $corner 0.0]
+
+    set model [small_signal $input $devices $rest $corner]
+    lassign [smallsignal::bandwidth $model] gain bandwidth
+
+    # side a (X, M11, M13, OUTN) carries the largest current at +amplitude
+    set rise [x_time_constant $input $devices $high x $corner]
+    set fall [x_time_constant $input $devices $low x $corner]
+
+    set result [dict create \
+        swing_vppd [expr {[dict get $high differential] - [dict get $low differential]}] \
+        supply_ma [expr {1e3 * max([dict get $high supply], [dict get $low supply], [dict get $rest supply])}] \
+        gain_db [expr {20 * log10($gain)}] bandwidth_ghz [expr {$bandwidth / 1e9}] \
+        x_rise_ps [expr {$rise * 1e12}] x_fall_ps [expr {$fall * 1e12}] \
+        delay_ratio [expr {max($rise, $fall) / min($rise, $fall)}]]
+    foreach {level operating} [list low_out $high high_out $low rest $rest] {
+        set nodes [dict get $operating nodes]
+        set values {}
+        foreach node {x y z outn xb yb zb outp tail nt ibias} {
+            dict set values $node [format %.4f [dict get $nodes $node]]
+        }
+        dict set values current_ma [format %.3f [expr {1e3 * [dict get $operating devices M13 ID]}]]
+        dict set result levels $level $values
+        set gms {}
+        foreach {name point} [dict get $operating devices] {
+            dict set gms $name [format %.5g [dict get $point gm]]
+        }
+        dict set result gm $level $gms
+    }
+    dict set result operating [list $high $low $rest]
+    return $result
+}
