@@ -42,8 +42,10 @@ kit:
 gmid:
 	tclsh gmid/sweep.tcl
 
+# One small table per device and finger width at tt: L 0.15 um, VDS 0.9 and 1.8 V, VSB 0.
 gmid_fixture:
-	tclsh gmid/sweep.tcl -corners tt -out tests/fixtures -prefix gmid_ -work build/gmid/fixture -lengths '0.15 0.5' -vds '0.05 0.9 1.8' -vsb '0 0.3'
+	rm -f tests/fixtures/gmid_*.tsv
+	tclsh gmid/sweep.tcl -corners tt -out tests/fixtures -prefix gmid_ -work build/gmid/fixture -lengths 0.15 -vds '0.9 1.8' -vsb 0
 
 # The prbs fixture is cut from a run on the schematic at tt, every second row kept.
 prbs_fixture:

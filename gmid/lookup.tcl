@@ -1,12 +1,72 @@
+source [file join [file dirname [file dirname [file normalize [info script]]]] kit widths.tcl]
+
 namespace eval gmid {
-    variable table_columns {L VGS VDS VSB ID gm gds gmb VTH VDSAT CGG CGS CGD CDB fT}
+    variable table_columns {L VGS VDS VSB ID gm gds gmb VTH VDSAT CGG CGS CGD CDB fT gm_pin gds_pin gmb_pin}
     variable table_number {[-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:[eE][-+]?[0-9]+)?}
+    # Where gmid::table_for finds the tables, and the start of their names.
+    variable table_folder [file join [file dirname [file dirname [file normalize [info script]]]] build gmid]
+    variable table_prefix ""
+    variable table_cache {}
+}
+
+# THE TABLE OF A DEVICE, WIDTH AND CORNER
+
+proc gmid::table_path {device width corner} {
+    variable table_folder
+    variable table_prefix
+    return [file join $table_folder $table_prefix${device}_w${width}_$corner.tsv]
+}
+
+# The widths, in um and rising, at which a table of device at corner exists.
+proc gmid::table_widths {device corner} {
+    set widths {}
+    foreach path [glob -nocomplain -tails -directory $gmid::table_folder $gmid::table_prefix${device}_w*_$corner.tsv] {
+        set pattern "^[regsub -all {\W} $gmid::table_prefix {\\&}]${device}_w(\[0-9.\]+)_[regsub -all {\W} $corner {\\&}]\\.tsv\$"
+        if {[regexp $pattern $path -> width] && [string is double -strict $width]} {
+            lappend widths $width
+        }
+    }
+    return [lsort -real $widths]
+}
+
+# The loaded table of device (nfet or pfet) with fingers of width um at
+# corner, from build/gmid (table_folder), loaded once. A width without its
+# table is refused, naming the widths whose tables exist.
+proc gmid::table_for {device width corner} {
+    variable table_cache
+    if {$device ni [dict keys $kit::finger_widths]} {
+        error "no gm/ID tables for device '$device'; the devices are [dict keys $kit::finger_widths]"
+    }
+    if {![string is double -strict $width] || $width <= 0} {
+        error "the width '$width' is not a positive number of um"
+    }
+    set width [format %g $width]
+    set path [table_path $device $width $corner]
+    if {[dict exists $table_cache $path]} {
+        return [dict get $table_cache $path]
+    }
+    if {![file exists $path]} {
+        set widths [table_widths $device $corner]
+        set have [expr {[llength $widths] ? "the $device tables at $corner are at W = [join $widths {, }] um" : "there is no $device table at $corner"}]
+        set drawn [expr {$width in [kit::finger_widths $device] ? "; make gmid builds it" : ", and the sizer draws $device at W = [join [kit::finger_widths $device] {, }] um"}]
+        error "no gm/ID table of $device at W = $width um, corner $corner ($path): $have$drawn"
+    }
+    set table [load_table $path]
+    if {![dict exists $table width]} {
+        error "$path names no width (a line '# W: <width> um')"
+    }
+    if {abs([dict get $table width] - $width) > 1e-9} {
+        error "$path holds W = [dict get $table width] um, not the $width um of its name"
+    }
+    dict set table_cache $path $table
+    return $table
 }
 
 # TABLE
 
 # A table as the axes L, VSB, VDS and VGS in rising order and, for every
-# (L, VSB, VDS), the rows of ID to fT along VGS. The grid must be complete.
+# (L, VSB, VDS), the rows of ID to gmb_pin along VGS. The grid must be
+# complete. The width, where the header gives it ("# W: 7 um"), is kept too.
 proc gmid::load_table {path} {
     variable table_columns
     variable table_number
@@ -22,9 +82,15 @@ proc gmid::load_table {path} {
     set header ""
     set number 0
     set rows {}
+    set width ""
     foreach line [split [string trimright $text \n] \n] {
         incr number
         if {[string index $line 0] eq "#"} {
+            if {[regexp {^# W:} $line]} {
+                if {$width ne "" || ![regexp {^# W: ([0-9]*\.?[0-9]+) um$} $line -> width]} {
+                    error "$path:$number: cannot read the width line '$line'"
+                }
+            }
             continue
         }
         if {$header eq ""} {
@@ -84,7 +150,11 @@ proc gmid::load_table {path} {
     foreach key [array names points] {
         dict set curves $key [lmap point [lsort -integer -index 0 $points($key)] {lindex $point 1}]
     }
-    return [dict create path $path axes $axes curves $curves]
+    set table [dict create path $path axes $axes curves $curves]
+    if {$width ne ""} {
+        dict set table width [expr {double($width)}]
+    }
+    return $table
 }
 
 proc gmid::lsequence {count} {
@@ -131,7 +201,8 @@ proc gmid::row_at {table length vsb vds k} {
 
 # LOOKUP
 
-# The table's quantities at L, VDS, VSB and one of VGS or gmid (gm/ID in 1/V).
+# The table's quantities at L, VDS, VSB and one of VGS or gmid (gm/ID in 1/V,
+# with BSIM4's gm; the result also holds gmid_pin, gm_pin/ID).
 # L must be one of the table's lengths: VTH and gds do not follow L linearly,
 # so lengths are not interpolated.
 proc gmid::lookup {table args} {
@@ -178,6 +249,7 @@ proc gmid::lookup {table args} {
         dict set result $column $value
     }
     dict set result gmid [expr {[dict get $result gm] / [dict get $result ID]}]
+    dict set result gmid_pin [expr {[dict get $result gm_pin] / [dict get $result ID]}]
     return $result
 }
 
