@@ -21,7 +21,9 @@ namespace eval gmid {
     # The grid of every device at every width. Lengths: the driver draws 0.15
     # and 0.5 um (tail mirror), the OTA wants 0.15 to 2 um. VSB: the driver's
     # isolated nfets and all pfets have the body at the source, its M7 and M8
-    # sit about 0.3 V above their body; the nfet grid runs to 0.6 V.
+    # sit about 0.3 V above their body; the nfet grid runs to 0.6 V. Every
+    # width has the same grid: with only the kit's FET models to read, a table
+    # takes 0.5 s (pfet) to 2.8 s (nfet) on one core, most of it in Tcl.
     variable grids {
         nfet {
             lengths {0.15 0.5 1.0 2.0}

@@ -10,7 +10,7 @@ Driver Using Cascade Swing Compensation in 90 nm CMOS", Section II-B.
 ## Building and testing
 
     make            # netlists (into build/cells) and layouts from the sizing files
-    make gmid       # gm/ID tables of nfet_01v8 and pfet_01v8 at every corner, into build/gmid
+    make gmid       # gm/ID tables of nfet_01v8 and pfet_01v8 at every drawn width and corner, into build/gmid
     make test       # Tcl tests of the build, netlist writer, measurements and studies, numpy cross-checks
     make netlists   # rewrite the committed netlists in cells/ after a sizing change
     make prbs_fixture  # rebuild the prbs waveform fixture of the tests (schematic, tt)
@@ -21,16 +21,20 @@ are any. The layout step also stops before Magic starts when `PDK_ROOT`
 does not hold sky130A's Magic rc file. A failed step leaves the netlists
 and the layout of the last good build in place.
 
-`make gmid` sweeps every corner of `signoff/csc_driver.limits.toml`, which
-gives 22 tables for the 11 corners. A corner that is not in that file
-(`-corners`), or whose process the kit's model library lacks, is refused
-before anything is written. The sweep runs as many ngspice jobs at once as `nproc` reports, each with
-one thread. Under `taskset -c 6` that is one job at a time, and the sweep
-took 377 s, about 17 s per table (run at commit 7a0fd02, 2026-12-20). It
-writes 188 MB under `build/gmid`, nearly all of it the tables, and each
-running job holds up to 14 MB of raw ngspice data until its table is
-written. In `.ci/run` on a clean clone of commit 7ba5fb7 the stage took
-254 s pinned to two cores and 89 s pinned to six.
+`make gmid` builds a table for every finger width that the sizer draws
+(`kit/widths.tcl`: nfet 1, 2, 5 and 7 um, pfet 1, 2 and 5 um) at every corner
+of `signoff/csc_driver.limits.toml`: 77 tables named `<device>_w<W>_<corner>.tsv`,
+whose headers give W and the grid (L 0.15, 0.5, 1 and 2 um; 16 VDS points;
+VSB 0 to 0.6 V for the nfet, 0 for the pfet; VGS by 0.02 V). Besides BSIM4's
+gm, gds and gmb, taken inside the kit's source and drain resistance, the tables
+hold their values at the pins (`gm_pin`, `gds_pin`, `gmb_pin`), up to 13 % lower
+in saturation and up to 38 % in deep triode. `gmid::table_for nfet 7 tt` loads
+a table once and refuses a width that has none. A corner that is not in the
+limits file (`-corners`), or whose process the kit's model library lacks, is
+refused before anything is written. The sweep runs as many ngspice jobs at
+once as `nproc` reports and reads only the FET parameters and models of the
+kit's `.lib` section, which saves 5.4 s per job. Under `taskset -c 6,7` it took
+68 and 72 s in two runs and wrote 259 MB (commit 5c8c274, 2026-12-20).
 
 `signoff` is the project's sign-off tool. It is run from the repository root:
 
@@ -70,8 +74,8 @@ run by signoff, not by the project's own scripts.
 
 | folder | contents |
 |---|---|
-| kit/ | device limits with their sources |
-| gmid/ | gm/ID table sweeps at every corner of the locked specification, and their lookup |
+| kit/ | device limits with their sources; the finger widths the sizer draws |
+| gmid/ | gm/ID table sweeps at every drawn width and corner of the locked specification, and their lookup |
 | sizer/ | sizing-file check and netlist writer; the sizing methods are not built yet |
 | sizes/ | one sizing file per cell, read by the netlist writer and the layout |
 | cells/ | generated netlists |
@@ -82,7 +86,7 @@ run by signoff, not by the project's own scripts.
 | doc/ | design notes and review findings |
 | tests/ | Tcl tests, cases, fixtures, planted faults, numpy cross-checks |
 
-Layouts and gm/ID tables are built under `build/`, which is not committed; a small tt table is kept in `tests/fixtures` for the tests. The generated
+Layouts and gm/ID tables are built under `build/`, which is not committed; small tt tables, one per device and width, are kept in `tests/fixtures` for the tests. The generated
 netlists in `cells/` are committed, and signoff checks that they equal the
 ones that `make` writes to `build/cells`.
 
