@@ -319,7 +319,7 @@ proc corner_named {name} {
 
 # One point per width table at tt, off the VGS grid, and the high-drive point
 # of the nfet at W = 7 um at tt and ff_cold, where the pins see the most in
-# saturation (4 and 6 %); at ff_cold also deep triode, where they see 38 %.
+# saturation at VGS 1.2 V (4 and 6 %); at ff_cold also deep triode (38 %).
 set tt_points {}
 foreach device {nfet pfet} {
     foreach width [kit::finger_widths $device] {
