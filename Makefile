@@ -41,6 +41,7 @@ kit:
 
 gmid:
 	tclsh gmid/sweep.tcl
+	tclsh gmid/passives.tcl
 
 # One small table per device and finger width at tt: L 0.15 um, VDS 0.9 and 1.8 V, VSB 0.
 gmid_fixture:

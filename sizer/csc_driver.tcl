@@ -16,7 +16,7 @@ namespace eval sizer {
     }
     variable method_keys {
         design_corner output_min_ma output_gmid mirror_ratio cascode_gmid z_top_margin z_floor_margin
-        y_floor_margin tail_margin tail_gmid tail_reference_ma replica_ua resistor_ua_um ry_floor_ma
+        y_floor_margin cascode_length tail_margin tail_gmid tail_reference_ma replica_ua resistor_ua_um ry_floor_ma
         steering_low steering_high delay_ratio_max capacitor_side wiring_ff reserve_ff
         fixed_gate_capacitors fixed_gate_divider_ua
     }
@@ -234,7 +234,8 @@ proc sizer::design {input steering mode} {
         # cascode feed of X: M10 carries the diode's current at rest, so the
         # replica (M10R over MDR) is a true scale of M10 over MD
         set y_mid [expr {0.5 * ($y_high + $y_low)}]
-        lassign [density nfet 2 0.15 [dict get $method cascode_gmid] [expr {$y_mid - $x_q}] $corner] j_cascode
+        set cascode_length [dict get $method cascode_length]
+        lassign [density nfet 2 $cascode_length [dict get $method cascode_gmid] [expr {$y_mid - $x_q}] $corner] j_cascode
         set cascode_fingers [expr {max(1, int(round($i_diode / ($j_cascode * 2.0))))}]
         set multiple [expr {max(1, int(round(double($cascode_fingers) / $diode_fingers)))}]
 
@@ -243,7 +244,7 @@ proc sizer::design {input steering mode} {
         set floor [expr {[dict get $method ry_floor_ma] * 1e-3}]
         while 1 {
             set cascode_fingers [expr {$diode_fingers * $multiple}]
-            set m10 [fet nfet_iso yb ibias x x 2 0.15 $cascode_fingers]
+            set m10 [fet nfet_iso yb ibias x x 2 $cascode_length $cascode_fingers]
             set vb [expr {$x_q + [vgs_for $m10 $corner $i_diode [expr {$y_mid - $x_q}]]}]
             set i_feed_low [device::current $m10 $corner [expr {$vb - $x_high}] [expr {$y_high - $x_high}] 0]
             set i_feed_high [device::current $m10 $corner [expr {$vb - $x_low}] [expr {$y_low - $x_low}] 0]
@@ -300,7 +301,6 @@ proc sizer::design {input steering mode} {
     set amplitude [expr {[dict get $spec input_pp] / 2.0}]
     set cm [dict get $spec input_cm]
     set pair_fingers [pair_fingers $corner $i_tail $amplitude $cm $x_q $steering]
-    puts stderr "debug: i_tail [format %.4g $i_tail] rx [format %.4g $rx] pair $pair_fingers levels $levels"
     set m7 [fet nfet x inn tail vss 5 0.15 $pair_fingers]
     set m8 [fet nfet xb inp tail vss 5 0.15 $pair_fingers]
 
@@ -348,7 +348,7 @@ proc sizer::design {input steering mode} {
     dict set devices M7 $m7
     dict set devices M8 $m8
     if {$mode eq "csc"} {
-        dict set devices M9 [fet nfet_iso y ibias xb xb 2 0.15 $cascode_fingers]
+        dict set devices M9 [fet nfet_iso y ibias xb xb 2 $cascode_length $cascode_fingers]
         dict set devices M10 $m10
     }
     dict set devices M11 $m11
@@ -381,7 +381,7 @@ proc sizer::design {input steering mode} {
             error "bound replica: the replica carries [format %.0f [expr {$replica_current * 1e6}]] uA, too little above the [dict get $spec ibias_ua] uA reference to hold the gate when ibias moves"
         }
         set mdr [fet nfet xr xr vss vss 7 0.15 1]
-        set m10r [fet nfet_iso ibias ibias xr xr 2 0.15 [expr {$cascode_fingers / $replica_scale}]]
+        set m10r [fet nfet_iso ibias ibias xr xr 2 $cascode_length [expr {$cascode_fingers / $replica_scale}]]
         set xr [vgs_for $mdr $corner $replica_current 0.6]
         set xr [vgs_for $mdr $corner $replica_current $xr]
         set vgs_r [vgs_for $m10r $corner $replica_current 0.6]
@@ -547,24 +547,27 @@ proc sizer::small_signal {input devices operating corner} {
     set cn [device::capacitance [dict get $devices CN] $corner]
     set stamps [list \
         g g gnd [expr {1.0 / [dict get $spec source_ohm]}] \
-        m x g [dict get $p(M7) gm] g x gnd [dict get $p(M7) gds] \
+        m x g [dict get $p(M7) gm_pin] g x gnd [dict get $p(M7) gds_pin] \
         c g gnd [dict get $p(M7) CGS] c g x [dict get $p(M7) CGD] c x gnd [dict get $p(M7) CDB] \
         g x gnd [expr {1.0 / [dict get $ohms RX]}] \
-        g x gnd [expr {[dict get $p(MD) gm] + [dict get $p(MD) gds]}] \
+        g x gnd [expr {[dict get $p(MD) gm_pin] + [dict get $p(MD) gds_pin]}] \
         c x gnd [expr {[dict get $p(MD) CGS] + [dict get $p(MD) CDB]}] \
-        m z x [dict get $p(M11) gm] g z gnd [dict get $p(M11) gds] \
+        m z x [dict get $p(M11) gm_pin] g z gnd [dict get $p(M11) gds_pin] \
         c x gnd [dict get $p(M11) CGS] c x z [dict get $p(M11) CGD] c z gnd [dict get $p(M11) CDB] \
-        m out y [dict get $p(M13) gm] m out z [expr {-[dict get $p(M13) gm]}] g out z [dict get $p(M13) gds] \
-        m z y [expr {-[dict get $p(M13) gm]}] m z z [dict get $p(M13) gm] \
+        m out y [dict get $p(M13) gm_pin] m out z [expr {-[dict get $p(M13) gm_pin]}] g out z [dict get $p(M13) gds_pin] \
+        m z y [expr {-[dict get $p(M13) gm_pin]}] m z z [dict get $p(M13) gm_pin] \
         c y z [dict get $p(M13) CGS] c y out [dict get $p(M13) CGD] c out z [dict get $p(M13) CDB] \
         g out gnd [expr {1.0 / [dict get $ohms RPN] + 1.0 / [dict get $spec load_ohm]}] \
         c out gnd [expr {[dict get $spec load_pf] * 1e-12}] \
         c x -out $cn c out -x $cn \
         c x gnd $extra(x) c y gnd $extra(y) c z gnd $extra(z) c out gnd $extra(out)]
+    if {[dict exists $devices CY]} {
+        lappend stamps c y gnd [device::capacitance [dict get $devices CY] $corner]
+    }
     if {[info exists p(M10)]} {
         lappend stamps \
-            g x gnd [dict get $p(M10) gm] g x -y [dict get $p(M10) gds] c x gnd [dict get $p(M10) CGS] c x -y [dict get $p(M10) CDB] \
-            m y x [dict get $p(M9) gm] g y -x [dict get $p(M9) gds] c y gnd [dict get $p(M9) CGD] c y -x [dict get $p(M9) CDB] \
+            g x gnd [dict get $p(M10) gm_pin] g x -y [dict get $p(M10) gds_pin] c x gnd [dict get $p(M10) CGS] c x -y [dict get $p(M10) CDB] \
+            m y x [dict get $p(M9) gm_pin] g y -x [dict get $p(M9) gds_pin] c y gnd [dict get $p(M9) CGD] c y -x [dict get $p(M9) CDB] \
             g y gnd [expr {1.0 / [dict get $ohms RY] + 1.0 / [dict get $ohms RS]}]
     } else {
         # the fixed gate is an AC ground
@@ -580,12 +583,12 @@ proc sizer::x_time_constant {input devices operating node corner} {
     set points [dict get $operating devices]
     set ohms [dict get $operating ohms]
     lassign [expr {$node eq "x" ? {M7 MD M10 M11 RX} : {M8 MDB M9 M12 RXB}}] pair diode cascode output resistor
-    set conductance [expr {1.0 / [dict get $ohms $resistor] + [dict get $points $diode gm] + [dict get $points $diode gds] + [dict get $points $pair gds]}]
+    set conductance [expr {1.0 / [dict get $ohms $resistor] + [dict get $points $diode gm_pin] + [dict get $points $diode gds_pin] + [dict get $points $pair gds_pin]}]
     set capacitance [expr {[dict get $points $output CGG] + [dict get $points $diode CGG] + [dict get $points $pair CDB] \
         + [dict get $points $pair CGD] + ([dict get $method wiring_ff x] + [dict get $method reserve_ff x]) * 1e-15 \
         + [device::capacitance [dict get $devices CN] $corner]}]
     if {[dict exists $points $cascode]} {
-        set conductance [expr {$conductance + [dict get $points $cascode gm]}]
+        set conductance [expr {$conductance + [dict get $points $cascode gm_pin]}]
         set capacitance [expr {$capacitance + [dict get $points $cascode CGS]}]
     }
     return [expr {$capacitance / $conductance}]
@@ -621,11 +624,416 @@ proc sizer::predict {input devices corner} {
         dict set values current_ma [format %.3f [expr {1e3 * [dict get $operating devices M13 ID]}]]
         dict set result levels $level $values
         set gms {}
+        set pins {}
         foreach {name point} [dict get $operating devices] {
             dict set gms $name [format %.5g [dict get $point gm]]
+            dict set pins $name [format %.5g [dict get $point gm_pin]]
         }
         dict set result gm $level $gms
+        dict set result gm_pin $level $pins
     }
     dict set result operating [list $high $low $rest]
     return $result
+}
+
+# BOUNDS
+
+# Every bound at one corner, as a list of {name value limit sense text}; a
+# bound is broken when value falls on the wrong side of limit.
+proc sizer::corner_bounds {input devices corner prediction mode} {
+    variable margin
+    set spec [dict get $input specification]
+    set method [dict get $input method]
+    set stress_limit [expr {[kit::limit nfet_01v8 vds_max] - $margin}]
+    lassign [dict get $prediction operating] high low rest
+    set bounds {}
+
+    # stress and saturation at both ends of the swing
+    foreach {level operating} [list "bottom of the swing" $high "top of the swing" $low "rest" $rest] {
+        lassign [largest_pair $devices $operating] value device pair
+        if {$mode eq "csc" || $device ni {M13 M14}} {
+            lappend bounds [list stress $value $stress_limit max "$pair of $device at the $level"]
+        }
+        set points [dict get $operating devices]
+        set nodes [dict get $operating nodes]
+        foreach name {M5 M6} {
+            lappend bounds [list tail_margin [expr {[dict get $points $name VDS] - [dict get $points $name VDSAT]}] \
+                [dict get $method tail_margin] min "VDS - VDSAT of $name at the $level"]
+        }
+    }
+    set points [dict get $high devices]
+    lappend bounds [list y_floor [expr {[dict get $points M11 VDS] - [dict get $points M11 VDSAT]}] $margin min \
+        "Z above VDSAT11 at the largest output current of the specified input"]
+    lappend bounds [list output_saturation [expr {[dict get $points M13 VDS] - [dict get $points M13 VDSAT]}] 0.0 min \
+        "VDS - VDSAT of M13 at the largest output current"]
+
+    # the stated input range: monotonic, and Z above its floor at the end
+    set range [dict get $spec input_range]
+    set previous [dict get $rest differential]
+    set steps 5
+    set folded ""
+    for {set k 1} {$k <= $steps} {incr k} {
+        set vin [expr {$range * $k / $steps}]
+        set operating [operate $input $devices $corner $vin]
+        set value [dict get $operating differential]
+        if {$value <= $previous && $folded eq ""} {
+            set folded $vin
+        }
+        set previous $value
+    }
+    lappend bounds [list monotonic [expr {$folded eq "" ? 1 : 0}] 1 min \
+        [expr {$folded eq "" ? "DC transfer monotonic to +-$range V" : "DC transfer folds back before $folded V"}]]
+    set points [dict get $operating devices]
+    lappend bounds [list y_floor [expr {[dict get $points M11 VDS] - [dict get $points M11 VDSAT]}] $margin min \
+        "Z above VDSAT11 at the end of the input range, $range V"]
+    lassign [largest_pair $devices $operating] value device pair
+    if {$mode eq "csc" || $device ni {M13 M14}} {
+        lappend bounds [list stress $value $stress_limit max "$pair of $device at the end of the input range"]
+    }
+
+    # supply and stress with ibias and the common mode off nominal
+    set supply_limit [expr {[dict get $spec supply_ma] - [dict get $spec reserve_ma]}]
+    lappend bounds [list supply [dict get $prediction supply_ma] $supply_limit max "supply current, loop reserve kept"]
+    set amplitude [expr {[dict get $spec input_pp] / 2.0}]
+    set tolerance [dict get $spec ibias_tolerance]
+    set shift [dict get $spec cm_tolerance]
+    foreach scale [list [expr {1 + $tolerance}] [expr {1 - $tolerance}]] {
+        foreach cm [list $shift [expr {-$shift}]] {
+            set case "ibias x[format %.2f $scale], common mode [format %+.2f $cm] V"
+            foreach vin [list $amplitude [expr {-$amplitude}]] {
+                set operating [operate $input $devices $corner $vin $scale $cm]
+                lappend bounds [list supply [expr {1e3 * [dict get $operating supply]}] $supply_limit max "supply current at $case"]
+                lassign [largest_pair $devices $operating] value device pair
+                if {$mode eq "csc" || $device ni {M13 M14}} {
+                    lappend bounds [list stress $value $stress_limit max "$pair of $device at $case"]
+                }
+            }
+        }
+    }
+
+    # resistors and pull-ups
+    set ohms [dict get $high ohms]
+    set currents [dict get $high currents]
+    foreach {name device} $devices {
+        if {[dict get $device kind] ne "res_high_po" || ![dict exists $currents $name]} {
+            continue
+        }
+        set current [expr {abs([dict get $currents $name])}]
+        foreach operating [list $low $rest] {
+            set current [expr {max($current, abs([dict get $operating currents $name]))}]
+        }
+        set per_segment [expr {[dict get $device arrangement] eq "parallel" ? $current / [dict get $device segments] : $current}]
+        set density [expr {$per_segment * 1e6 / [dict get $device width]}]
+        set limit [expr {$name in {RPN RPP} ? [dict get $spec pullup_ua_um] : [kit::limit res_high_po current_max_ua_um]}]
+        lappend bounds [list resistor_density $density $limit max "current per um of $name"]
+    }
+
+    # small signal, with the wiring allowance
+    lappend bounds [list gain [dict get $prediction gain_db] [dict get $spec gain_db] min "gain at 100 MHz"]
+    lappend bounds [list bandwidth [dict get $prediction bandwidth_ghz] [dict get $spec bandwidth_ghz] min "upper -3 dB frequency"]
+    lappend bounds [list delay_ratio [dict get $prediction delay_ratio] [dict get $method delay_ratio_max] max "slower over faster X time constant"]
+    lappend bounds [list swing [dict get $prediction swing_vppd] 2.0 min "swing at the specified input"]
+    return $bounds
+}
+
+# A bound of a corner: {name corner value limit sense text}.
+proc sizer::broken {bound} {
+    lassign $bound name corner value limit sense
+    return [expr {$sense eq "max" ? $value > $limit + 1e-12 : $value < $limit - 1e-12}]
+}
+
+# FIXED-GATE RULE
+
+# The highest fixed gate that keeps M13 saturated at the bottom of the swing:
+# Y = OUT_min + VGS13(I_max) - VDSAT13, taken at the corner where it is lowest.
+proc sizer::fixed_gate_rule {predictions} {
+    set rule ""
+    foreach {corner prediction} $predictions {
+        lassign [dict get $prediction operating] high
+        set point [dict get $high devices M13]
+        set out [dict get $high nodes outn]
+        set level [expr {$out + [dict get $point VGS] - [dict get $point VDSAT]}]
+        set entry [dict create level [format %.4f $level] corner $corner out_min [format %.4f $out] \
+            vgs13 [format %.4f [dict get $point VGS]] vdsat13 [format %.4f [dict get $point VDSAT]] \
+            current_ma [format %.3f [expr {1e3 * [dict get $point ID]}]]]
+        dict set rule corners $corner $entry
+        if {![dict exists $rule level] || $level < [dict get $rule level]} {
+            dict set rule level [format %.4f $level]
+            dict set rule corner $corner
+        }
+    }
+    return $rule
+}
+
+# SIZING
+
+# One design at a steering fraction, with the design swing moved until the
+# predicted swing at the design corner meets the target.
+proc sizer::calibrated {input steering mode} {
+    set corner [dict get $input method design_corner]
+    set target [dict get $input specification swing_vppd]
+    set asked $target
+    for {set k 0} {$k < 6} {incr k} {
+        set trial [dict replace $input specification [dict replace [dict get $input specification] swing_vppd $asked]]
+        set design [design $trial $steering $mode]
+        set prediction [predict $input [dict get $design devices] $corner]
+        set swing [dict get $prediction swing_vppd]
+        if {abs($swing - $target) <= 0.01 * $target} {
+            break
+        }
+        set asked [expr {$asked * $target / $swing}]
+    }
+    dict set design asked_vppd $asked
+    dict set design prediction $prediction
+    return $design
+}
+
+proc sizer::verify {input devices mode} {
+    set predictions {}
+    set bounds {}
+    foreach corner [dict get $input corner_names] {
+        set prediction [predict $input $devices $corner]
+        dict set predictions $corner $prediction
+        foreach bound [corner_bounds $input $devices $corner $prediction $mode] {
+            lappend bounds [linsert $bound 1 $corner]
+        }
+    }
+    return [list $predictions $bounds]
+}
+
+# The worst case of every bound over all corners and cases.
+proc sizer::worst_bounds {bounds} {
+    set worst {}
+    foreach bound $bounds {
+        lassign $bound name corner value limit sense text
+        set key $name
+        if {![dict exists $worst $key]} {
+            dict set worst $key $bound
+            continue
+        }
+        set held [lindex [dict get $worst $key] 2]
+        if {($sense eq "max" && $value > $held) || ($sense eq "min" && $value < $held)} {
+            dict set worst $key $bound
+        }
+    }
+    return $worst
+}
+
+proc sizer::describe {bound} {
+    lassign $bound name corner value limit sense text
+    set relation [expr {$sense eq "max" ? "at most" : "at least"}]
+    return "bound $name: $text is [format %.4g $value] at $corner ($relation [format %.4g $limit])"
+}
+
+# Tries steering fractions from the highest down (the least tail current
+# first) and keeps the first design that holds every bound at every corner.
+proc sizer::size {input mode} {
+    set method [dict get $input method]
+    set attempts {}
+    set steering [dict get $method steering_high]
+    while {$steering >= [dict get $method steering_low] - 1e-9} {
+        if {[catch {calibrated $input $steering $mode} design]} {
+            lappend attempts [dict create steering $steering refused [list $design]]
+            set steering [expr {$steering - 0.05}]
+            continue
+        }
+        lassign [verify $input [dict get $design devices] $mode] predictions bounds
+        set failures [lmap bound $bounds {expr {[broken $bound] ? [describe $bound] : [continue]}}]
+        set attempt [dict create steering $steering refused $failures \
+            swing_vppd [dict get $design prediction swing_vppd] supply_ma [dict get $design prediction supply_ma]]
+        lappend attempts $attempt
+        if {![llength $failures] || $mode ne "csc"} {
+            if {$mode ne "csc" && [llength $failures]} {
+                # the comparison variant is refused only off saturation
+                set saturation [lsearch -all -inline -regexp $failures {^bound (y_floor|output_saturation|tail_margin|monotonic)}]
+                if {[llength $saturation]} {
+                    set steering [expr {$steering - 0.05}]
+                    continue
+                }
+            }
+            return [dict create design $design predictions $predictions bounds $bounds attempts $attempts]
+        }
+        set steering [expr {$steering - 0.05}]
+    }
+    set lines [list "no design holds every bound; attempts from the highest steering fraction:"]
+    foreach attempt $attempts {
+        set refused [dict get $attempt refused]
+        lappend lines "  steering [format %.2f [dict get $attempt steering]]: [llength $refused] broken; [lindex $refused 0]"
+    }
+    error [join $lines \n]
+}
+
+# OUTPUT
+
+variable sizer::order {M4 M5 M6 M7 M8 M9 M10 M11 M12 M13 M14 RX RXB RY RYB RS RSB RT RB M10R MDR MD MDB CN CNB RPN RPP}
+
+proc sizer::device_text {name device} {
+    set fields {}
+    foreach {key value} $device {
+        if {[string is double -strict $value] && $key in {width length}} {
+            set value [format %g $value]
+        }
+        lappend fields $key $value
+    }
+    return "        $name {$fields}"
+}
+
+proc sizer::round_dict {values} {
+    set result {}
+    foreach {key value} $values {
+        if {[string is double -strict $value] && ![string is integer -strict $value]} {
+            set value [format %.5g $value]
+        }
+        lappend result $key $value
+    }
+    return $result
+}
+
+proc sizer::sizing_text {input result mode command} {
+    variable order
+    set design [dict get $result design]
+    set devices [dict get $design devices]
+    set lines [list "# Written by $command; do not edit." \
+        "# Widths are per finger in um, lengths in um, resistor lengths per segment." \
+        "set sizes \{" "    cell csc_driver" "    ports \{vdd vcore vss inp inn outp outn ibias\}" "    devices \{"]
+    foreach name $order {
+        if {[dict exists $devices $name]} {
+            lappend lines [device_text $name [dict get $devices $name]]
+        }
+    }
+    foreach name [dict keys $devices] {
+        if {$name ni $order} {
+            lappend lines [device_text $name [dict get $devices $name]]
+        }
+    }
+    lappend lines "    \}" "\}" ""
+
+    set corners {}
+    foreach {corner prediction} [dict get $result predictions] {
+        set entry [round_dict [dict remove $prediction levels gm gm_pin operating]]
+        dict set entry levels [dict get $prediction levels]
+        dict set entry gm [dict get $prediction gm]
+        dict set entry gm_pin [dict get $prediction gm_pin]
+        lassign [dict get $prediction operating] high low rest
+        set branches {}
+        foreach {name value} [dict get $rest currents] {
+            dict set branches $name [format %.4f [expr {1e3 * $value}]]
+        }
+        dict set entry branch_ma $branches
+        dict set corners $corner $entry
+    }
+    set worst {}
+    foreach {name bound} [worst_bounds [dict get $result bounds]] {
+        lassign $bound name corner value limit sense text
+        dict set worst $name [list corner $corner value [format %.4g $value] limit $limit sense $sense where $text]
+    }
+    set predicted [dict create mode $mode \
+        product [expr {$mode eq "csc" ? "yes" : "no: a comparison variant for the fixed-gate study"}] \
+        specification [dict get $input specification] method [dict get $input method] \
+        steering [dict get $design levels steering] design_levels [round_dict [dict get $design levels]] \
+        corners $corners bounds $worst fixed_gate [fixed_gate_rule [dict get $result predictions]]]
+    lappend lines "# Predictions of the sizer at every corner; the agreement study compares them" \
+        "# with ngspice. gm is the model's internal value, gm_pin the value at the pins." \
+        "set predicted \{"
+    foreach {key value} $predicted {
+        if {$key eq "corners"} {
+            lappend lines "    corners \{"
+            foreach {corner entry} $value {
+                lappend lines "        $corner \{"
+                foreach {field content} $entry {
+                    lappend lines "            $field [list $content]"
+                }
+                lappend lines "        \}"
+            }
+            lappend lines "    \}"
+        } elseif {$key in {bounds fixed_gate method specification design_levels}} {
+            lappend lines "    $key \{"
+            foreach {field content} $value {
+                lappend lines "        $field [list $content]"
+            }
+            lappend lines "    \}"
+        } else {
+            lappend lines "    $key [list $value]"
+        }
+    }
+    lappend lines "\}"
+    return [join $lines \n]\n
+}
+
+proc sizer::write_file {path text} {
+    set part $path.part
+    set handle [open $part w]
+    puts -nonewline $handle $text
+    close $handle
+    file rename -force $part $path
+}
+
+# MAIN
+
+proc sizer::main {argv} {
+    variable root
+    set options [dict create -spec [file join $root sizer specs csc_driver.tcl] \
+        -out [file join $root sizes csc_driver.tcl] -report "" \
+        -tables [file join $root build gmid] -mode csc]
+    if {[llength $argv] % 2} {
+        error "options come in pairs: $argv"
+    }
+    foreach {key value} $argv {
+        if {![dict exists $options $key]} {
+            error "unknown option $key; the options are [dict keys $options]"
+        }
+        dict set options $key $value
+    }
+    set mode [dict get $options -mode]
+    if {$mode ni {csc fixed_gate}} {
+        error "unknown mode '$mode'; the modes are csc and fixed_gate"
+    }
+    device::use_folder [dict get $options -tables]
+    set input [load_corners [read_specification [dict get $options -spec]]]
+    set start [clock milliseconds]
+    set result [size $input $mode]
+    set command "tclsh sizer/csc_driver.tcl from [file tail [dict get $options -spec]]"
+    if {$mode ne "csc"} {
+        append command " in the fixed-gate mode"
+    }
+    set text [sizing_text $input $result $mode $command]
+    write_file [dict get $options -out] $text
+    if {[dict get $options -report] ne ""} {
+        write_file [dict get $options -report] [report_text $input $result $mode $command]
+    }
+    summary $input $result $mode
+    puts [format "sized in %.1f s" [expr {([clock milliseconds] - $start) / 1000.0}]]
+}
+
+proc sizer::summary {input result mode} {
+    set design [dict get $result design]
+    puts "steering [dict get $design levels steering], swing asked [format %.3f [dict get $design asked_vppd]] Vppd"
+    foreach {name bound} [worst_bounds [dict get $result bounds]] {
+        puts "  [describe $bound][expr {[broken $bound] ? ", BROKEN" : ""}]"
+    }
+    if {$mode ne "csc"} {
+        set limit [kit::limit nfet_01v8 vds_max]
+        foreach {corner prediction} [dict get $result predictions] {
+            set worst 0.0
+            foreach operating [dict get $prediction operating] {
+                lassign [largest_pair [dict get $design devices] $operating] value device pair
+                set worst [expr {max($worst, $value)}]
+            }
+            puts [format "  %-8s predicted largest pair %.3f V, %+.3f V over %.2f V" $corner $worst [expr {$worst - $limit}] $limit]
+        }
+        puts "comparison variant, not a product"
+    }
+    set rule [dict get [fixed_gate_rule [dict get $result predictions]]]
+    puts "fixed-gate level [dict get $rule level] V at [dict get $rule corner]"
+}
+
+proc sizer::report_text {input result mode command} {
+    return "report not written yet\n"
+}
+
+if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
+    if {[catch {sizer::main $argv} message]} {
+        puts stderr "sizer refused, nothing written: $message"
+        exit 1
+    }
 }

@@ -5,7 +5,6 @@ namespace eval device {
     variable tables {}
     variable passives {}
     variable folder [file join [file dirname [file dirname [file normalize [info script]]]] build gmid]
-    variable columns {ID gm gds gmb VTH VDSAT CGG CGS CGD CDB fT}
 }
 
 # TABLES
@@ -14,7 +13,11 @@ proc device::use_folder {path} {
     variable folder
     variable tables
     variable passives
+    variable fast
     set folder [file normalize $path]
+    set gmid::table_folder $folder
+    set gmid::table_cache {}
+    array unset fast
     set tables {}
     set passives {}
 }
@@ -23,30 +26,16 @@ proc device::use_folder {path} {
 # table of its own is refused: the models change parameter sets with width.
 proc device::table {kind width corner} {
     variable tables
-    variable folder
     set model [expr {$kind eq "nfet_iso" ? "nfet" : $kind}]
     set key "$model [format %g $width] $corner"
     if {[dict exists $tables $key]} {
         return [dict get $tables $key]
     }
-    if {[llength [info commands ::gmid::table_path]]} {
-        set path [gmid::table_path $folder $model $width $corner]
-    } else {
-        set path [file join $folder ${model}_w[string map {. p} [format %g $width]]_$corner.tsv]
-    }
-    if {![file readable $path]} {
-        set present [lsort -unique [lmap name [glob -nocomplain -tails -directory $folder ${model}_w*_$corner.tsv] {
-            regsub {^[a-z]+_w([0-9p]+)_.*$} $name {\1}
-        }]]
-        error "no gm/ID table for $model fingers of W = [format %g $width] um at $corner (looked for $path; widths with tables: [string map {p .} $present])"
-    }
-    set loaded [gmid::load_table $path]
-    set axes [dict get $loaded axes]
-    set vgs [dict get $axes VGS]
+    set loaded [gmid::table_for $model $width $corner]
+    set vgs [dict get $loaded axes VGS]
     dict set loaded vgs_first [lindex $vgs 0]
     dict set loaded vgs_step [expr {([lindex $vgs end] - [lindex $vgs 0]) / ([llength $vgs] - 1)}]
     dict set loaded vgs_count [llength $vgs]
-    dict set loaded width $width
     dict set tables $key $loaded
     return $loaded
 }
@@ -183,7 +172,7 @@ proc device::current {device corner vgs vds vsb} {
 
 # Small-signal quantities of a whole device at one point.
 proc device::point {device corner vgs vds vsb} {
-    variable columns
+    set columns [lrange $gmid::table_columns 4 end]
     set table [table [dict get $device kind] [dict get $device width] $corner]
     set row [row $table [dict get $device length] $vgs [expr {max($vds, 0.0)}] [expr {max(0.0, $vsb)}]]
     set total [expr {[dict get $device width] * [dict get $device fingers]}]

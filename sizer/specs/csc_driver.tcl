@@ -30,6 +30,7 @@ set method {
     z_top_margin 0.15
     z_floor_margin 0.1
     y_floor_margin 0.0
+    cascode_length 0.15
     tail_margin 0.1
     tail_gmid 8
     tail_reference_ma 0.1
@@ -40,7 +41,7 @@ set method {
     steering_high 0.95
     delay_ratio_max 1.5
     capacitor_side 8.5
-    wiring_ff {x 175 y 133 z 275 out 205}
+    wiring_ff {x 315 y 240 z 495 out 370}
     reserve_ff {x 20 y 0 z 0 out 30}
     fixed_gate_capacitors 24
     fixed_gate_divider_ua 200
