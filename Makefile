@@ -6,7 +6,7 @@ NETLISTS = $(CELLS:%=cells/%.spice)
 BUILT_NETLISTS = $(CELLS:%=build/cells/%.spice)
 LAYOUTS = $(CELLS:%=build/layout/%.gds)
 
-.PHONY: all netlists layout kit gmid gmid_fixture prbs_fixture test clean
+.PHONY: all netlists layout kit gmid gmid_fixture prbs_fixture characterise test clean
 .DELETE_ON_ERROR:
 
 # The committed netlists are rebuilt only by `make netlists`, so that signoff
@@ -49,6 +49,14 @@ gmid_fixture:
 prbs_fixture:
 	signoff sim signoff/csc_driver.toml prbs --schematic --corner tt --out build/benches/fixture
 	$(PYTHON) tests/crosscheck_measure.py --make-fixture build/benches/fixture/spec/prbs/tt --keep-every 2
+
+# The DC sweep is the only part built so far. The others are named, so that
+# the run is not taken for a full characterisation.
+characterise:
+	tclsh studies/dc_sweep/dc_sweep.tcl
+	@echo "not built: offset over 200 mismatch samples"
+	@echo "not built: long PRBS runs"
+	@echo "not built: prbs at 1.0 and 1.6 Vppd input"
 
 test:
 	tclsh tests/run.tcl
