@@ -6,7 +6,7 @@ source [file join [file dirname [file normalize [info script]]] corners.tcl]
 namespace eval passives {
     variable script [file normalize [info script]]
     variable root [file dirname [file dirname $script]]
-    variable resistor_widths {0.69 0p69 1.41 1p41 5.73 5p73}
+    variable resistor_widths {0.35 0p35 0.69 0p69 1.41 1p41 2.85 2p85 5.73 5p73}
     variable resistor_lengths {10 40}
     variable capacitor_sides {10 20}
     variable number {^[-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:[eE][-+]?[0-9]+)?$}

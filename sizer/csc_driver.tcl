@@ -276,17 +276,13 @@ proc sizer::design {input steering mode} {
         dict set levels r_s $rs
         dict set levels gm10_r_y [expr {[dict get [device::point $m10 $corner [expr {$vb - $x_q}] [expr {$y_mid - $x_q}] 0] gm] * $rp}]
     } else {
-        set delta_feed 0.0
-        set i_diode_feed 0.0
+        # R_X alone feeds X, so it also carries the diode's change
+        set delta_feed [expr {($x_high - $x_low) * $i_diode / ($vdd - $x_q)}]
     }
 
     # X node: R_X carries the pair's half current at rest
     set delta_x [expr {$x_high - $x_low}]
     set share [expr {$steering - $delta_x / (2.0 * ($vdd - $x_q))}]
-    if {$mode ne "csc"} {
-        # without the cascode feed, R_X also carries the diode's current at rest
-        set share [expr {$steering - $delta_x / (2.0 * ($vdd - $x_q)) * 1.0}]
-    }
     if {$share <= 0.05} {
         error "bound steering: the pair would have to steer more than [format %.2f $steering] of its tail to move X by [format %.3f $delta_x] V at $corner"
     }
@@ -365,9 +361,6 @@ proc sizer::design {input steering mode} {
         dict set devices RYB [resistor vdd yb 5.73 $ry $i_ry_high $density $corner]
         dict set devices RS [resistor y vss 5.73 $rs [expr {$y_high / $rs}] $density $corner]
         dict set devices RSB [resistor yb vss 5.73 $rs [expr {$y_high / $rs}] $density $corner]
-    } else {
-        set divider_current [expr {[dict get $method fixed_gate_divider_ua] * 1e-6}]
-        dict set levels y_fixed_target $y_low
     }
     dict set devices RT [resistor vdd nt 0.69 $rt $reference_current $density $corner series]
 
@@ -402,11 +395,20 @@ proc sizer::design {input steering mode} {
     dict set devices CNB [dict create kind cap_mim top xb bottom outn width $side length $side]
 
     if {$mode ne "csc"} {
-        # fixed gate: a divider per gate and MIM to hold it
-        dict set devices RY [dict create kind res_high_po plus vdd minus y body vss width 0.69 length 10 segments 1 arrangement series]
-        dict set devices RYB [dict create kind res_high_po plus vdd minus yb body vss width 0.69 length 10 segments 1 arrangement series]
-        dict set devices RS [dict create kind res_high_po plus y minus vss body vss width 0.69 length 10 segments 1 arrangement series]
-        dict set devices RSB [dict create kind res_high_po plus yb minus vss body vss width 0.69 length 10 segments 1 arrangement series]
+        # fixed gate: a divider of VDD per gate, held by MIM capacitors
+        set level [expr {[dict exists $input fixed_level] ? [dict get $input fixed_level] : $y_low}]
+        set current [expr {[dict get $method fixed_gate_divider_ua] * 1e-6}]
+        set top [expr {($vdd - $level) / $current}]
+        set bottom [expr {$level / $current}]
+        foreach {upper lower node} {RY RS y RYB RSB yb} {
+            dict set devices $upper [resistor vdd $node 1.41 $top $current $density $corner series]
+            dict set devices $lower [resistor $node vss 1.41 $bottom $current $density $corner series]
+        }
+        for {set k 1} {$k <= [dict get $method fixed_gate_capacitors]} {incr k} {
+            dict set devices CF$k [dict create kind cap_mim top y bottom vss width 38 length 38]
+            dict set devices CFB$k [dict create kind cap_mim top yb bottom vss width 38 length 38]
+        }
+        dict set levels y_fixed $level
     }
 
     # pull-ups, sized for the peak current at the low resistor corner
@@ -664,8 +666,9 @@ proc sizer::corner_bounds {input devices corner prediction mode} {
     set points [dict get $high devices]
     lappend bounds [list y_floor [expr {[dict get $points M11 VDS] - [dict get $points M11 VDSAT]}] $margin min \
         "Z above VDSAT11 at the largest output current of the specified input"]
-    lappend bounds [list output_saturation [expr {[dict get $points M13 VDS] - [dict get $points M13 VDSAT]}] 0.0 min \
-        "VDS - VDSAT of M13 at the largest output current"]
+    # the fixed gate is set to the rule's level rounded down to 1 mV
+    lappend bounds [list output_saturation [expr {[dict get $points M13 VDS] - [dict get $points M13 VDSAT]}] \
+        [expr {$mode eq "csc" ? 0.0 : -0.001}] min "VDS - VDSAT of M13 at the largest output current"]
 
     # the stated input range: monotonic, and Z above its floor at the end
     set range [dict get $spec input_range]
@@ -832,25 +835,37 @@ proc sizer::size {input mode} {
     set attempts {}
     set steering [dict get $method steering_high]
     while {$steering >= [dict get $method steering_low] - 1e-9} {
-        if {[catch {calibrated $input $steering $mode} design]} {
+        set trial $input
+        if {[catch {calibrated $trial $steering $mode} design]} {
             lappend attempts [dict create steering $steering refused [list $design]]
             set steering [expr {$steering - 0.05}]
             continue
         }
-        lassign [verify $input [dict get $design devices] $mode] predictions bounds
-        set failures [lmap bound $bounds {expr {[broken $bound] ? [describe $bound] : [continue]}}]
-        set attempt [dict create steering $steering refused $failures \
-            swing_vppd [dict get $design prediction swing_vppd] supply_ma [dict get $design prediction supply_ma]]
-        lappend attempts $attempt
-        if {![llength $failures] || $mode ne "csc"} {
-            if {$mode ne "csc" && [llength $failures]} {
-                # the comparison variant is refused only off saturation
-                set saturation [lsearch -all -inline -regexp $failures {^bound (y_floor|output_saturation|tail_margin|monotonic)}]
-                if {[llength $saturation]} {
-                    set steering [expr {$steering - 0.05}]
-                    continue
+        lassign [verify $trial [dict get $design devices] $mode] predictions bounds
+
+        # the fixed gate sits at the rule's level for the variant's own swing
+        if {$mode ne "csc"} {
+            for {set k 0} {$k < 4} {incr k} {
+                set level [expr {floor(1000.0 * [dict get [fixed_gate_rule $predictions] level]) / 1000.0}]
+                if {abs($level - [dict get $design levels y_fixed]) < 0.0005} {
+                    break
                 }
+                dict set trial fixed_level $level
+                set design [calibrated $trial $steering $mode]
+                lassign [verify $trial [dict get $design devices] $mode] predictions bounds
             }
+        }
+
+        set failures [lmap bound $bounds {expr {[broken $bound] ? [describe $bound] : [continue]}}]
+        lappend attempts [dict create steering $steering refused $failures \
+            swing_vppd [dict get $design prediction swing_vppd] supply_ma [dict get $design prediction supply_ma]]
+        if {$mode ne "csc"} {
+            # the comparison variant is refused off saturation, never on stress
+            set saturation [lsearch -all -inline -regexp $failures {^bound (y_floor|output_saturation|tail_margin|monotonic)}]
+            if {![llength $saturation]} {
+                return [dict create design $design predictions $predictions bounds $bounds attempts $attempts]
+            }
+        } elseif {![llength $failures]} {
             return [dict create design $design predictions $predictions bounds $bounds attempts $attempts]
         }
         set steering [expr {$steering - 0.05}]
@@ -858,7 +873,7 @@ proc sizer::size {input mode} {
     set lines [list "no design holds every bound; attempts from the highest steering fraction:"]
     foreach attempt $attempts {
         set refused [dict get $attempt refused]
-        lappend lines "  steering [format %.2f [dict get $attempt steering]]: [llength $refused] broken; [lindex $refused 0]"
+        lappend lines "  steering [format %.2f [dict get $attempt steering]]: [llength $refused] broken; [join $refused "; "]"
     }
     error [join $lines \n]
 }
@@ -1027,8 +1042,101 @@ proc sizer::summary {input result mode} {
     puts "fixed-gate level [dict get $rule level] V at [dict get $rule corner]"
 }
 
+proc sizer::table {header rows} {
+    set lines [list "| [join $header " | "] |" "|[string repeat "---|" [llength $header]]"]
+    foreach row $rows {
+        lappend lines "| [join $row " | "] |"
+    }
+    return [join $lines \n]
+}
+
 proc sizer::report_text {input result mode command} {
-    return "report not written yet\n"
+    set design [dict get $result design]
+    set devices [dict get $design devices]
+    set levels [dict get $design levels]
+    set spec [dict get $input specification]
+    set corner [dict get $input method design_corner]
+    set out {}
+    lappend out "<!-- Written by $command; do not edit. -->" "# Driver sizing" ""
+    if {$mode ne "csc"} {
+        lappend out "This is the fixed-gate comparison variant, not a product. The gates of M13 and M14 sit at the fixed-gate rule's level, and the sizer does not refuse it on stress." ""
+    }
+    lappend out "The sizer follows the method of \"A 40-Gb/s Modulator Driver Using Cascade Swing Compensation in 90 nm CMOS\", Section II-B. The swing and the load give the output current range. The levels of Z at both ends of the swing keep M11 above its saturation floor and M13 within the stress limit with margin, and Y follows from M13's gate voltage at both currents. M10 carries the diode's current at rest, so the gate bias is a scaled replica of the X-node path, and its current swing with R_Y and R_S gives the Y swing. R_X carries the pair's half current at rest, and the tail follows from the share of it that the pair steers at the specified input. Widths come from the gm/ID tables at the widths that are drawn, and every corner is then solved in DC from the same tables."
+    lappend out "" "The sizer tries steering fractions from the highest down and keeps the first design that holds every bound at every corner. This one steers [dict get $levels steering] of the tail at [dict get $spec input_pp] Vppd in."
+    lappend out "" "## Specification" "" [table {quantity value} [lmap {key value} $spec {list $key $value}]]
+    lappend out "" "## Method" "" [table {choice value} [lmap {key value} [dict get $input method] {list $key $value}]]
+
+    lappend out "" "## Devices" ""
+    set rows {}
+    foreach {name device} $devices {
+        if {[dict get $device kind] in {nfet nfet_iso pfet}} {
+            lappend rows [list $name [dict get $device kind] [dict get $device width] [dict get $device length] [dict get $device fingers] \
+                "[dict get $device drain] [dict get $device gate] [dict get $device source] [dict get $device body]"]
+        }
+    }
+    lappend out [table {device kind "W per finger (um)" "L (um)" fingers "drain gate source body"} $rows]
+    set rows {}
+    foreach {name device} $devices {
+        if {[dict get $device kind] eq "res_high_po"} {
+            lappend rows [list $name "[dict get $device plus], [dict get $device minus]" [dict get $device width] \
+                [dict get $device length] "[dict get $device segments] in [dict get $device arrangement]" \
+                [format %.0f [device::resistance $device $corner]]]
+        }
+    }
+    lappend out "" [table [list resistor "from, to" "W (um)" "L per segment (um)" segments "ohm at $corner"] $rows]
+    set rows {}
+    foreach {name device} $devices {
+        if {[dict get $device kind] eq "cap_mim"} {
+            lappend rows [list $name "[dict get $device top], [dict get $device bottom]" "[dict get $device width] x [dict get $device length]" \
+                [format %.0f [expr {1e15 * [device::capacitance $device $corner]}]]]
+        }
+    }
+    lappend out "" [table [list capacitor "top, bottom" "W x L (um)" "fF at $corner"] $rows]
+
+    lappend out "" "## Design levels at $corner" "" [table {level value} [lmap {key value} [round_dict $levels] {list $key $value}]]
+
+    lappend out "" "## Predictions" "" "DC from the tables at every corner. Gain and bandwidth come from the half circuit at rest with the wiring allowance of the method. The X time constants are the X capacitance over the X conductance at the level that each edge settles to." ""
+    set rows {}
+    foreach {name prediction} [dict get $result predictions] {
+        lappend rows [list $name [format %.3f [dict get $prediction swing_vppd]] [format %.2f [dict get $prediction supply_ma]] \
+            [format %.2f [dict get $prediction gain_db]] [format %.3f [dict get $prediction bandwidth_ghz]] \
+            [format %.1f [dict get $prediction x_rise_ps]] [format %.1f [dict get $prediction x_fall_ps]]]
+    }
+    lappend out [table {corner "swing (Vppd)" "supply (mA)" "gain (dB)" "bandwidth (GHz)" "X rise (ps)" "X fall (ps)"} $rows]
+    lappend out "" "Node voltages with OUTN at the bottom (+[expr {[dict get $spec input_pp] / 2.0}] V in) and at the top of its swing:" ""
+    set rows {}
+    foreach {name prediction} [dict get $result predictions] {
+        set low [dict get $prediction levels low_out]
+        set high [dict get $prediction levels high_out]
+        lappend rows [list $name {*}[lmap node {x y z outn current_ma} {dict get $low $node}] {*}[lmap node {x y z outn current_ma} {dict get $high $node}]]
+    }
+    lappend out [table {corner "X" "Y" "Z" "OUTN" "I13 (mA)" "X" "Y" "Z" "OUTN" "I13 (mA)"} $rows]
+
+    lappend out "" "## Bounds" "" "The worst case of each bound over the corners, the two ends of the swing, the input range and ibias and the common mode off nominal." ""
+    set rows {}
+    foreach {name bound} [worst_bounds [dict get $result bounds]] {
+        lassign $bound name where value limit sense text
+        lappend rows [list $name $text [format %.4g $value] [expr {$sense eq "max" ? "at most" : "at least"}]\ $limit $where \
+            [expr {[broken $bound] ? "broken" : "held"}]]
+    }
+    lappend out [table {bound where worst limit corner state} $rows]
+
+    set rule [fixed_gate_rule [dict get $result predictions]]
+    lappend out "" "## Fixed-gate level" "" "The highest fixed gate that keeps M13 saturated at the bottom of the swing is Y = OUT_min + VGS13(I_max) - VDSAT13. It is lowest at [dict get $rule corner], [dict get $rule level] V, and the y_node_fixed fault takes that level." ""
+    set rows {}
+    foreach {name entry} [dict get $rule corners] {
+        lappend rows [list $name {*}[lmap key {out_min current_ma vgs13 vdsat13 level} {dict get $entry $key}]]
+    }
+    lappend out [table {corner "OUT_min (V)" "I_max (mA)" "VGS13 (V)" "VDSAT13 (V)" "level (V)"} $rows]
+
+    lappend out "" "## Attempts" "" "Steering fractions tried before this design, with the bounds that refused them." ""
+    set rows {}
+    foreach attempt [dict get $result attempts] {
+        set refused [dict get $attempt refused]
+        lappend rows [list [format %.2f [dict get $attempt steering]] [expr {[llength $refused] ? [join $refused "; "] : "none"}]]
+    }
+    lappend out [table {steering refused} $rows]
+    return [join $out \n]\n
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
