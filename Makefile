@@ -6,7 +6,7 @@ NETLISTS = $(CELLS:%=cells/%.spice)
 BUILT_NETLISTS = $(CELLS:%=build/cells/%.spice)
 LAYOUTS = $(CELLS:%=build/layout/%.gds)
 
-.PHONY: all netlists layout kit gmid gmid_fixture prbs_fixture characterise test clean
+.PHONY: all netlists layout kit gmid gmid_fixture prbs_fixture characterise agreement test clean
 .DELETE_ON_ERROR:
 
 # The committed netlists are rebuilt only by `make netlists`, so that signoff
@@ -60,6 +60,12 @@ characterise:
 	@echo "not built: offset over 200 mismatch samples"
 	@echo "not built: long PRBS runs"
 	@echo "not built: prbs at 1.0 and 1.6 Vppd input"
+
+# Sizer predictions against ngspice at every corner. Gain and bandwidth come
+# from the values of the last signoff run, so that run must be there, or
+# AGREEMENT_OPTIONS must name another values file or give -dc-only.
+agreement:
+	tclsh studies/agreement/agreement.tcl $(AGREEMENT_OPTIONS)
 
 test:
 	tclsh tests/run.tcl

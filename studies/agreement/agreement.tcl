@@ -548,13 +548,19 @@ proc agreement::table {rows command} {
     return [join $lines \n]\n
 }
 
-# The sizing file with its commit where git holds it unchanged
-proc agreement::describe_file {path} {
+proc agreement::project_path {path} {
     variable root
     set name [file normalize $path]
     if {[string first $root/ $name] == 0} {
-        set name [string range $name [string length $root/] end]
+        return [string range $name [string length $root/] end]
     }
+    return $name
+}
+
+# The sizing file with its commit where git holds it unchanged
+proc agreement::describe_file {path} {
+    variable root
+    set name [project_path $path]
     if {[catch {exec git -C $root ls-files --error-unmatch -- $name 2>/dev/null}]} {
         return "$name, not under version control"
     }
@@ -628,7 +634,7 @@ proc agreement::main {arguments} {
             lappend ac_rows {*}[compare_ac $name [dict get $predictions $name] $found $values]
         }
         set kinds [lsort -unique [lmap row $ac_rows {dict get $row netlist}]]
-        set ac "[file tail [file dirname [file dirname $values]]]/spec/values.csv of a signoff run, on the [join $kinds { and }] netlist"
+        set ac "[project_path $values] of a signoff run, on the [join $kinds { and }] netlist"
         if {"schematic" in $kinds} {
             append ac " (the schematic, not the extraction)"
         }

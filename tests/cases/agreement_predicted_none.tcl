@@ -1,0 +1,1 @@
+set sizes {cell csc_driver ports {} devices {}}
