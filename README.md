@@ -15,6 +15,7 @@ Driver Using Cascade Swing Compensation in 90 nm CMOS", Section II-B.
     make netlists   # rewrite the committed netlists in cells/ after a sizing change
     make prbs_fixture  # rebuild the prbs waveform fixture of the tests (schematic, tt)
     make characterise  # DC sweep of the driver at every corner, into build/characterise
+    make agreement  # sizer predictions against ngspice at every corner, into build/agreement
 
 The netlist and layout steps check the whole sizing file first. A fault
 stops them with its file and line, and the device and field where there
@@ -83,7 +84,7 @@ run by signoff, not by the project's own scripts.
 | benches/ | ngspice decks and Tcl command benches |
 | layout/ | leaf cells, tilers, block assembly, build and install of the GDS |
 | signoff/ | sign-off configurations, copies of the locked limits, pending list |
-| studies/ | node levels of the hand sizing, the fixed-gate level at every corner, the prbs time-step check, the DC sweep at every corner |
+| studies/ | node levels of the hand sizing, the fixed-gate level at every corner, the prbs time-step check, the DC sweep at every corner, the sizer's agreement with ngspice |
 | doc/ | design notes and review findings |
 | tests/ | Tcl tests, cases, fixtures, planted faults, numpy cross-checks |
 
