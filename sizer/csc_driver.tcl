@@ -10,9 +10,9 @@ source [file join $sizer_folder .. kit limits.tcl]
 namespace eval sizer {
     variable root [file dirname [file dirname [file normalize [info script]]]]
     variable specification_keys {
-        swing_vppd load_ohm pullup_ohm load_pf source_ohm vdd vcore input_cm input_pp input_range
+        swing_vppd load_ohm pullup_ohm load_pf source_ohm vdd vcore input_cm input_pp input_range stress_v
         ibias_ua ibias_tolerance cm_tolerance corners supply_ma reserve_ma gain_db bandwidth_ghz
-        pullup_ua_um
+        pullup_ua_um tail_margin_v
     }
     variable method_keys {
         design_corner output_min_ma output_gmid mirror_ratio cascode_gmid z_top_margin z_floor_margin
@@ -21,7 +21,7 @@ namespace eval sizer {
         fixed_gate_capacitors fixed_gate_divider_ua
     }
     variable margin 0.1
-    variable fixed_gate_margin_corner ""
+    variable predictions
 }
 
 # INPUT
@@ -76,10 +76,13 @@ proc sizer::read_specification {path} {
             error "$path: specification $key '$value' is not a non-negative number"
         }
     }
-    foreach key {swing_vppd load_ohm pullup_ohm source_ohm vdd input_pp supply_ma pullup_ua_um} {
+    foreach key {swing_vppd load_ohm pullup_ohm source_ohm vdd input_pp supply_ma pullup_ua_um stress_v} {
         if {[dict get $specification $key] <= 0} {
             error "$path: specification $key must be above zero"
         }
+    }
+    if {[dict get $specification stress_v] > [kit::limit nfet_01v8 vds_max]} {
+        error "$path: specification stress_v [dict get $specification stress_v] V is above the kit's [kit::limit nfet_01v8 vds_max] V"
     }
     foreach key $method_keys {
         if {$key in {design_corner wiring_ff reserve_ff}} {
@@ -180,7 +183,7 @@ proc sizer::design {input steering mode} {
     set method [dict get $input method]
     set corner [dict get $method design_corner]
     set vdd [dict get $spec vdd]
-    set limit [kit::limit nfet_01v8 vds_max]
+    set limit [dict get $spec stress_v]
 
     # output current range
     set pullup [dict get $spec pullup_ohm]
@@ -202,13 +205,25 @@ proc sizer::design {input steering mode} {
     # levels at both ends of the swing
     set vdsat_low [dict get [device::point $m11 $corner [vgs_for $m11 $corner $i_max 0.6] 0.6 0] VDSAT]
     set z_low [expr {$vdsat_low + $margin + [dict get $method z_floor_margin]}]
+    if {$mode ne "csc"} {
+        # the fixed gate leaves M13 at its saturation edge, so Z sits VDSAT13
+        # below OUT and must stay above M11's floor
+        set vdsat13 [dict get [device::point $m13 $corner [vgs_for $m13 $corner $i_max 0.3] 0.3 0] VDSAT]
+        set z_low [expr {$out_low - $vdsat13}]
+        if {$z_low < $vdsat_low + $margin} {
+            error "bound y_floor: with the gate at the fixed-gate level Z falls to [format %.3f $z_low] V at the bottom of the swing, under VDSAT11 + $margin V = [format %.3f [expr {$vdsat_low + $margin}]] V, at $corner"
+        }
+    }
     set vgs13_max [vgs_for $m13 $corner $i_max [expr {$out_low - $z_low}]]
     set vdsat13 [dict get [device::point $m13 $corner $vgs13_max [expr {$out_low - $z_low}] 0] VDSAT]
-    if {$out_low - $z_low < $vdsat13 + $margin} {
+    if {$mode eq "csc" && $out_low - $z_low < $vdsat13 + $margin} {
         error "bound output_saturation: OUT at the bottom of the swing, [format %.3f $out_low] V, leaves M13 [format %.3f [expr {$out_low - $z_low - $vdsat13}]] V above VDSAT with Z at its floor [format %.3f $z_low] V, under the $margin V margin, at $corner"
     }
-    set z_high [expr {$out_high - ($limit - $margin) + [dict get $method z_top_margin]}]
-    if {$z_high > $limit - $margin} {
+    # the fixed-gate variant does not place Z at the top; its design levels
+    # keep to the kit's limit so that the stress limit only judges it
+    set reference [expr {$mode eq "csc" ? $limit : [kit::limit nfet_01v8 vds_max]}]
+    set z_high [expr {$out_high - ($reference - $margin) + [dict get $method z_top_margin]}]
+    if {$mode eq "csc" && $z_high > $limit - $margin} {
         error "bound z_window: Z at the top of the swing would be [format %.3f $z_high] V, above [expr {$limit - $margin}] V on M11, at $corner"
     }
     set y_high [expr {$z_high + [vgs_for $m13 $corner $i_min [expr {$out_high - $z_high}]]}]
@@ -596,7 +611,23 @@ proc sizer::x_time_constant {input devices operating node corner} {
     return [expr {$capacitance / $conductance}]
 }
 
+# Everything that is simulated for one design at one corner. The bounds only
+# compare it with limits, so a prediction is kept for the same devices and
+# operating conditions.
 proc sizer::predict {input devices corner} {
+    variable predictions
+    set spec [dict get $input specification]
+    set key [list $devices $corner [dict remove $spec gain_db bandwidth_ghz supply_ma reserve_ma pullup_ua_um stress_v tail_margin_v] \
+        [dict remove [dict get $input method] delay_ratio_max y_floor_margin]]
+    if {[info exists predictions($key)]} {
+        return $predictions($key)
+    }
+    set result [simulate $input $devices $corner]
+    set predictions($key) $result
+    return $result
+}
+
+proc sizer::simulate {input devices corner} {
     variable margin
     set spec [dict get $input specification]
     set amplitude [expr {[dict get $spec input_pp] / 2.0}]
@@ -635,6 +666,27 @@ proc sizer::predict {input devices corner} {
         dict set result gm_pin $level $pins
     }
     dict set result operating [list $high $low $rest]
+
+    set range [dict get $spec input_range]
+    set steps 5
+    set points {}
+    for {set k 1} {$k <= $steps} {incr k} {
+        set vin [expr {$range * $k / $steps}]
+        lappend points $vin [operate $input $devices $corner $vin]
+    }
+    dict set result range $points
+
+    set tolerance [dict get $spec ibias_tolerance]
+    set shift [dict get $spec cm_tolerance]
+    set cases {}
+    foreach scale [list [expr {1 + $tolerance}] [expr {1 - $tolerance}]] {
+        foreach cm [list $shift [expr {-$shift}]] {
+            foreach vin [list $amplitude [expr {-$amplitude}]] {
+                dict set cases [list $scale $cm $vin] [operate $input $devices $corner $vin $scale $cm]
+            }
+        }
+    }
+    dict set result tolerance $cases
     return $result
 }
 
@@ -646,7 +698,7 @@ proc sizer::corner_bounds {input devices corner prediction mode} {
     variable margin
     set spec [dict get $input specification]
     set method [dict get $input method]
-    set stress_limit [expr {[kit::limit nfet_01v8 vds_max] - $margin}]
+    set stress_limit [expr {[dict get $spec stress_v] - $margin}]
     lassign [dict get $prediction operating] high low rest
     set bounds {}
 
@@ -660,24 +712,23 @@ proc sizer::corner_bounds {input devices corner prediction mode} {
         set nodes [dict get $operating nodes]
         foreach name {M5 M6} {
             lappend bounds [list tail_margin [expr {[dict get $points $name VDS] - [dict get $points $name VDSAT]}] \
-                [dict get $method tail_margin] min "VDS - VDSAT of $name at the $level"]
+                [dict get $spec tail_margin_v] min "VDS - VDSAT of $name at the $level"]
         }
     }
     set points [dict get $high devices]
-    lappend bounds [list y_floor [expr {[dict get $points M11 VDS] - [dict get $points M11 VDSAT]}] $margin min \
+    set floor [expr {$margin + [dict get $method y_floor_margin]}]
+    lappend bounds [list y_floor [expr {[dict get $points M11 VDS] - [dict get $points M11 VDSAT]}] $floor min \
         "Z above VDSAT11 at the largest output current of the specified input"]
-    # the fixed gate is set to the rule's level rounded down to 1 mV
+    # the fixed gate sits at the rule's level rounded down to 1 mV, and the
+    # level's iteration stops within 0.5 mV, so the variant may sit 2 mV past
     lappend bounds [list output_saturation [expr {[dict get $points M13 VDS] - [dict get $points M13 VDSAT]}] \
-        [expr {$mode eq "csc" ? 0.0 : -0.001}] min "VDS - VDSAT of M13 at the largest output current"]
+        [expr {$mode eq "csc" ? 0.0 : -0.002}] min "VDS - VDSAT of M13 at the largest output current"]
 
     # the stated input range: monotonic, and Z above its floor at the end
     set range [dict get $spec input_range]
     set previous [dict get $rest differential]
-    set steps 5
     set folded ""
-    for {set k 1} {$k <= $steps} {incr k} {
-        set vin [expr {$range * $k / $steps}]
-        set operating [operate $input $devices $corner $vin]
+    foreach {vin operating} [dict get $prediction range] {
         set value [dict get $operating differential]
         if {$value <= $previous && $folded eq ""} {
             set folded $vin
@@ -687,7 +738,7 @@ proc sizer::corner_bounds {input devices corner prediction mode} {
     lappend bounds [list monotonic [expr {$folded eq "" ? 1 : 0}] 1 min \
         [expr {$folded eq "" ? "DC transfer monotonic to +-$range V" : "DC transfer folds back before $folded V"}]]
     set points [dict get $operating devices]
-    lappend bounds [list y_floor [expr {[dict get $points M11 VDS] - [dict get $points M11 VDSAT]}] $margin min \
+    lappend bounds [list y_floor [expr {[dict get $points M11 VDS] - [dict get $points M11 VDSAT]}] $floor min \
         "Z above VDSAT11 at the end of the input range, $range V"]
     lassign [largest_pair $devices $operating] value device pair
     if {$mode eq "csc" || $device ni {M13 M14}} {
@@ -697,20 +748,13 @@ proc sizer::corner_bounds {input devices corner prediction mode} {
     # supply and stress with ibias and the common mode off nominal
     set supply_limit [expr {[dict get $spec supply_ma] - [dict get $spec reserve_ma]}]
     lappend bounds [list supply [dict get $prediction supply_ma] $supply_limit max "supply current, loop reserve kept"]
-    set amplitude [expr {[dict get $spec input_pp] / 2.0}]
-    set tolerance [dict get $spec ibias_tolerance]
-    set shift [dict get $spec cm_tolerance]
-    foreach scale [list [expr {1 + $tolerance}] [expr {1 - $tolerance}]] {
-        foreach cm [list $shift [expr {-$shift}]] {
-            set case "ibias x[format %.2f $scale], common mode [format %+.2f $cm] V"
-            foreach vin [list $amplitude [expr {-$amplitude}]] {
-                set operating [operate $input $devices $corner $vin $scale $cm]
-                lappend bounds [list supply [expr {1e3 * [dict get $operating supply]}] $supply_limit max "supply current at $case"]
-                lassign [largest_pair $devices $operating] value device pair
-                if {$mode eq "csc" || $device ni {M13 M14}} {
-                    lappend bounds [list stress $value $stress_limit max "$pair of $device at $case"]
-                }
-            }
+    foreach {key operating} [dict get $prediction tolerance] {
+        lassign $key scale cm vin
+        set case "ibias x[format %.2f $scale], common mode [format %+.2f $cm] V"
+        lappend bounds [list supply [expr {1e3 * [dict get $operating supply]}] $supply_limit max "supply current at $case"]
+        lassign [largest_pair $devices $operating] value device pair
+        if {$mode eq "csc" || $device ni {M13 M14}} {
+            lappend bounds [list stress $value $stress_limit max "$pair of $device at $case"]
         }
     }
 
@@ -859,13 +903,7 @@ proc sizer::size {input mode} {
         set failures [lmap bound $bounds {expr {[broken $bound] ? [describe $bound] : [continue]}}]
         lappend attempts [dict create steering $steering refused $failures \
             swing_vppd [dict get $design prediction swing_vppd] supply_ma [dict get $design prediction supply_ma]]
-        if {$mode ne "csc"} {
-            # the comparison variant is refused off saturation, never on stress
-            set saturation [lsearch -all -inline -regexp $failures {^bound (y_floor|output_saturation|tail_margin|monotonic)}]
-            if {![llength $saturation]} {
-                return [dict create design $design predictions $predictions bounds $bounds attempts $attempts]
-            }
-        } elseif {![llength $failures]} {
+        if {![llength $failures]} {
             return [dict create design $design predictions $predictions bounds $bounds attempts $attempts]
         }
         set steering [expr {$steering - 0.05}]
@@ -925,7 +963,7 @@ proc sizer::sizing_text {input result mode command} {
 
     set corners {}
     foreach {corner prediction} [dict get $result predictions] {
-        set entry [round_dict [dict remove $prediction levels gm gm_pin operating]]
+        set entry [round_dict [dict remove $prediction levels gm gm_pin operating range tolerance]]
         dict set entry levels [dict get $prediction levels]
         dict set entry gm [dict get $prediction gm]
         dict set entry gm_pin [dict get $prediction gm_pin]
@@ -1027,7 +1065,7 @@ proc sizer::summary {input result mode} {
         puts "  [describe $bound][expr {[broken $bound] ? ", BROKEN" : ""}]"
     }
     if {$mode ne "csc"} {
-        set limit [kit::limit nfet_01v8 vds_max]
+        set limit [dict get $input specification stress_v]
         foreach {corner prediction} [dict get $result predictions] {
             set worst 0.0
             foreach operating [dict get $prediction operating] {

@@ -10,6 +10,7 @@ set specification {
     input_cm 1.2
     input_pp 0.5
     input_range 0.5
+    stress_v 1.95
     ibias_ua 50
     ibias_tolerance 0.2
     cm_tolerance 0.1
@@ -19,6 +20,7 @@ set specification {
     gain_db 14
     bandwidth_ghz 2.5
     pullup_ua_um 500
+    tail_margin_v 0.1
 }
 
 set method {

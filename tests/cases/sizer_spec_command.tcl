@@ -1,0 +1,3 @@
+exec rm -rf /tmp/nothing
+set specification {}
+set method {}
