@@ -27,8 +27,8 @@ proc layout::capacitor_tile {device} {
     variable strap_height
     variable halo_cap
 
-    set width [dict get $device width]
-    set length [dict get $device length]
+    set width [expr {double([dict get $device width])}]
+    set length [expr {double([dict get $device length])}]
     if {$width < 2.0 || $length < 2.0} {
         error "MIM capacitor $width x $length um is under 2 um"
     }

@@ -154,8 +154,8 @@ proc layout::nfet_tile {device} {
     variable well_pitch
     variable substrate_pitch
 
-    set width [dict get $device width]
-    set length [dict get $device length]
+    set width [expr {double([dict get $device width])}]
+    set length [expr {double([dict get $device length])}]
     set fingers [dict get $device fingers]
     set split [expr {int(ceil($width / $finger_most - 1e-6))}]
     set width [expr {$width / $split}]
@@ -278,8 +278,8 @@ proc layout::resistor_tile {device} {
     variable halo_plain
     variable resistor_pitch
 
-    set width [dict get $device width]
-    set length [dict get $device length]
+    set width [expr {double([dict get $device width])}]
+    set length [expr {double([dict get $device length])}]
     set count [dict get $device segments]
     set pitch [expr {$width + $res_space}]
     set total [expr {$count * $width + ($count - 1) * $res_space}]
