@@ -6,7 +6,10 @@ NETLISTS = $(CELLS:%=cells/%.spice)
 BUILT_NETLISTS = $(CELLS:%=build/cells/%.spice)
 LAYOUTS = $(CELLS:%=build/layout/%.gds)
 
-.PHONY: all netlists layout kit gmid gmid_fixture prbs_fixture characterise agreement test clean
+SIZER = sizer/csc_driver.tcl sizer/driver.tcl sizer/devices.tcl sizer/smallsignal.tcl sizer/sizes.tcl \
+	sizer/specs/csc_driver.tcl kit/limits.tcl kit/widths.tcl gmid/lookup.tcl
+
+.PHONY: all netlists layout kit gmid gmid_fixture prbs_fixture sizes built_sizes characterise agreement test clean
 .DELETE_ON_ERROR:
 
 # The committed netlists are rebuilt only by `make netlists`, so that signoff
@@ -30,6 +33,20 @@ build/layout/%.gds: sizes/%.tcl sizer/sizes.tcl $(wildcard layout/*.tcl) | kit
 	tclsh sizer/sizes.tcl $<
 	mkdir -p build/layout
 	magic -dnull -noconsole -rcfile $(MAGIC_RC) layout/build.tcl </dev/null
+
+# The sizer writes the sizing file, its report and the y_node_fixed patch
+# from the gm/ID tables, so `make gmid` comes first. `make sizes` renews the
+# committed copies; CI writes them to build/sizes and signoff compares.
+sizes:
+	tclsh sizer/csc_driver.tcl -out sizes/csc_driver.tcl -report doc/driver_sizing.md
+	tclsh tests/faults/y_node_fixed.tcl sizes/csc_driver.tcl tests/faults/y_node_fixed.patch
+
+built_sizes: build/sizes/csc_driver.tcl
+
+build/sizes/csc_driver.tcl: $(SIZER) tests/faults/y_node_fixed.tcl
+	mkdir -p build/sizes build/faults
+	tclsh sizer/csc_driver.tcl -out $@ -report build/sizes/driver_sizing.md
+	tclsh tests/faults/y_node_fixed.tcl $@ build/faults/y_node_fixed.patch
 
 # Without the kit's rc file Magic falls back to its default technology, so
 # the kit is looked for before Magic starts.
