@@ -870,8 +870,13 @@ variable sizer::order {M4 M5 M6 M7 M8 M9 M10 M11 M12 M13 M14 RX RXB RY RYB RS RS
 proc sizer::device_text {name device} {
     set fields {}
     foreach {key value} $device {
+        # A whole number keeps its decimal point, because the layout scripts
+        # divide widths in Tcl and an integer width would be divided as one.
         if {[string is double -strict $value] && $key in {width length}} {
             set value [format %g $value]
+            if {[string is integer -strict $value]} {
+                append value .0
+            }
         }
         lappend fields $key $value
     }
