@@ -145,6 +145,16 @@ check sizer_z_window_inside {
     expr {$outcome == 0 || ![string match *z_window* $message]}
 } 1
 
+# WIDTHS AND LENGTHS AS WRITTEN
+check sizer_whole_width_keeps_point {sizer::device_text M1 {kind nfet width 7 length 0.15 fingers 3}} \
+    {        M1 {kind nfet width 7.0 length 0.15 fingers 3}}
+check sizer_whole_length_keeps_point {sizer::device_text M1 {kind nfet width 2.5 length 1 fingers 1}} \
+    {        M1 {kind nfet width 2.5 length 1.0 fingers 1}}
+check sizer_fraction_as_given {sizer::device_text R1 {kind res_high_po width 5.73 length 22.66 segments 2}} \
+    {        R1 {kind res_high_po width 5.73 length 22.66 segments 2}}
+check sizer_fingers_stay_integer {sizer::device_text M1 {kind nfet width 2 length 0.15 fingers 20}} \
+    {        M1 {kind nfet width 2.0 length 0.15 fingers 20}}
+
 # PICKING THE WORST
 check sizer_broken_max_past {sizer::broken {stress tt 1.8501 1.85 max x}} 1
 check sizer_broken_max_at {sizer::broken {stress tt 1.85 1.85 max x}} 0
