@@ -17,7 +17,7 @@ namespace eval sizer {
     variable method_keys {
         design_corner output_min_ma output_gmid mirror_ratio cascode_gmid z_top_margin z_floor_margin
         y_floor_margin cascode_length tail_margin tail_gmid tail_reference_ma replica_ua resistor_ua_um ry_floor_ma
-        steering_low steering_high delay_ratio_max capacitor_side wiring_ff reserve_ff
+        steering_low steering_high delay_ratio_max capacitor_side wiring_ff wiring_fingers output_source_ohm reserve_ff
         fixed_gate_capacitors fixed_gate_divider_ua
     }
     variable margin 0.1
@@ -544,6 +544,18 @@ proc sizer::largest_pair {devices operating} {
     return $worst
 }
 
+# Wiring allowance at a node, in F: the allowance of the method scaled by the
+# size of the output stage against the stage it was calibrated on, and the
+# offset loop's reserve.
+proc sizer::allowance {input devices node} {
+    set method [dict get $input method]
+    set device [expr {$node in {x z} ? "M11" : "M13"}]
+    # half of the allowance follows the stage's size, half is routing
+    set scale [expr {0.5 + 0.5 * double([dict get $devices $device fingers]) * [dict get $devices $device width] \
+        / ([dict get $method wiring_fingers] * 7.0)}]
+    return [expr {([dict get $method wiring_ff $node] * $scale + [dict get $method reserve_ff $node]) * 1e-15}]
+}
+
 # The half circuit at rest, for gain and bandwidth, with the wiring
 # allowance and the offset loop's reserve at each node.
 proc sizer::small_signal {input devices operating corner} {
@@ -556,12 +568,15 @@ proc sizer::small_signal {input devices operating corner} {
             set p($name) [dict get $points $name]
         }
     }
-    set wiring [dict get $method wiring_ff]
-    set reserve [dict get $method reserve_ff]
     foreach node {x y z out} {
-        set extra($node) [expr {([dict get $wiring $node] + [dict get $reserve $node]) * 1e-15}]
+        set extra($node) [allowance $input $devices $node]
     }
     set cn [device::capacitance [dict get $devices CN] $corner]
+
+    # the output device's source sees the vss wiring
+    set degeneration [expr {1.0 + [dict get $p(M11) gm_pin] * [dict get $method output_source_ohm]}]
+    dict set p(M11) gm_pin [expr {[dict get $p(M11) gm_pin] / $degeneration}]
+    dict set p(M11) gds_pin [expr {[dict get $p(M11) gds_pin] / $degeneration}]
     set stamps [list \
         g g gnd [expr {1.0 / [dict get $spec source_ohm]}] \
         m x g [dict get $p(M7) gm_pin] g x gnd [dict get $p(M7) gds_pin] \
@@ -602,7 +617,7 @@ proc sizer::x_time_constant {input devices operating node corner} {
     lassign [expr {$node eq "x" ? {M7 MD M10 M11 RX} : {M8 MDB M9 M12 RXB}}] pair diode cascode output resistor
     set conductance [expr {1.0 / [dict get $ohms $resistor] + [dict get $points $diode gm_pin] + [dict get $points $diode gds_pin] + [dict get $points $pair gds_pin]}]
     set capacitance [expr {[dict get $points $output CGG] + [dict get $points $diode CGG] + [dict get $points $pair CDB] \
-        + [dict get $points $pair CGD] + ([dict get $method wiring_ff x] + [dict get $method reserve_ff x]) * 1e-15 \
+        + [dict get $points $pair CGD] + [allowance $input $devices x] \
         + [device::capacitance [dict get $devices CN] $corner]}]
     if {[dict exists $points $cascode]} {
         set conductance [expr {$conductance + [dict get $points $cascode gm_pin]}]
