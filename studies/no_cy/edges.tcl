@@ -73,29 +73,14 @@ for {set k [expr {$lead + 2}]} {$k < $lead + $length - 1} {incr k} {
     # Largest drain to source of M13 and M14 within the bit
     set peak13 -Inf
     set peak14 -Inf
-    set peak11 -Inf
-    set peak12 -Inf
-    set top_y -Inf
-    set top_yb -Inf
     set i [measure::locate $times $t0]
     set j [measure::locate $times [expr {$t0 + $period}]]
     for {} {$i <= $j} {incr i} {
         set peak13 [expr {max($peak13, [lindex $wave(outn) $i] - [lindex $wave(z) $i])}]
         set peak14 [expr {max($peak14, [lindex $wave(outp) $i] - [lindex $wave(zb) $i])}]
-        set peak11 [expr {max($peak11, [lindex $wave(z) $i])}]
-        set peak12 [expr {max($peak12, [lindex $wave(zb) $i])}]
-        set top_y [expr {max($top_y, [lindex $wave(y) $i])}]
-        set top_yb [expr {max($top_yb, [lindex $wave(yb) $i])}]
     }
     dict lappend groups $b,vds13 $peak13
     dict lappend groups $b,vds14 $peak14
-    dict lappend groups $b,vds11 $peak11
-    dict lappend groups $b,vds12 $peak12
-
-    # overshoot of the Y node that rises, over its level two bits later
-    set rising [expr {$b ? "yb" : "y"}]
-    set top [expr {$b ? $top_yb : $top_y}]
-    dict lappend groups overshoot [expr {$top - [measure::value_at $times $wave($rising) $t1]}]
 }
 
 # REPORT
@@ -108,10 +93,7 @@ foreach b {1 0} label {{bit 1 (X up, X' down, OUTN falls)} {bit 0 (X down, X' up
     }
     puts [format "  peak VDS13 %.3f V  VDS14 %.3f V over %d edges" [tcl::mathfunc::max {*}[dict get $groups $b,vds13]] \
         [tcl::mathfunc::max {*}[dict get $groups $b,vds14]] [llength [dict get $groups $b,vds13]]]
-    puts [format "  peak Z %.3f V  Z' %.3f V" [tcl::mathfunc::max {*}[dict get $groups $b,vds11]] \
-        [tcl::mathfunc::max {*}[dict get $groups $b,vds12]]]
 }
-puts [format "Y overshoot over its settled level, largest %.3f V" [tcl::mathfunc::max {*}[dict get $groups overshoot]]]
 set rise [mean [concat [dict get $groups 1,x,t1090] [dict get $groups 0,xb,t1090]]]
 set fall [mean [concat [dict get $groups 0,x,t1090] [dict get $groups 1,xb,t1090]]]
 puts [format "X rise %.1f ps, fall %.1f ps, ratio %.2f" $rise $fall [expr {$rise / $fall}]]

@@ -1,5 +1,5 @@
 # Every bound of the sizer's design at one steering fraction, broken or not.
-# Usage: tclsh studies/no_cy/bounds.tcl SPEC STEERING ?SIZES_OUT?
+# Usage: tclsh studies/no_cy_sizer/bounds.tcl SPEC STEERING ?SIZES_OUT?
 # With SIZES_OUT the design is written as a sizes file even when a bound is
 # broken, so that it can be simulated; such a file is for study only.
 set here [file dirname [file normalize [info script]]]
@@ -7,7 +7,7 @@ set root [file dirname [file dirname $here]]
 source [file join $root sizer csc_driver.tcl]
 
 if {[llength $argv] ni {2 3}} {
-    puts stderr "usage: tclsh studies/no_cy/bounds.tcl SPEC STEERING ?SIZES_OUT?"
+    puts stderr "usage: tclsh studies/no_cy_sizer/bounds.tcl SPEC STEERING ?SIZES_OUT?"
     exit 2
 }
 lassign $argv spec steering out
@@ -34,5 +34,5 @@ foreach name {M5 M7 M9 M11 M13 RX RY RS MD CN RPN} {
 }
 if {$out ne ""} {
     set result [dict create design $design predictions $predictions bounds $bounds attempts {}]
-    sizer::write_file $out [sizer::sizing_text $input $result csc "studies/no_cy/bounds.tcl from [file tail $spec] at steering $steering, bounds not all held"]
+    sizer::write_file $out [sizer::sizing_text $input $result csc "studies/no_cy_sizer/bounds.tcl from [file tail $spec] at steering $steering, bounds not all held"]
 }

@@ -1,11 +1,11 @@
 # Schematic prbs and ac runs of one sizes file, one corner after another on one core.
-# Usage: tclsh studies/no_cy/screen.tcl NAME SIZES_FILE CORE CORNER...
+# Usage: tclsh studies/no_cy_sizer/screen.tcl NAME SIZES_FILE CORE CORNER...
 # The runs go to build/v/NAME, a copy of the bench files, because signoff
 # takes the schematic from cells/ of the folder it runs in.
 set here [file dirname [file normalize [info script]]]
 set root [file dirname [file dirname $here]]
 if {[llength $argv] < 4} {
-    puts stderr "usage: tclsh studies/no_cy/screen.tcl NAME SIZES_FILE CORE CORNER..."
+    puts stderr "usage: tclsh studies/no_cy_sizer/screen.tcl NAME SIZES_FILE CORE CORNER..."
     exit 2
 }
 set corners [lassign $argv name sizes core]

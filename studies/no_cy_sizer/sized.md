@@ -16,11 +16,11 @@ Sizer findings.
   (0.08 V or 0.04 V instead of 0.1 V) and starts the steering search at 0.8,
   because with the method's defaults no steering fraction holds every bound
   (see First result).
-- `tclsh studies/no_cy/bounds.tcl SPEC 0.8 SIZES` makes the sizer's design
+- `tclsh studies/no_cy_sizer/bounds.tcl SPEC 0.8 SIZES` makes the sizer's design
   at steering 0.8, prints every bound's worst value and the predictions at
   every corner, and writes the sizes file even when a bound is broken. Such
   a file is for study only. All designs below are at steering 0.8.
-- `tclsh studies/no_cy/screen.tcl NAME SIZES CORE CORNER...` writes the
+- `tclsh studies/no_cy_sizer/screen.tcl NAME SIZES CORE CORNER...` writes the
   netlist into `build/v/NAME`, runs `signoff sim signoff/csc_driver.toml ac`
   and `prbs` with `--schematic` at each corner on one core, and then
   `edges.tcl` on the prbs run.
