@@ -203,7 +203,19 @@ dc:ss_hot`.
 The tail misses the 0.1 V margin at ss_hot by 0.05 V, as in the base, whose
 margin at balance is the same +0.048 V. The split tail does not change it.
 
-EXTRACTED_PRBS
+### Extraction, prbs of r20c35
+
+`signoff sim signoff/csc_driver.toml prbs --corner C --out
+build/x/r20c35/prbs_C`, after `extract.tcl r20c35` had built its layout.
+
+| corner | swing (Vppd) | stress (V) | set by | supply (mA) | pull-up density (uA/um) | body forward (V) |
+|---|---|---|---|---|---|---|
+| sf_cold | 2.643 | 1.703 | M12 (x209) DB | 48.62 | 236.8 | 0.014 |
+| ff_cold | 2.523 | 1.646 | M12 (x209) DB | 59.37 | 314.8 | 0.010 |
+
+Both runs hold every prbs row. The ff_cold run took about 9 minutes against
+about 4 at sf_cold. The swing is 0.3 Vppd below the base's extracted 2.947
+Vppd at sf_cold.
 
 ## Findings
 
@@ -225,7 +237,8 @@ EXTRACTED_PRBS
   together with the degeneration.
 - The extraction at tt, tt_cold, tt_hot, ss_cold, ff_cold, sf_cold, sf_hot
   and fs_cold for ac, and ff_hot for r20c35.
-- prbs on the extraction at tt, ss_hot and fs_hot, and the powerup bench.
+- prbs on the extraction at tt, ss_hot and fs_hot, and for any variant but
+  r20c35. The powerup bench, for any variant.
 - DRC and LVS of the layouts with RDEG, CDEG and CDEGB. Magic wrote the GDS
   and the extraction ran, but no `signoff run` was made, so the short
   1.0 and 1.5 um resistor segments are not checked against the kit's rules.
