@@ -58,7 +58,8 @@ The runs use two scripts on core 1, one ngspice run at a time:
 - `nodes.tcl RUN_FOLDER 1` reruns an ac deck with the X, Y, Z and output
   differences relative to 100 MHz.
 
-All runs are on the working tree of branch explore3 after commit 5e1180c,
+The node figures were read by a working copy of `nodes.tcl` with the same
+measures, before its argument checks were added. All runs are on the working tree of branch explore3 after commit 5e1180c,
 with the scripts of this folder as committed with this note.
 
 ## Gain budget found first
