@@ -1,8 +1,8 @@
 # DC levels of the driver schematic at one corner.
-# Usage: tclsh studies/no_cy/dc.tcl HEADER NETLIST FOLDER [vcm V] [ibias A] [vdiff V]
+# Usage: tclsh studies/no_cy_degeneration/dc.tcl HEADER NETLIST FOLDER [vcm V] [ibias A] [vdiff V]
 # HEADER is the model header that signoff writes into a bench's run folder.
 if {[llength $argv] < 3 || [llength $argv] % 2 != 1} {
-    puts stderr "usage: tclsh studies/no_cy/dc.tcl HEADER NETLIST FOLDER \[vcm V\] \[ibias A\] \[vdiff V\]"
+    puts stderr "usage: tclsh studies/no_cy_degeneration/dc.tcl HEADER NETLIST FOLDER \[vcm V\] \[ibias A\] \[vdiff V\]"
     exit 2
 }
 lassign $argv header netlist folder

@@ -1,7 +1,7 @@
 #!/bin/sh
 # Writes a degenerated variant: tail split into tail and tailb, RDEG between them
 # and two MIM capacitors across it, one each way round.
-# Usage: sh studies/no_cy/degenerate.sh BASE NAME SEGMENTS LENGTH CAP_SIDE [DEVICE FIELDS]...
+# Usage: sh studies/no_cy_degeneration/degenerate.sh BASE NAME SEGMENTS LENGTH CAP_SIDE [DEVICE FIELDS]...
 # CAP_SIDE is the side of each square MIM in um, or 0 for none.
 set -e
 here=$(dirname "$0")

@@ -1,12 +1,12 @@
 # Extracted runs of one sizing variant: the variant becomes sizes/csc_driver.tcl,
 # then make netlists layout, then each bench without --schematic.
-# Usage: tclsh studies/no_cy/extract.tcl VARIANT CORE BENCH:CORNER...
+# Usage: tclsh studies/no_cy_degeneration/extract.tcl VARIANT CORE BENCH:CORNER...
 # The runs go to build/x/VARIANT. The worktree's sizing file is left as the
 # variant, so the layout in build/layout is the variant's.
 set here [file dirname [file normalize [info script]]]
 set root [file dirname [file dirname $here]]
 if {[llength $argv] < 3} {
-    puts stderr "usage: tclsh studies/no_cy/extract.tcl VARIANT CORE BENCH:CORNER..."
+    puts stderr "usage: tclsh studies/no_cy_degeneration/extract.tcl VARIANT CORE BENCH:CORNER..."
     exit 2
 }
 set items [lassign $argv variant core]

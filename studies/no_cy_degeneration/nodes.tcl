@@ -1,9 +1,9 @@
 # AC response of the inner nodes from a copy of an ac run deck: X, Y, Z and the output
 # relative to 100 MHz, the input at the pins and the tail difference.
-# Usage: tclsh studies/no_cy/nodes.tcl RUN_FOLDER CORE
+# Usage: tclsh studies/no_cy_degeneration/nodes.tcl RUN_FOLDER CORE
 
 if {[llength $argv] != 2} {
-    puts stderr "usage: tclsh studies/no_cy/nodes.tcl RUN_FOLDER CORE"
+    puts stderr "usage: tclsh studies/no_cy_degeneration/nodes.tcl RUN_FOLDER CORE"
     exit 2
 }
 lassign $argv folder core

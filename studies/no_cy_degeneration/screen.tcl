@@ -1,13 +1,13 @@
 # Schematic runs of one sizing variant on one core, one after another.
-# Usage: tclsh studies/no_cy/screen.tcl VARIANT CORE BENCH:CORNER...
-# BENCH is ac, prbs, dc (+0.25 V input) or dc0 (no input). VARIANT names studies/no_cy/variants/VARIANT.tcl.
+# Usage: tclsh studies/no_cy_degeneration/screen.tcl VARIANT CORE BENCH:CORNER...
+# BENCH is ac, prbs, dc (+0.25 V input) or dc0 (no input). VARIANT names studies/no_cy_degeneration/variants/VARIANT.tcl.
 # The runs go to build/d/VARIANT, a copy of the bench files, because signoff
 # takes the schematic from cells/ of the folder it runs in. The dc item uses
 # the model header of the ac run at its corner, which it runs first if need be.
 set here [file dirname [file normalize [info script]]]
 set root [file dirname [file dirname $here]]
 if {[llength $argv] < 3} {
-    puts stderr "usage: tclsh studies/no_cy/screen.tcl VARIANT CORE BENCH:CORNER..."
+    puts stderr "usage: tclsh studies/no_cy_degeneration/screen.tcl VARIANT CORE BENCH:CORNER..."
     exit 2
 }
 set items [lassign $argv variant core]
