@@ -608,22 +608,58 @@ proc sizer::small_signal {input devices operating corner} {
     return [dict create stamps $stamps source_ohm [dict get $spec source_ohm]]
 }
 
-# Time constants of X at the two ends of the swing: the X capacitance over
-# the conductance at the level that an edge settles to.
-proc sizer::x_time_constant {input devices operating node corner} {
-    set method [dict get $input method]
-    set points [dict get $operating devices]
-    set ohms [dict get $operating ohms]
-    lassign [expr {$node eq "x" ? {M7 MD M10 M11 RX} : {M8 MDB M9 M12 RXB}}] pair diode cascode output resistor
-    set conductance [expr {1.0 / [dict get $ohms $resistor] + [dict get $points $diode gm_pin] + [dict get $points $diode gds_pin] + [dict get $points $pair gds_pin]}]
-    set capacitance [expr {[dict get $points $output CGG] + [dict get $points $diode CGG] + [dict get $points $pair CDB] \
-        + [dict get $points $pair CGD] + [allowance $input $devices x] \
-        + [device::capacitance [dict get $devices CN] $corner]}]
-    if {[dict exists $points $cascode]} {
-        set conductance [expr {$conductance + [dict get $points $cascode gm_pin]}]
-        set capacitance [expr {$capacitance + [dict get $points $cascode CGS]}]
+# The X edge after an ideal input step: X starts at its level of the other
+# input and settles by C dX/dt = the current balance at X, with the pair, the
+# tail, M10 and Y' at the new input's operating point and the X capacitance
+# at rest. The time from 10% to 90% of the step is the edge's time.
+proc sizer::x_edge {input devices corner from to rest} {
+    set sizes [dict create devices $devices]
+    set circuit [driver::circuit $sizes $corner [conditions $input $corner [dict get $to vin]]]
+    try {
+        set nodes [dict get $to operating nodes]
+        set start [dict get $from operating nodes x]
+        set end [dict get $nodes x]
+        set points [dict get $rest devices]
+
+        # CN counts as a plain capacitance: OUTP lags X, so its Miller
+        # gain does not act on the edge the way it does in the ac model
+        set capacitance [expr {[dict get $points M11 CGG] + [dict get $points MD CGG] + [dict get $points M7 CDB] \
+            + [dict get $points M7 CGD] + [allowance $input $devices x] + [device::capacitance [dict get $devices CN] $corner]}]
+        if {[dict exists $points M10]} {
+            set capacitance [expr {$capacitance + [dict get $points M10 CGS]}]
+        }
+        set step [expr {$end - $start}]
+        if {abs($step) < 1e-3} {
+            error "X moves [format %.1f [expr {1e3 * abs($step)}]] mV between the input levels at $corner"
+        }
+        set function [list driver::x_balance $circuit a [dict get $nodes inn] [dict get $nodes tail] [dict get $nodes ibias]]
+        set x $start
+        set time 0.0
+        set dt 0.2e-12
+        set t10 ""
+        set t90 ""
+        for {set k 0} {$k < 20000} {incr k} {
+            set fraction [expr {($x - $start) / $step}]
+            if {$t10 eq "" && $fraction >= 0.1} {
+                set t10 $time
+            }
+            if {$fraction >= 0.9} {
+                set t90 $time
+                break
+            }
+            # midpoint step
+            set slope [expr {[{*}$function $x] / $capacitance}]
+            set half [expr {$x + 0.5 * $dt * $slope}]
+            set x [expr {$x + $dt * [{*}$function $half] / $capacitance}]
+            set time [expr {$time + $dt}]
+        }
+        if {$t90 eq ""} {
+            error "the X edge does not reach 90% of its step in 20000 steps at $corner"
+        }
+    } finally {
+        driver::release $circuit
     }
-    return [expr {$capacitance / $conductance}]
+    return [expr {$t90 - $t10}]
 }
 
 # Everything that is simulated for one design at one corner. The bounds only
@@ -653,9 +689,12 @@ proc sizer::simulate {input devices corner} {
     set model [small_signal $input $devices $rest $corner]
     lassign [smallsignal::bandwidth $model] gain bandwidth
 
-    # side a (X, M11, M13, OUTN) carries the largest current at +amplitude
-    set rise [x_time_constant $input $devices $high x $corner]
-    set fall [x_time_constant $input $devices $low x $corner]
+    # side a (X, M11, M13, OUTN) carries the largest current at +amplitude,
+    # where X is high
+    set rise [x_edge $input $devices $corner [dict create operating $low] \
+        [dict create operating $high vin $amplitude] $rest]
+    set fall [x_edge $input $devices $corner [dict create operating $high] \
+        [dict create operating $low vin [expr {-$amplitude}]] $rest]
 
     set result [dict create \
         swing_vppd [expr {[dict get $high differential] - [dict get $low differential]}] \

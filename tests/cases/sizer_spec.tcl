@@ -45,7 +45,7 @@ set method {
     capacitor_side 8.5
     wiring_ff {x 315 y 240 z 495 out 370}
     wiring_fingers 36
-    output_source_ohm 0.0
+    output_source_ohm 1.5
     reserve_ff {x 20 y 0 z 0 out 30}
     fixed_gate_capacitors 24
     fixed_gate_divider_ua 200
