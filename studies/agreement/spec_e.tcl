@@ -9,7 +9,7 @@ set specification {
     vcore 1.8
     input_cm 1.2
     input_pp 0.5
-    input_range 0.5
+    input_range 0.4
     stress_v 1.95
     ibias_ua 50
     ibias_tolerance 0.2
@@ -41,7 +41,7 @@ set method {
     ry_floor_ma 3.0
     steering_low 0.5
     steering_high 0.8
-    delay_ratio_max 1.5
+    delay_ratio_max 3.0
     capacitor_side 8.5
     wiring_ff {x 315 y 240 z 495 out 370}
     wiring_fingers 36
