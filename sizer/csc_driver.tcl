@@ -16,7 +16,7 @@ namespace eval sizer {
     }
     variable method_keys {
         design_corner output_min_ma output_gmid mirror_ratio cascode_gmid z_top_margin z_floor_margin
-        y_floor_margin cascode_length tail_margin tail_gmid tail_reference_ma replica_ua resistor_ua_um ry_floor_ma
+        y_floor_margin cascode_length tail_margin tail_gmid resistor_ua_um ry_floor_ma
         steering_low steering_high delay_ratio_max capacitor_side wiring_ff wiring_fingers output_source_ohm reserve_ff
         fixed_gate_capacitors fixed_gate_divider_ua
     }

@@ -35,8 +35,6 @@ set method {
     cascode_length 0.15
     tail_margin 0.1
     tail_gmid 8
-    tail_reference_ma 0.1
-    replica_ua 200
     resistor_ua_um 400
     ry_floor_ma 1.5
     steering_low 0.5

@@ -46,8 +46,6 @@ The sizer tries steering fractions from the highest down and keeps the first des
 | cascode_length | 0.15 |
 | tail_margin | 0.04 |
 | tail_gmid | 8 |
-| tail_reference_ma | 0.1 |
-| replica_ua | 200 |
 | resistor_ua_um | 400 |
 | ry_floor_ma | 3.0 |
 | steering_low | 0.5 |
