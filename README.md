@@ -10,7 +10,8 @@ Driver Using Cascade Swing Compensation in 90 nm CMOS", Section II-B.
 ## Building and testing
 
     make            # netlists (into build/cells) and layouts from the sizing files
-    make gmid       # gm/ID tables of nfet_01v8 and pfet_01v8 at every drawn width and corner, into build/gmid
+    make gmid       # gm/ID tables at every drawn width and corner, and passive tables, into build/gmid
+    make sizes      # size the driver from sizer/specs/csc_driver.tcl into sizes/ and doc/ (refused today)
     make test       # Tcl tests of the build, netlist writer, measurements and studies, numpy cross-checks
     make netlists   # rewrite the committed netlists in cells/ after a sizing change
     make prbs_fixture  # rebuild the prbs waveform fixture of the tests (schematic, tt)
@@ -22,6 +23,13 @@ stops them with its file and line, and the device and field where there
 are any. The layout step also stops before Magic starts when `PDK_ROOT`
 does not hold sky130A's Magic rc file. A failed step leaves the netlists
 and the layout of the last good build in place.
+
+The sizer (note Driver sizer) writes a sizing file with every device and the
+predictions behind it, its report, and the y_node_fixed patch at the
+sizing's fixed-gate level. It refuses a specification that it cannot meet
+and then writes nothing. The committed driver is still the hand-sized first
+cut, because without the capacitors at Y no sizing has yet held gain and
+bandwidth together after extraction (note Driver without CY).
 
 `make gmid` builds a table for every finger width that the sizer draws
 (`kit/widths.tcl`: nfet 1, 2, 5 and 7 um, pfet 1, 2 and 5 um) at every corner
@@ -36,7 +44,10 @@ limits file (`-corners`), or whose process the kit's model library lacks, is
 refused before anything is written. The sweep runs as many ngspice jobs at
 once as `nproc` reports and reads only the FET parameters and models of the
 kit's `.lib` section, which saves 5.4 s per job. Under `taskset -c 6,7` it took
-68 and 72 s in two runs and wrote 259 MB (commit 5c8c274, 2026-12-20).
+68 and 72 s in two runs and wrote 259 MB (commit 5c8c274, 2026-12-20). It
+also writes `passives_<corner>.tsv`: the sheet and end resistance of every
+res_high_po width and the area and fringe capacitance of cap_mim, from
+ngspice at each corner, which the sizer reads.
 
 `signoff` is the project's sign-off tool. It is run from the repository root:
 
@@ -78,13 +89,13 @@ run by signoff, not by the project's own scripts.
 |---|---|
 | kit/ | device limits with their sources; the finger widths the sizer draws |
 | gmid/ | gm/ID table sweeps at every drawn width and corner of the locked specification, and their lookup |
-| sizer/ | sizing-file check and netlist writer; the sizing methods are not built yet |
+| sizer/ | the driver's sizer (method, DC solver, small-signal model, bounds), its specification, sizing-file check, netlist writer |
 | sizes/ | one sizing file per cell, read by the netlist writer and the layout |
 | cells/ | generated netlists |
 | benches/ | ngspice decks and Tcl command benches |
 | layout/ | leaf cells, tilers, block assembly, build and install of the GDS |
 | signoff/ | sign-off configurations, copies of the locked limits, pending list |
-| studies/ | node levels of the hand sizing, the fixed-gate level at every corner, the prbs time-step check, the DC sweep at every corner, the sizer's agreement with ngspice |
+| studies/ | node levels of the hand sizing, the fixed-gate level at every corner, the prbs time-step check, the DC sweep at every corner, the sizer's agreement with ngspice, the attempts to drop CY |
 | doc/ | design notes and review findings |
 | tests/ | Tcl tests, cases, fixtures, planted faults, numpy cross-checks |
 

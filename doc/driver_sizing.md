@@ -3,7 +3,8 @@
 The driver core is hand-sized at tt from ngspice operating points and DC
 sweeps of the schematic. The sizes live in `sizes/csc_driver.tcl`, from which
 `sizer/netlist.tcl` writes `cells/csc_driver.spice` and the layout scripts
-draw the cell. The Tcl sizer will replace this note.
+draw the cell. The sizer (note Driver sizer) is built, but this hand sizing
+stays until a sizing without CY holds every row (note Driver without CY).
 
 ## Circuit
 

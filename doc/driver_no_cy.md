@@ -1,0 +1,54 @@
+# Driver without CY
+
+The first cut holds its stress row with a 400 fF MIM capacitor from Y and Y'
+to VSS (CY, CYB). Together with R_Y parallel R_S that is an RC network on
+the cascode gates, which the specification excludes. We tried to hold every
+row without it. Stress can be held, but no sizing so far holds gain and
+bandwidth together after extraction. The first cut therefore stays in place,
+with CY, and the row liastack:cy_rc_network stays open.
+
+## Why Y needs help
+
+Without CY the X edges are symmetric: on the first cut at tt the rising and
+falling 10-90% times are 61.9 ps and 63.5 ps (schematic prbs, 50 ps input
+edges). The stress comes from Y leading OUT. Y follows X' through M9 with a
+10-90% time of about 41 ps, while OUT sits behind the output pole (50 ohm
+against about 0.8 pF) with about 88 ps. On a falling OUTN edge Y and Z fall
+while OUTN is still high, and M13 sees 2.07 V at tt and 2.34 V at sf_cold on
+the schematic. The output edge also kicks Y through the gate-drain
+capacitance of M13 and M14 (0.45 V to 0.5 V of overshoot). CY slowed Y to
+OUT's pace, and it also lifted the bandwidth, because a slow Y keeps Z still
+at high frequency and the current into Z's capacitance stays with the
+output.
+
+The extraction lowers the stress against the schematic by up to 0.28 V (the
+wiring capacitance slows Y too), so every candidate below holds the stress
+row after extraction. The bandwidth is the problem: the extraction keeps only
+52% to 56% of the schematic's bandwidth. On sizing e at ss_hot, removing all
+extracted wiring capacitance lifts the bandwidth from 2.258 GHz to 3.47 GHz,
+and removing it on X alone to 2.75 GHz, on Z to 2.68 GHz, on OUT to
+2.66 GHz. Shorting all wiring resistance gives 2.54 GHz and 0.7 dB more gain.
+
+## Attempts
+
+Every figure is the ac or prbs bench of `signoff sim` on the extraction, at
+the corner named.
+
+| attempt | record | what changed | bandwidth, gain (ss_hot) | other rows |
+|---|---|---|---|---|
+| 1 | studies/no_cy | hand variants: M11 to M14 from 36 to 28 fingers, R_Y 330 ohm, R_S 800 ohm, replica ratios equal | 2.283 GHz, 15.58 dB | stress 1.726 V at sf_cold, fs_hot 2.461 GHz |
+| 2 | studies/no_cy_sizer | sizer variants: longer M9/M10, a lower Y impedance, denser output stage; best e (R_Y floor 3 mA, tail margin loosened to 0.04 V) | 2.258 GHz, 13.99 dB | stress 1.733 V at sf_cold, pull-up 569 uA/um at ff_cold |
+| 3 | studies/no_cy_degeneration | source degeneration of 20 ohm with 4.9 pF across it | 2.525 GHz, 13.39 dB | fs_hot 13.10 dB, stress 1.703 V at sf_cold |
+| 4 | studies/no_cy_layout | layout: pull-ups beside M13 and M14, X tracks held to their current, CN beside X; sizing e | 2.505 GHz, 13.92 dB | fs_hot 2.684 GHz, 13.83 dB |
+
+Each dB of gain given up for peaking bought about 0.06 GHz at ss_hot. On
+the layout of attempt 4 the gain is limited by wiring resistance: shorting
+the tail's wiring gives 0.36 dB and the VSS wiring 0.27 dB.
+
+## What is left
+
+- A lower-resistance tail and VSS return in the layout, worth about 0.6 dB.
+- A design that keeps the tail 0.1 V above VDSAT at ss_hot and fs_hot with
+  more of the tail steered; sizing e keeps only 0.04 V.
+- Recalibrating the sizer's wiring allowance on the better layout, so that
+  its bandwidth bound follows the layout that will be drawn.
