@@ -60,48 +60,40 @@ example
 which came from a copy of the example sizing with the M11 prediction at
 `low_out`, tt raised from 167.4 mS to 207.4 mS.
 
-## First run
+## Run
 
 The committed `sizes/csc_driver.tcl` is still the hand-sized first cut
-without predictions, so `make agreement` on it stops. The run below uses
-`build/sizes_example.tcl`, which the sizer wrote from a loosened
-specification and which is not committed. Its numbers cannot be rebuilt
-from the repository alone.
+without predictions, so `make agreement` on it stops. The study runs on
+`studies/agreement/sized_e.tcl`, which the sizer wrote from
+`studies/agreement/spec_e.tcl`, the method of the no-CY variant e with its
+limits loosened (tail margin 0.04 V, bandwidth 1.8 GHz, gain 12 dB, input
+range 0.4 V), so that the sizer writes it. Its table is the note Sizer
+agreement, run on the sizing e, generated at commit 1c10fc6.
 
-DC part, at commit f3a19d2:
-
-    taskset -c 6,7 tclsh studies/agreement/agreement.tcl -sizes build/sizes_example.tcl -dc-only
+The gain and bandwidth come from `signoff sim signoff/csc_driver.toml ac
+--corner C` on the extraction of that sizing at all eleven corners, run at
+commit 10f9ddd with `sized_e.tcl` copied to `sizes/csc_driver.tcl` (not
+committed) and its layout built. Their values are kept in
+`studies/agreement/ac_values_e.csv`.
 
 | quantity | compared | misses | largest error | where |
 |---|---|---|---|---|
-| gm, devices on | 475 | 0 | +2.1% (M7, 5.899 mS against 5.780 mS) | low_out, sf_hot |
-| gm, devices off | 20 | 0 | +4.2% (M7, 1.280 mS against 1.228 mS) | low_out, fs_cold |
-| node voltage | 363 | 0 | +0.5%, +3 mV (Z, 0.6094 V against 0.6065 V) | low_out, sf_hot |
-| M13 current | 33 | 0 | +2.3% (3.471 mA against 3.394 mA) | high_out, tt_cold |
+| gm, devices on | 471 | 0 | -1.9% (M5, 30.7 mS against 31.29 mS) | low_out, fs_hot |
+| gm, devices off | 24 | 0 | +3.6% (M9, 0.05906 mS against 0.05701 mS) | high_out, ss_cold |
+| node voltage | 363 | 0 | +0.7%, +2 mV (tail, 0.2423 V against 0.2407 V) | low_out, fs_hot |
+| M13 current | 33 | 0 | +2.1% (6.782 mA against 6.642 mA) | high_out, fs_hot |
+| gain | 11 | 1 | -16.7% (12.13 dB against 14.57 dB) | ff_hot |
+| bandwidth | 11 | 1 | +17.0% (3.309 GHz against 2.828 GHz) | ff_cold |
 
-The off devices are the input device on the side that the pair steers away
-from (3.7% of its current at tt) and, at the cold corners, the diode MD or
-MDB on the side of X that falls.
-
-Gain and bandwidth were compared at tt only, on the schematic and not on
-the extraction. The example sizing was copied to `sizes/csc_driver.tcl`,
-`make netlists` was run, and neither copy was committed. The bench ran on
-commit c0b8a8d with these copies in the working tree, and the comparison at
-commit f3a19d2:
-
-    taskset -c 6,7 signoff sim signoff/csc_driver.toml ac --schematic --corner tt --out build/ac_tt
-    taskset -c 6,7 tclsh studies/agreement/agreement.tcl -sizes build/sizes_example.tcl -values build/ac_tt/spec/values.csv tt
-
-| quantity | sizer | ac bench, schematic | error |
-|---|---|---|---|
-| gain | 20.16 dB | 20.21 dB | -0.2% |
-| bandwidth | 2.727 GHz | 2.902 GHz | -6.0% |
+The two misses stand in `signoff/pending`. At ff_hot the sizer predicts
+less gain than the extraction gives, so its gain bound refuses designs that
+would hold. At ff_cold it predicts more bandwidth than the extraction gives;
+ff_cold is not the corner that binds the bandwidth row (ss_hot and tt_hot
+are), but the allowance was calibrated on the first cut, and at ff_cold
+the first cut was predicted 9% high as well.
 
 ## Limitations
 
-- The gain and bandwidth rows of the specification hold on the extraction.
-  The comparison above is on the schematic at one corner, so it only
-  exercises the reading of the values file.
 - `gm_pin`, which the sizer's gain uses, is not compared, because ngspice
   reports only the internal gm. The swing, supply current, X time constants
   and delay ratio are not compared either.
