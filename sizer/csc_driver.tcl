@@ -426,8 +426,14 @@ proc sizer::design {input steering mode} {
         dict set levels y_fixed $level
     }
 
-    # pull-ups, sized for the peak current at the low resistor corner
-    set peak [expr {($vdd - $out_low) / $pullup}]
+    # pull-ups, sized for the peak current at the low resistor corner. The
+    # design swing asked can sit well under the target, so the larger of the
+    # two sets the peak.
+    set pullup_vppd [dict get $spec swing_vppd]
+    if {[dict exists $input target_vppd]} {
+        set pullup_vppd [expr {max($pullup_vppd, [dict get $input target_vppd])}]
+    }
+    set peak [expr {($rl * $i_min + $pullup_vppd / 2.0) / $pullup}]
     set pullup_segments [expr {int(ceil($peak * 1.25 * 1e6 / ([dict get $method resistor_ua_um] * 5.73)))}]
     set segment_length [device::resistor_length 5.73 $pullup $pullup_segments parallel $corner]
     dict set devices RPN [dict create kind res_high_po plus vdd minus outn body vss width 5.73 \
@@ -876,6 +882,7 @@ proc sizer::calibrated {input steering mode} {
     set asked $target
     for {set k 0} {$k < 6} {incr k} {
         set trial [dict replace $input specification [dict replace [dict get $input specification] swing_vppd $asked]]
+        dict set trial target_vppd $target
         set design [design $trial $steering $mode]
         set prediction [predict $input [dict get $design devices] $corner]
         set swing [dict get $prediction swing_vppd]

@@ -91,6 +91,16 @@ check_near sizer_swing_from_currents {
     expr {2 * 0.05 * ([dict get $tt levels low_out current_ma] - [dict get $tt levels high_out current_ma])}
 } [dict get $tt swing_vppd] 0.01
 
+# The pull-ups take the peak of the target swing even when the design swing
+# asked of the method sits under it.
+check sizer_pullups_follow_target {
+    set input [sizer::load_corners [sizer::read_specification [spec_with pullup_target {swing_vppd 2.0}]]]
+    set asked [dict get [sizer::design $input 0.95 csc] devices RPN segments]
+    dict set input target_vppd 3.0
+    set target [dict get [sizer::design $input 0.95 csc] devices RPN segments]
+    expr {$target > $asked}
+} 1
+
 # BOUNDS JUST PAST AND JUST INSIDE
 # Each limit is set a hair past, then a hair inside, the probe's own worst
 # value; the design does not change with these limits.
