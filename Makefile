@@ -1,10 +1,12 @@
 PYTHON ?= /usr/bin/python3
 MAGIC_RC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-CELLS = csc_driver
+CELLS = csc_driver fc_ota
 NETLISTS = $(CELLS:%=cells/%.spice)
 BUILT_NETLISTS = $(CELLS:%=build/cells/%.spice)
-LAYOUTS = $(CELLS:%=build/layout/%.gds)
+# fc_ota has no layout yet, and layout/build.tcl draws the driver only.
+LAID_OUT = csc_driver
+LAYOUTS = $(LAID_OUT:%=build/layout/%.gds)
 
 SIZER = sizer/csc_driver.tcl sizer/driver.tcl sizer/devices.tcl sizer/smallsignal.tcl sizer/sizes.tcl \
 	sizer/specs/csc_driver.tcl kit/limits.tcl kit/widths.tcl gmid/lookup.tcl
@@ -38,6 +40,7 @@ build/layout/%.gds: sizes/%.tcl sizer/sizes.tcl $(wildcard layout/*.tcl) | kit
 # from the gm/ID tables, so `make gmid` comes first. `make sizes` renews the
 # committed copies; CI writes them to build/sizes and signoff compares.
 sizes:
+	tclsh sizer/fc_ota.tcl
 	tclsh sizer/csc_driver.tcl -out sizes/csc_driver.tcl -report doc/driver_sizing.md
 	tclsh tests/faults/y_node_fixed.tcl sizes/csc_driver.tcl tests/faults/y_node_fixed.patch
 

@@ -32,6 +32,11 @@ check series_chain {lrange $lines 7 9} [list \
 check mim_top_plate_first {lindex $lines 10} {XCA in out sky130_fd_pr__cap_mim_m3_1 W=8.5 L=4 m=1}
 check ends_line {lindex $lines end} {.ends small}
 
+# FINGER COUNT AS MULT
+set lines [written sizes_area_mismatch.tcl]
+check pfet_with_mult {lindex $lines 2} {XMA out in vcore vcore sky130_fd_pr__pfet_01v8 L=2.0 W=5 nf=1 m=3 mult=3}
+check one_finger_no_mult {lindex $lines 3} {XMB out in vss vss sky130_fd_pr__nfet_01v8 L=2.0 W=2 nf=1 m=1}
+
 # REFUSED INPUTS
 check_error unknown_kind {written sizes_unknown_kind.tcl} {sizes_unknown_kind.tcl:5: device Q1: unknown device kind 'npn'}
 check_error missing_terminal {written sizes_missing_gate.tcl} {sizes_missing_gate.tcl:5: device M1: no gate}
