@@ -1,0 +1,30 @@
+set root [file dirname [file dirname [file normalize [info script]]]]
+set argv0 test_fc_ota_sizer.tcl
+source [file join $root sizer fc_ota.tcl]
+set cases [file join $root tests cases]
+source [file join $root tests testing.tcl]
+
+# SPECIFICATION
+set input [ota::read_specification [case fc_ota_spec.tcl]]
+check roles_read {dict keys [dict get $input method devices]} {mirror input top top_cmfb pcascode ncascode cmfb pbias nbias}
+check input_length {dict get $input method devices input length} 2.0
+check_error missing_spec {ota::read_specification [case no_such_spec.tcl]} {no specification file}
+check_error unknown_key {ota::read_specification [case fc_ota_spec_unknown_key.tcl]} {unknown method key 'gain_margin'}
+check_error pfet_width_off_table {ota::read_specification [case fc_ota_spec_pfet_width.tcl]} {device top: finger width 7 um is not one of the pfet widths 1 2 5 um}
+check_error missing_role {ota::read_specification [case fc_ota_spec_no_pbias.tcl]} {method devices has no pbias}
+check_error garbled_number {ota::read_specification [case fc_ota_spec_garbled.tcl]} {method tail_ua 'sixty' is not a number}
+check_error missing_gmid {ota::read_specification [case fc_ota_spec_no_gmid.tcl]} {device cmfb has no gmid}
+
+# MATCHING CONSTANTS
+set matching [ota::matching [case matching_both.spice]]
+check constants_read {list [dict get $matching nfet] [dict get $matching pfet]} {3.356e-03 5.856e-03}
+check_error constant_missing {ota::matching [case matching_no_pfet.spice]} {no matching constant sw_mm_vth0_sky130_fd_pr__pfet_01v8}
+check_error models_missing {ota::matching [case no_such_models.spice]} {no model file}
+
+# VTH SIGMA PER DEVICE
+check_near pfet_unscaled {ota::vth_sigma $matching pfet 5 2.0 21} [expr {5.856e-3 / sqrt(210.0)}] 1e-12
+check_near nfet_geometry_factor {ota::vth_sigma $matching nfet 5 2.0 22} \
+    [expr {3.356e-3 / sqrt(220.0) * (0.008 * 4 + 0.992) * (0.035 * 1.4 + 0.965) * (0.001 * 5.6 + 0.999)}] 1e-12
+
+puts "$passed passed, $failed failed"
+exit [expr {$failed > 0}]

@@ -6,7 +6,7 @@
 
 The input pair M1/M2 folds its current into the pfet sources MP1/MP2 and MPF1/MPF2, and the pfet cascodes MPC1/MPC2 and nfet cascodes MNC1/MNC2 over the sinks MN1/MN2 form the outputs. M1 (at inp) drives outn. Every nfet source mirrors the diode MB at ibias. The cascode gates come from the diodes MPBC and MNBC, sized by the sizer so that the top sources keep 0.4 V and the sinks 0.3 V at tt.
 
-The common-mode loop senses the outputs with two nfet pairs (MCA1/MCA2 and MCB1/MCB2) against vcm. The vcm halves feed the pfet diode MPD, which sets the gates of MPF1/MPF2, a quarter of the fold current. The sense gates are the ports `sensep` and `sensen`, which the level above ties to `outp` and `outn`. They are brought out so that a probe at the output pins breaks the common-mode loop together with the differential one. MIM capacitors CC1/CC2 (32 x 32 um, about 2 pF) at the outputs set the dominant pole.
+The common-mode loop senses the outputs with two nfet pairs (MCA1/MCA2 and MCB1/MCB2) against vcm. The vcm halves feed the pfet diode MPD, which sets the gates of MPF1/MPF2, so the loop steers 10 uA of the 45 uA that each fold node takes from vcore. The sense gates are the ports `sensep` and `sensen`, which the level above ties to `outp` and `outn`. They are brought out so that a probe at the output pins breaks the common-mode loop together with the differential one. MIM capacitors CC1/CC2 (32 x 32 um, about 2 pF) at the outputs set the dominant pole.
 
 | port | function |
 |---|---|
@@ -20,7 +20,7 @@ The common-mode loop senses the outputs with two nfet pairs (MCA1/MCA2 and MCB1/
 
 ## Sizing
 
-`sizer/fc_ota.tcl` reads `sizer/specs/fc_ota.tcl` (currents and, per device role, gm/ID, finger width and length) and the gm/ID tables in build/gmid, quantises every device to whole fingers of a table width, and writes `sizes/fc_ota.tcl`. `make netlists` writes `cells/fc_ota.spice` from it. The sizer also writes the predicted DC gain and node levels at every corner and the input-referred offset sigma at tt. The offset sigma comes from the kit's VTH matching constants (3.356 mV um for the nfet and 5.856 mV um for the pfet, divided by sqrt(W L m), and for the nfet scaled by the model's geometry factor). Current factor mismatch is not in the models, so it is not predicted.
+`sizer/fc_ota.tcl` reads `sizer/specs/fc_ota.tcl` (currents and, per device role, gm/ID, finger width and length) and the gm/ID tables in build/gmid, quantises every device to whole fingers of a table width, and writes `sizes/fc_ota.tcl`. `make netlists` writes `cells/fc_ota.spice` from it. The sizer also writes the predicted DC gain and node levels at every corner and the input-referred offset sigma at tt. It writes nothing when the least predicted gain is below `gain_db`, and `tests/test_fc_ota_sizer.tcl` covers the reading of the specification and the matching constants (the sizing itself needs the full tables and has no test). A run takes about a minute on one core. The offset sigma comes from the kit's VTH matching constants (3.356 mV um for the nfet and 5.856 mV um for the pfet, divided by sqrt(W L m), and for the nfet scaled by the model's geometry factor). Current factor mismatch is not in the models, so it is not predicted.
 
 | role | devices | fingers x W / L (um) | gm/ID (1/V) | current (uA) |
 |---|---|---|---|---|
@@ -35,10 +35,10 @@ The common-mode loop senses the outputs with two nfet pairs (MCA1/MCA2 and MCB1/
 
 Two hazards are handled in the netlist and the sizer:
 
-- ngspice's `m` copies an instance together with its mismatch sample, so a device of N fingers would carry the mismatch of one finger. For fc_ota the netlist writer also passes `mult=N`, which the kit divides into the mismatch. A check at tt with one nfet of four fingers confirmed that `m` alone gives the spread of a single finger and `mult` halves it.
+- ngspice's `m` copies an instance together with its mismatch sample, so a device of N fingers would carry the mismatch of one finger. For fc_ota the netlist writer also passes `mult=N`, which the kit divides into the mismatch. In a quick look at tt over 12 seeds (nfet, 5 / 1 um at VGS 0.8 V), the drain current spread over -2.2% to +2.2% with `m=4` alone, -2.6% to +2.6% for one finger, and -1.3% to +1.3% with `m=4 mult=4`.
 - The pfet tables hold VSB = 0 only, so the pfet cascodes are predicted without body effect. The fold node then sits lower than predicted, and the 0.4 V of top-source VSD holds that margin.
 
-The predicted gain is 75.7 to 79.7 dB over the corners and the predicted offset sigma is 0.650 mV (input pair 0.334, top sources 0.403, CMFB share 0.215, sinks 0.321 mV).
+The predicted offset sigma is 0.650 mV (input pair 0.334, top sources 0.403, CMFB share 0.215, sinks 0.321 mV). The predicted gain is compared with the openloop bench under Results.
 
 ## Benches
 
@@ -50,7 +50,12 @@ The predicted gain is 75.7 to 79.7 dB over the corners and the predicted offset 
 
 The loops bench runs four copies of the integrator in one AC analysis: differential and common-mode voltage injection, and differential and common-mode current injection. It forms T = (T_v T_i - 1)/(T_v + T_i + 2) for each loop. `benches/loopgain.tcl` takes the phase margin at the crossing of unity from above with the least margin, with the phase unwrapped from the lowest frequency, and `tests/test_loopgain.tcl` covers it.
 
-The probe was cross-checked at tt by `studies/fc_ota_loops/broken_loop.tcl`, which breaks the differential loop at the OTA's gates (1 GH to keep DC, 1 GF to drive the gates) and loads the network with a second OTA's inputs. Run on the loops folder of the signoff run of commit 08f2178, both give 81.41 degrees at 23.5 MHz (difference below 0.01 degrees). The common-mode loop was not cross-checked.
+The probe was cross-checked at tt by `studies/fc_ota_loops/broken_loop.tcl`, run on a copy of the loops folder of the signoff run of commit 08f2178. It breaks the differential loop at the OTA's gates and the common-mode loop at the sense gates (1 GH to keep DC, 1 GF to drive the gates), and loads the broken node with a second OTA's gates. The common-mode break leaves the path through C_int and the input pair closed, which the probe at the outputs opens.
+
+| loop | probe | broken loop | difference |
+|---|---|---|---|
+| differential | 81.41 deg at 23.5 MHz | 81.41 deg at 23.5 MHz | below 0.01 deg |
+| common mode | 79.71 deg at 5.41 MHz | 80.43 deg at 5.27 MHz | 0.73 deg |
 
 ## Results
 
@@ -63,11 +68,17 @@ From `signoff run signoff/fc_ota.toml` at commit 08f2178, on cores 6 and 7, whic
 | pm_cm | at least 55 deg | 77.93 deg | ff_cold | 77.93 to 82.09 deg |
 | offset | within +-4 mV | -2.17 mV | tt, 30 samples | mean -0.18 mV, sigma 0.663 mV |
 
+The sizer's gain prediction against the openloop bench, in dB:
+
+| corner | tt | tt_cold | tt_hot | ss_cold | ss_hot | ff_cold | ff_hot | sf_cold | sf_hot | fs_cold | fs_hot |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| predicted | 78.73 | 79.52 | 76.56 | 80.25 | 77.26 | 78.77 | 75.96 | 79.48 | 76.49 | 79.48 | 76.67 |
+| bench | 78.92 | 79.09 | 77.25 | 79.61 | 77.66 | 78.58 | 76.85 | 78.99 | 77.19 | 79.18 | 77.30 |
+
 Unity loop gain is at 23.5 MHz (differential) and 5.4 MHz (common mode) at tt. The measured offset sigma is within 2% of the prediction. |mean| + 3 sigma is 2.17 mV against the 2 mV design target, and the mean of 30 samples is mostly sampling spread.
 
 ## Open
 
 - Layout (common-centroid input pair, interdigitated cascodes and sources), drc, lvs and pex. LVS has not yet seen the `mult` property.
 - The fault ota_finger_removed.
-- The common-mode probe has no broken-loop cross-check.
 - Offset over 200 samples in `make characterise`.
