@@ -77,8 +77,17 @@ The sizer's gain prediction against the openloop bench, in dB:
 
 Unity loop gain is at 23.5 MHz (differential) and 5.4 MHz (common mode) at tt. The measured offset sigma is within 2% of the prediction. |mean| + 3 sigma is 2.17 mV against the 2 mV design target, and the mean of 30 samples is mostly sampling spread.
 
+## Fault
+
+`ota_finger_removed` (tests/faults/ota_finger_removed.patch) takes one of
+the 22 fingers of M1 out of the sizing file, so the schematic and the later
+layout change alike. signoff run of commit 8b1925e with the fault in
+`signoff/fc_ota.toml`, on cores 6 and 7: the offset row reads -4.48 mV as
+|mean| + 3 sigma over the 30 samples at tt (against -2.17 mV without the
+fault), outside +-4 mV, so the fault is caught on the schematic.
+
 ## Open
 
 - Layout (common-centroid input pair, interdigitated cascodes and sources), drc, lvs and pex. LVS has not yet seen the `mult` property.
-- The fault ota_finger_removed.
+- The fault is judged on the schematic only, as the rows are.
 - Offset over 200 samples in `make characterise`.
