@@ -10,14 +10,36 @@ namespace eval layout {
     # stands upside down. X and X' meet in the channel over the bottom row,
     # where the M11 and M12 gates face the M7 and M8 drains and the M10 and
     # M9 sources; Z and Z' lie in the same channel, under M13 and M14; the
-    # outputs, Y, Y' and the tail meet in the channel above. The annealing
-    # places all other devices in rows over these.
+    # outputs, Y and Y' meet in the channel above. The pull-ups stand over
+    # M13 and M14, so the outputs stay short and alike. A resistor array
+    # that units split is named by its parts; a part name of an array left
+    # whole stands for the array. The annealing places all other devices in
+    # rows over these.
     variable floorplan {
         {M11 0 MD 0 RX 1 RXB 1 MDB 0 M12 0}
         {M13 0 CY 0 CNB 1 M10 0 M7 1 M8 1 M9 0 CN 1 CYB 0 M14 0}
-        {RPN.1 0 RPN.2 0 RY 0 RS 1 M5 1 M6 1 RSB 1 RYB 0 RPP.2 0 RPP.1 0}
+        {RPN.1 0 RPN.2 0 RY 0 RS 1 RSB 1 RYB 0 RPP.2 0 RPP.1 0}
     }
     variable signal_nets {x xb y yb}
+}
+
+# floorplan rows in terms of the tiles that units made
+proc layout::planned {names} {
+    variable floorplan
+    set rows {}
+    foreach list $floorplan {
+        set row {}
+        foreach {name flip} $list {
+            if {$name in $names} {
+                lappend row $name $flip
+            } elseif {[regexp {^(.+)\.[0-9]+$} $name - whole] && $whole in $names &&
+                      $whole ni $row} {
+                lappend row $whole $flip
+            }
+        }
+        lappend rows $row
+    }
+    return $rows
 }
 
 proc layout::overlaps {a b space} {
@@ -120,16 +142,13 @@ proc layout::overflow {names tiles rows limit} {
 }
 
 proc layout::assign_rows {names tiles} {
-    variable floorplan
     set rows [dict create]
     set flips [dict create]
     set first 0
-    foreach list $floorplan {
+    foreach list [planned $names] {
         foreach {name flip} $list {
-            if {$name in $names} {
-                dict set rows $name $first
-                dict set flips $name $flip
-            }
+            dict set rows $name $first
+            dict set flips $name $flip
         }
         incr first
     }
@@ -257,13 +276,10 @@ proc layout::row_positions {order tiles} {
 }
 
 proc layout::order_rows {names tiles rows} {
-    variable floorplan
     set fixed {}
-    foreach list $floorplan {
+    foreach list [planned $names] {
         foreach {name -} $list {
-            if {$name in $names} {
-                lappend fixed $name
-            }
+            lappend fixed $name
         }
     }
     set names [concat $fixed [lmap name $names {
