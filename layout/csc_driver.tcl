@@ -345,6 +345,69 @@ proc layout::order_rows {names tiles rows} {
     return $order
 }
 
+# COLUMNS
+# Other rows are packed from the left. In a floorplan row the first half of
+# the tiles is packed from the left and the rest from the right, and the
+# first and the last tiles of all floorplan rows share the x of their
+# devices, so that M11, M13 and RPN (M12, M14 and RPP) stand over each
+# other and their drops meet.
+proc layout::columns {names tiles order} {
+    set planned [llength [planned $names]]
+    set columns [dict create]
+    set left 0.0
+    for {set row 0} {$row < $planned} {incr row} {
+        set list [lindex $order $row]
+        if {[llength $list] == 0} {
+            continue
+        }
+        set tile [dict get $tiles [lindex $list 0]]
+        set left [expr {max($left, [dict get $tile halo] - [lindex [dict get $tile extent] 0])}]
+    }
+
+    # the right column as far left as every floorplan row allows
+    set right 0.0
+    set halves [dict create]
+    for {set row 0} {$row < [llength $order]} {incr row} {
+        set list [lindex $order $row]
+        if {$row >= $planned || [llength $list] < 2} {
+            set x 0.0
+            foreach name $list {
+                set tile [dict get $tiles $name]
+                dict set columns $name [grid [expr {$x + [dict get $tile halo] - [lindex [dict get $tile extent] 0]}]]
+                set x [expr {$x + [lindex [footprint $tile] 0]}]
+            }
+            continue
+        }
+        set split [expr {([llength $list] + 1) / 2}]
+        set first [dict get $tiles [lindex $list 0]]
+        set x [expr {$left - [dict get $first halo] + [lindex [dict get $first extent] 0]}]
+        foreach name [lrange $list 0 [expr {$split - 1}]] {
+            set tile [dict get $tiles $name]
+            dict set columns $name [grid [expr {$x + [dict get $tile halo] - [lindex [dict get $tile extent] 0]}]]
+            set x [expr {$x + [lindex [footprint $tile] 0]}]
+        }
+        set width 0.0
+        foreach name [lrange $list $split end] {
+            set width [expr {$width + [lindex [footprint [dict get $tiles $name]] 0]}]
+        }
+        set last [dict get $tiles [lindex $list end]]
+        set reach [expr {[lindex [dict get $last extent] 2] + [dict get $last halo]}]
+        set right [expr {max($right, $x + $width - $reach)}]
+        dict set halves $row $split
+    }
+    dict for {row split} $halves {
+        set list [lindex $order $row]
+        set last [dict get $tiles [lindex $list end]]
+        set x [expr {$right + [lindex [dict get $last extent] 2] + [dict get $last halo]}]
+        foreach name [lreverse [lrange $list $split end]] {
+            set tile [dict get $tiles $name]
+            set x [expr {$x - [lindex [footprint $tile] 0]}]
+            dict set columns $name [grid [expr {$x + [dict get $tile halo] - [lindex [dict get $tile extent] 0]}]]
+        }
+    }
+    return $columns
+}
+
 # ROUTING
 # Each channel holds met4 tracks: nets reached only from the row below lie
 # lowest, nets reached only from the row above highest. Of the nets reached
@@ -393,6 +456,11 @@ proc layout::channels {pins} {
         if {![dict exists $depths $deep] || [dict get $depths $deep] < $depth} {
             dict set depths $deep $depth
         }
+    }
+
+    # A signal net is held to its ceiling as a whole, not only pin by pin.
+    dict for {net current} $total {
+        dict set total $net [net_current $net $current]
     }
 
     set plan [dict create]
@@ -733,6 +801,8 @@ proc layout::csc_driver {sizes} {
     lassign [channels $relative] tracks total
     set plan [dict create tracks $tracks]
 
+    set columns [columns $names $tiles $order]
+
     # rows and channels, bottom up
     set y 0.0
     set pins {}
@@ -747,13 +817,12 @@ proc layout::csc_driver {sizes} {
         if {$row == $count} {
             break
         }
-        set x 0.0
         set top $y
         foreach name [lindex $order $row] {
             set tile [dict get $tiles $name]
             set halo [dict get $tile halo]
             lassign [dict get $tile extent] x0 y0 x1 y1
-            set dx [grid [expr {$x + $halo - $x0}]]
+            set dx [dict get $columns $name]
             set dy [grid [expr {$y + $halo - $y0}]]
             set origin [list $dx $dy]
             set flip [dict get $flips $name]
@@ -767,7 +836,6 @@ proc layout::csc_driver {sizes} {
                 dict set pin channel [expr {[dict get $pin side] eq "up" ? $row + 1 : $row}]
                 lappend pins $pin
             }
-            set x [expr {$x + $x1 - $x0 + 2 * $halo}]
             set top [expr {max($top, $y + $y1 - $y0 + 2 * $halo)}]
         }
         set y $top
