@@ -17,7 +17,7 @@ namespace eval layout {
     # rows over these.
     variable floorplan {
         {M11 0 MD 0 RX 1 RXB 1 MDB 0 M12 0}
-        {M13 0 CY 0 CNB 1 M10 0 M7 1 M8 1 M9 0 CN 1 CYB 0 M14 0}
+        {M13 0 CY 0 CN 1 M10 0 M7 1 M8 1 M9 0 CNB 1 CYB 0 M14 0}
         {RPN.1 0 RPN.2 0 RY 0 RS 1 RSB 1 RYB 0 RPP.2 0 RPP.1 0}
     }
     variable signal_nets {x xb y yb}
