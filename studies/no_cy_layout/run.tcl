@@ -1,4 +1,4 @@
-# One layout attempt: make layout for the sizing in sizes/csc_driver.tcl,
+# One layout attempt: make netlists layout for the sizing in sizes/csc_driver.tcl,
 # drc, lvs and pex through signoff, the wiring parasitics of the extraction,
 # then the ac bench on the extraction at ss_hot and fs_hot (one core each).
 # Usage: tclsh studies/no_cy_layout/run.tcl NAME CORE CORE
@@ -15,8 +15,8 @@ set out [file join build ly $name]
 file delete -force $out
 file mkdir $out
 
-if {[catch {exec taskset -c $first,$second make layout 2>@1} text]} {
-    puts "$name: make layout failed\n$text"
+if {[catch {exec taskset -c $first,$second make netlists layout 2>@1} text]} {
+    puts "$name: make netlists layout failed\n$text"
     exit 1
 }
 if {[catch {exec taskset -c $first,$second signoff run signoff/csc_driver.toml --only drc,lvs,pex 2>@1} text]} {
