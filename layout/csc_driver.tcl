@@ -247,7 +247,7 @@ proc layout::units {devices} {
         set count [expr {[dict exists $device segments] ? [dict get $device segments] : 1}]
         if {[dict get $device kind] ne "res_high_po" ||
             [dict get $device arrangement] ne "parallel" || $count <= $array_most} {
-            dict set units $name $device
+            dict set units $name [dict replace $device name $name]
             continue
         }
         set parts [expr {int(ceil($count / double($array_most)))}]
