@@ -5,6 +5,10 @@ namespace eval layout {
     variable search_step 0.1
     variable array_most 7
 
+    # The source returns of M11 and M12 meet on the vss track under the
+    # bottom row, so that track is drawn wider than its current needs.
+    variable bottom_widen {vss 2.0}
+
     # SIGNAL PATH FLOORPLAN
     # Rows from the bottom, left to right, each name with whether the tile
     # stands upside down. X and X' meet in the channel over the bottom row,
@@ -432,6 +436,7 @@ proc layout::track_width {current {depths {}}} {
 }
 
 proc layout::channels {pins} {
+    variable bottom_widen
     set depths [dict create]
     set reach [dict create]
     set total [dict create]
@@ -492,7 +497,11 @@ proc layout::channels {pins} {
             if {$rank != 2} {
                 foreach member $members {
                     lassign $member - net current
-                    lappend tracks [list $net all [track_width $current [dict get $at_least $net]] $current]
+                    set width [track_width $current [dict get $at_least $net]]
+                    if {$channel == 0 && [dict exists $bottom_widen $net]} {
+                        set width [grid [expr {$width * [dict get $bottom_widen $net]}]]
+                    }
+                    lappend tracks [list $net all $width $current]
                 }
                 continue
             }
