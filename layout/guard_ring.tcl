@@ -9,10 +9,10 @@ namespace eval layout {
     # pieces and most of the prbs bench's time. Single cuts at these pitches
     # trade that time against body bias and bandwidth, as measured in the
     # note Driver benches, Extraction size. The p-well ring was later
-    # halved to 0.5 um because the body resistance of M13 and M14 cost
+    # brought to 0.4 um because the body resistance of M13 and M14 cost
     # bandwidth, as measured in the note Layout parasitics at X, Z and the
     # outputs, section Resistance.
-    variable well_pitch 0.5       ;# p-well ring of an isolated nfet
+    variable well_pitch 0.4       ;# p-well ring of an isolated nfet
     variable substrate_pitch 2.0  ;# nfet ring on the substrate, n-well ring
     variable resistor_pitch 5.0   ;# resistor ring, li only
 }
