@@ -40,18 +40,28 @@ the corner named.
 | 2 | studies/no_cy_sizer | sizer variants: longer M9/M10, a lower Y impedance, denser output stage; best e (R_Y floor 3 mA, tail margin loosened to 0.04 V) | 2.258 GHz, 13.99 dB | stress 1.733 V at sf_cold, pull-up 569 uA/um at ff_cold |
 | 3 | studies/no_cy_degeneration | source degeneration of 20 ohm with 4.9 pF across it | 2.525 GHz, 13.39 dB | fs_hot 13.10 dB, stress 1.703 V at sf_cold |
 | 4 | studies/no_cy_layout | layout: pull-ups beside M13 and M14, X tracks held to their current, CN beside X; sizing e | 2.505 GHz, 13.92 dB | fs_hot 2.684 GHz, 13.83 dB |
+| 4b | studies/no_cy_layout | attempt 4 plus two contact columns on the sources of M7, M8, M11 and M12, a wider VSS track and p-well taps every 0.4 um; sizing e | 2.528 GHz, 14.24 dB | fs_hot 2.722 GHz, 14.17 dB; other corners, prbs and the tail margin (0.04 V) not held or not run |
 | 5 | studies/no_cy_design | sizer on the product specification with the allowance recalibrated on the layout of attempt 4; closest D (steering 0.95, R_Y floor 3 mA, delay-ratio bound 2.5), which the sizer still refuses on gain at ff_hot and bandwidth | 2.226 GHz, 15.53 dB | fs_hot 2.395 GHz, ff_hot 2.412 GHz |
 
 Attempts 1, 2 and 4 keep the tail only 0.04 V above VDSAT at ss_hot and
 fs_hot, below the 0.1 V that the sizer holds; the designs that keep 0.1 V
 (attempt 5) give up bandwidth. Each dB of gain given up for peaking bought
 about 0.06 GHz at ss_hot. On
-the layout of attempt 4 the gain is limited by wiring resistance: shorting
-the tail's wiring gives 0.36 dB and the VSS wiring 0.27 dB.
+the layout of attempt 4 the gain was limited by resistance between each
+finger's source pin and its strip (185 ohm per diffusion contact in the
+kit's Magic deck), not by the tail or VSS wiring; attempt 4b doubles those
+contacts. The layout of attempt 4b is now the product layout; on the first
+cut it gives 17.95 dB and 2.575 GHz at ss_hot against 17.69 dB and
+2.595 GHz before.
+
+The tiles draw 5 um and 7 um fingers as two halves of 2.5 um and 3.5 um, so
+the extracted devices fall in other model bins than the schematic's and the
+sizer's tables. With whole fingers sizing e reads 15.52 dB and 2.287 GHz at
+ss_hot on the extraction, against 14.24 dB and 2.528 GHz with halves.
 
 ## What is left
 
-- A lower-resistance tail and VSS return in the layout, worth about 0.6 dB.
+- Tables, sizer and tiles that agree on the finger width that is drawn.
 - A design that keeps the tail 0.1 V above VDSAT at ss_hot and fs_hot with
   more of the tail steered; sizing e keeps only 0.04 V.
 - Recalibrating the sizer's wiring allowance on the better layout, so that
