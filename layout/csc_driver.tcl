@@ -5,45 +5,19 @@ namespace eval layout {
     variable search_step 0.1
     variable array_most 7
 
-    # The source returns of M11 and M12 meet on the vss track under the
-    # bottom row, so that track is drawn wider than its current needs.
-    variable bottom_widen {vss 2.0}
-
     # SIGNAL PATH FLOORPLAN
     # Rows from the bottom, left to right, each name with whether the tile
     # stands upside down. X and X' meet in the channel over the bottom row,
     # where the M11 and M12 gates face the M7 and M8 drains and the M10 and
     # M9 sources; Z and Z' lie in the same channel, under M13 and M14; the
-    # outputs, Y and Y' meet in the channel above. The pull-ups stand over
-    # M13 and M14, so the outputs stay short and alike. A resistor array
-    # that units split is named by its parts; a part name of an array left
-    # whole stands for the array. The annealing places all other devices in
-    # rows over these.
+    # outputs, Y, Y' and the tail meet in the channel above. The annealing
+    # places all other devices in rows over these.
     variable floorplan {
         {M11 0 MD 0 RX 1 RXB 1 MDB 0 M12 0}
-        {M13 0 CY 0 CN 1 M10 0 M7 1 M8 1 M9 0 CNB 1 CYB 0 M14 0}
-        {RPN.1 0 RPN.2 0 RY 0 RS 1 RSB 1 RYB 0 RPP.2 0 RPP.1 0}
+        {M13 0 CY 0 CNB 1 M10 0 M7 1 M8 1 M9 0 CN 1 CYB 0 M14 0}
+        {RPN.1 0 RPN.2 0 RY 0 RS 1 M5 1 M6 1 RSB 1 RYB 0 RPP.2 0 RPP.1 0}
     }
     variable signal_nets {x xb y yb}
-}
-
-# floorplan rows in terms of the tiles that units made
-proc layout::planned {names} {
-    variable floorplan
-    set rows {}
-    foreach list $floorplan {
-        set row {}
-        foreach {name flip} $list {
-            if {$name in $names} {
-                lappend row $name $flip
-            } elseif {[regexp {^(.+)\.[0-9]+$} $name - whole] && $whole in $names &&
-                      $whole ni $row} {
-                lappend row $whole $flip
-            }
-        }
-        lappend rows $row
-    }
-    return $rows
 }
 
 proc layout::overlaps {a b space} {
@@ -146,13 +120,16 @@ proc layout::overflow {names tiles rows limit} {
 }
 
 proc layout::assign_rows {names tiles} {
+    variable floorplan
     set rows [dict create]
     set flips [dict create]
     set first 0
-    foreach list [planned $names] {
+    foreach list $floorplan {
         foreach {name flip} $list {
-            dict set rows $name $first
-            dict set flips $name $flip
+            if {$name in $names} {
+                dict set rows $name $first
+                dict set flips $name $flip
+            }
         }
         incr first
     }
@@ -251,7 +228,7 @@ proc layout::units {devices} {
         set count [expr {[dict exists $device segments] ? [dict get $device segments] : 1}]
         if {[dict get $device kind] ne "res_high_po" ||
             [dict get $device arrangement] ne "parallel" || $count <= $array_most} {
-            dict set units $name [dict replace $device name $name]
+            dict set units $name $device
             continue
         }
         set parts [expr {int(ceil($count / double($array_most)))}]
@@ -280,10 +257,13 @@ proc layout::row_positions {order tiles} {
 }
 
 proc layout::order_rows {names tiles rows} {
+    variable floorplan
     set fixed {}
-    foreach list [planned $names] {
+    foreach list $floorplan {
         foreach {name -} $list {
-            lappend fixed $name
+            if {$name in $names} {
+                lappend fixed $name
+            }
         }
     }
     set names [concat $fixed [lmap name $names {
@@ -349,69 +329,6 @@ proc layout::order_rows {names tiles rows} {
     return $order
 }
 
-# COLUMNS
-# Other rows are packed from the left. In a floorplan row the first half of
-# the tiles is packed from the left and the rest from the right, and the
-# first and the last tiles of all floorplan rows share the x of their
-# devices, so that M11, M13 and RPN (M12, M14 and RPP) stand over each
-# other and their drops meet.
-proc layout::columns {names tiles order} {
-    set planned [llength [planned $names]]
-    set columns [dict create]
-    set left 0.0
-    for {set row 0} {$row < $planned} {incr row} {
-        set list [lindex $order $row]
-        if {[llength $list] == 0} {
-            continue
-        }
-        set tile [dict get $tiles [lindex $list 0]]
-        set left [expr {max($left, [dict get $tile halo] - [lindex [dict get $tile extent] 0])}]
-    }
-
-    # the right column as far left as every floorplan row allows
-    set right 0.0
-    set halves [dict create]
-    for {set row 0} {$row < [llength $order]} {incr row} {
-        set list [lindex $order $row]
-        if {$row >= $planned || [llength $list] < 2} {
-            set x 0.0
-            foreach name $list {
-                set tile [dict get $tiles $name]
-                dict set columns $name [grid [expr {$x + [dict get $tile halo] - [lindex [dict get $tile extent] 0]}]]
-                set x [expr {$x + [lindex [footprint $tile] 0]}]
-            }
-            continue
-        }
-        set split [expr {([llength $list] + 1) / 2}]
-        set first [dict get $tiles [lindex $list 0]]
-        set x [expr {$left - [dict get $first halo] + [lindex [dict get $first extent] 0]}]
-        foreach name [lrange $list 0 [expr {$split - 1}]] {
-            set tile [dict get $tiles $name]
-            dict set columns $name [grid [expr {$x + [dict get $tile halo] - [lindex [dict get $tile extent] 0]}]]
-            set x [expr {$x + [lindex [footprint $tile] 0]}]
-        }
-        set width 0.0
-        foreach name [lrange $list $split end] {
-            set width [expr {$width + [lindex [footprint [dict get $tiles $name]] 0]}]
-        }
-        set last [dict get $tiles [lindex $list end]]
-        set reach [expr {[lindex [dict get $last extent] 2] + [dict get $last halo]}]
-        set right [expr {max($right, $x + $width - $reach)}]
-        dict set halves $row $split
-    }
-    dict for {row split} $halves {
-        set list [lindex $order $row]
-        set last [dict get $tiles [lindex $list end]]
-        set x [expr {$right + [lindex [dict get $last extent] 2] + [dict get $last halo]}]
-        foreach name [lreverse [lrange $list $split end]] {
-            set tile [dict get $tiles $name]
-            set x [expr {$x - [lindex [footprint $tile] 0]}]
-            dict set columns $name [grid [expr {$x + [dict get $tile halo] - [lindex [dict get $tile extent] 0]}]]
-        }
-    }
-    return $columns
-}
-
 # ROUTING
 # Each channel holds met4 tracks: nets reached only from the row below lie
 # lowest, nets reached only from the row above highest. Of the nets reached
@@ -436,7 +353,6 @@ proc layout::track_width {current {depths {}}} {
 }
 
 proc layout::channels {pins} {
-    variable bottom_widen
     set depths [dict create]
     set reach [dict create]
     set total [dict create]
@@ -461,11 +377,6 @@ proc layout::channels {pins} {
         if {![dict exists $depths $deep] || [dict get $depths $deep] < $depth} {
             dict set depths $deep $depth
         }
-    }
-
-    # A signal net is held to its ceiling as a whole, not only pin by pin.
-    dict for {net current} $total {
-        dict set total $net [net_current $net $current]
     }
 
     set plan [dict create]
@@ -497,11 +408,7 @@ proc layout::channels {pins} {
             if {$rank != 2} {
                 foreach member $members {
                     lassign $member - net current
-                    set width [track_width $current [dict get $at_least $net]]
-                    if {$channel == 0 && [dict exists $bottom_widen $net]} {
-                        set width [grid [expr {$width * [dict get $bottom_widen $net]}]]
-                    }
-                    lappend tracks [list $net all $width $current]
+                    lappend tracks [list $net all [track_width $current [dict get $at_least $net]] $current]
                 }
                 continue
             }
@@ -810,8 +717,6 @@ proc layout::csc_driver {sizes} {
     lassign [channels $relative] tracks total
     set plan [dict create tracks $tracks]
 
-    set columns [columns $names $tiles $order]
-
     # rows and channels, bottom up
     set y 0.0
     set pins {}
@@ -826,12 +731,13 @@ proc layout::csc_driver {sizes} {
         if {$row == $count} {
             break
         }
+        set x 0.0
         set top $y
         foreach name [lindex $order $row] {
             set tile [dict get $tiles $name]
             set halo [dict get $tile halo]
             lassign [dict get $tile extent] x0 y0 x1 y1
-            set dx [dict get $columns $name]
+            set dx [grid [expr {$x + $halo - $x0}]]
             set dy [grid [expr {$y + $halo - $y0}]]
             set origin [list $dx $dy]
             set flip [dict get $flips $name]
@@ -845,6 +751,7 @@ proc layout::csc_driver {sizes} {
                 dict set pin channel [expr {[dict get $pin side] eq "up" ? $row + 1 : $row}]
                 lappend pins $pin
             }
+            set x [expr {$x + $x1 - $x0 + 2 * $halo}]
             set top [expr {max($top, $y + $y1 - $y0 + 2 * $halo)}]
         }
         set y $top

@@ -2,8 +2,6 @@ namespace eval layout {
     # diffusion between two gates, and the contact strip centred in it
     variable sd 0.33
     variable contact_gap 0.08
-    # a source strip wide enough for two columns of contacts
-    variable sd_double 0.69
     variable strip_m1 0.26
     variable poly_overhang 0.13
 
@@ -14,41 +12,42 @@ namespace eval layout {
     variable diff_space 0.27
 }
 
-# S/D strip at x, met1 from y0 to y1. A strip wider than sd gets two
-# columns of contacts and met1 over both.
-proc layout::sd_strip {x width {y0 0} {y1 {}} {across {}}} {
+# S/D strip at x, met1 from y0 to y1
+proc layout::sd_strip {x width {y0 0} {y1 {}}} {
     variable sd
     variable contact_gap
     variable strip_m1
     if {$y1 eq ""} {
         set y1 $width
     }
-    if {$across eq ""} {
-        set across $sd
-    }
     set cx0 [expr {$x + $contact_gap}]
-    set cx1 [expr {$x + $across - $contact_gap}]
-    set mid [expr {$x + $across / 2.0}]
-    set m1 [expr {max($strip_m1, $cx1 - $cx0 + 0.06)}]
+    set cx1 [expr {$x + $sd - $contact_gap}]
+    set mid [expr {$x + $sd / 2.0}]
     rect li $cx0 -0.02 $cx1 [expr {$width + 0.02}]
-    rect m1 [expr {$mid - $m1 / 2.0}] [expr {min(0.0, $y0)}] \
-        [expr {$mid + $m1 / 2.0}] [expr {max($width, $y1)}]
+    rect m1 [expr {$mid - $strip_m1 / 2.0}] [expr {min(0.0, $y0)}] \
+        [expr {$mid + $strip_m1 / 2.0}] [expr {max($width, $y1)}]
     rect ndc $cx0 0.06 $cx1 [expr {$width - 0.06}]
     rect mcon $cx0 0.06 $cx1 [expr {$width - 0.06}]
-    return $m1
+}
+
+proc layout::sd_centre {index length} {
+    variable sd
+    return [expr {$index * ($sd + $length) + $sd / 2.0}]
+}
+
+proc layout::row_width {length fingers} {
+    variable sd
+    return [expr {($fingers + 1) * $sd + $fingers * $length}]
 }
 
 # FINGER
 # One gate of width w and length l whose left edge is at x, with the S/D
-# diffusion (sd unless given) to its right. The poly runs up to the gate bar.
-proc layout::finger {x width length {after {}}} {
+# diffusion to its right. The poly runs up to the gate bar.
+proc layout::finger {x width length} {
     variable sd
     variable poly_overhang
     variable bar_gap
-    if {$after eq ""} {
-        set after $sd
-    }
-    rect ndiff $x 0 [expr {$x + $length + $after}] $width
+    rect ndiff $x 0 [expr {$x + $length + $sd}] $width
     rect poly $x -$poly_overhang [expr {$x + $length}] [expr {$width + $bar_gap}]
 }
 

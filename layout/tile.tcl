@@ -15,11 +15,6 @@ namespace eval layout {
     # from the gate bar at one end only, costs bandwidth at 7 um.
     variable finger_most 4.0
 
-    # Devices whose source strips take two columns of contacts. The
-    # extraction gives each finger's source about 170 ohm um of contact
-    # resistance, which degenerates the input pair and the output devices.
-    variable double_contact {M7 M8 M11 M12}
-
     variable drop_limit 8.0
     variable bus_least 0.4
     # Source and drain drops end face to face across this gap, and wide
@@ -116,11 +111,12 @@ proc layout::gate_pin {net x0 y0 x1 y1 drain} {
 # the two fingers beside it. Each island is fed from the gate strap at its
 # middle. A continuous bar in parallel with the strap made a ladder, which
 # the extracted netlist cannot reduce to a few resistors per finger.
-proc layout::gate_island {x length row bary0 pcy0 across} {
+proc layout::gate_island {x length row bary0 pcy0} {
+    variable sd
     variable bar_height
     set x0 [expr {max(0.0, $x - $length)}]
-    set x1 [expr {min($row, $x + $across + $length)}]
-    set centre [expr {$x + $across / 2.0}]
+    set x1 [expr {min($row, $x + $sd + $length)}]
+    set centre [expr {$x + $sd / 2.0}]
     set room [expr {2.0 * min($centre - $x0, $x1 - $centre) - 0.1}]
     set cuts [expr {int(($room - 0.17) / 0.34 + 1e-6) + 1}]
     set half [expr {(0.17 + ($cuts - 1) * 0.34) / 2.0}]
@@ -138,9 +134,7 @@ proc layout::gate_island {x length row bary0 pcy0 across} {
 # isolated device also gets its p-well, the n-well ring and deep n-well.
 proc layout::nfet_tile {device} {
     variable finger_most
-    variable double_contact
     variable sd
-    variable sd_double
     variable strip_m1
     variable bar_gap
     variable bar_height
@@ -167,22 +161,7 @@ proc layout::nfet_tile {device} {
     set width [expr {$width / $split}]
     set fingers [expr {$fingers * $split}]
     set body [dict get $device body]
-
-    # S/D strips: left edges and widths, sources at even places
-    set source_sd $sd
-    if {[dict exists $device name] && [dict get $device name] in $double_contact} {
-        set source_sd $sd_double
-    }
-    set starts {}
-    set acrosses {}
-    set x 0.0
-    for {set i 0} {$i <= $fingers} {incr i} {
-        set across [expr {$i % 2 == 0 ? $source_sd : $sd}]
-        lappend starts $x
-        lappend acrosses $across
-        set x [expr {$x + $across + $length}]
-    }
-    set row [expr {$x - $length}]
+    set row [row_width $length $fingers]
     set current [expr {$jgate * $width * $fingers * 0.15 / $length}]
     set mid [expr {$width / 2.0}]
     set room [expr {$mid - $bus_gap / 2.0}]
@@ -200,10 +179,9 @@ proc layout::nfet_tile {device} {
     set gy1 [expr {$gy0 + $bus_least}]
 
     # fingers
-    rect ndiff 0 0 $source_sd $width
+    rect ndiff 0 0 $sd $width
     for {set j 0} {$j < $fingers} {incr j} {
-        finger [expr {[lindex $starts $j] + [lindex $acrosses $j]}] $width $length \
-            [lindex $acrosses [expr {$j + 1}]]
+        finger [expr {$sd + $j * ($sd + $length)}] $width $length
     }
 
     # gate bar
@@ -211,7 +189,7 @@ proc layout::nfet_tile {device} {
     set pcy0 [expr {$width + $pc_gap}]
     set pcy1 [expr {$pcy0 + 0.17}]
     for {set i 0} {$i <= $fingers} {incr i 2} {
-        gate_island [lindex $starts $i] $length $row $bary0 $pcy0 [lindex $acrosses $i]
+        gate_island [expr {$i * ($sd + $length)}] $length $row $bary0 $pcy0
     }
 
     # straps
@@ -219,12 +197,11 @@ proc layout::nfet_tile {device} {
     rect m2 0 $dy0 $row $dy1
     set half [expr {$strip_m1 / 2.0}]
     for {set i 0} {$i <= $fingers} {incr i} {
-        set x [lindex $starts $i]
-        set across [lindex $acrosses $i]
-        set centre [expr {$x + $across / 2.0}]
+        set x [expr {$i * ($sd + $length)}]
+        set centre [sd_centre $i $length]
         if {$i % 2 == 0} {
-            set strip [sd_strip $x $width $sy0 $width $across]
-            via via1 [expr {$centre - $strip / 2.0}] $sy0 [expr {$centre + $strip / 2.0}] $sy1 0 {0 0.03}
+            sd_strip $x $width $sy0 $width
+            via via1 [expr {$centre - $half}] $sy0 [expr {$centre + $half}] $sy1 0 {0 0.03}
             rect m1 [expr {$centre - $half}] [expr {$width + 0.17}] \
                 [expr {$centre + $half}] $gy1
             rect mcon [expr {$centre - 0.085}] $pcy0 [expr {$centre + 0.085}] $pcy1

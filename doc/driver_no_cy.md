@@ -50,9 +50,14 @@ about 0.06 GHz at ss_hot. On
 the layout of attempt 4 the gain was limited by resistance between each
 finger's source pin and its strip (185 ohm per diffusion contact in the
 kit's Magic deck), not by the tail or VSS wiring; attempt 4b doubles those
-contacts. The layout of attempt 4b is now the product layout; on the first
-cut it gives 17.95 dB and 2.575 GHz at ss_hot against 17.69 dB and
-2.595 GHz before.
+contacts. The layout of attempt 4b is kept as a patch
+(studies/no_cy_layout/layout.patch), not as the product layout. On the first
+cut it held every met row at all eleven corners in a CI run of commit
+6a1a245 (gain 17.15 dB at fs_hot, bandwidth 2.575 GHz at ss_hot, stress
+1.793 V at sf_cold, supply 69.10 mA at fs_hot, powerup_body_forward worse at
+0.604 V), but the y_node_fixed fault then ran more than 20 CPU-minutes per
+corner instead of about 3, and that CI run passed its 55-minute budget, so
+it was stopped.
 
 The tiles draw 5 um and 7 um fingers as two halves of 2.5 um and 3.5 um, so
 the extracted devices fall in other model bins than the schematic's and the

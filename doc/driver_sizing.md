@@ -119,32 +119,30 @@ figures after extraction follow.
 
 ## Results after extraction
 
-From `.ci/run` in a clean clone of commit 6a1a245 (2026-12-20, pinned to two
+From `.ci/run` in a clean clone of commit 7ba5fb7 (2026-12-20, pinned to six
 cores), which runs `signoff run signoff/csc_driver.toml` on the RC extraction
-of the layout at all eleven corners. The layout is the one of the note Driver
-without CY, attempt 4b: pull-ups beside the output cascodes, X tracks held to
-their current, two contact columns on the pair and output sources and p-well
-taps every 0.4 um. The previous column is the run of commit 7ba5fb7 on the
-earlier layout, with the same 0.5 Vppd prbs input.
+of the layout at all eleven corners. The prbs input is the specified 0.5 Vppd
+and the guard rings have the sparser taps of the note Driver benches, section
+Extraction size. The first-cut column is the run of commit e466608, whose prbs
+input was 1.0 Vppd, so its prbs rows are not comparable.
 
-| row | limit | worst | corner | best | previous layout, worst |
+| row | limit | worst | corner | best | first cut, worst |
 |---|---|---|---|---|---|
-| swing | at least 2.0 Vppd | 3.164 Vppd | fs_hot | 3.834 Vppd | 3.081 Vppd (fs_hot) |
-| stress | at most 1.95 V | 1.793 V | sf_cold | 1.552 V | 1.765 V (ff_cold) |
-| gain | at least 14 dB | 17.15 dB | fs_hot | 19.90 dB | 16.89 dB (fs_hot) |
-| bandwidth | at least 2.5 GHz | 2.575 GHz | ss_hot | 3.180 GHz | 2.596 GHz (ss_hot) |
-| supply | at most 70 mA | 69.10 mA | fs_hot | 52.20 mA | 67.99 mA (fs_hot) |
-| powerup_stress | at most 1.95 V | 1.887 V | sf_hot | 1.806 V | 1.869 V (sf_hot) |
-| pullup_density | at most 500 uA/um | 399 uA/um | ss_cold | 263 uA/um | 399 uA/um (ss_cold) |
-| body_forward | at most 0.3 V | 0.019 V | fs_cold | 0.008 V | 0.026 V (sf_cold) |
-| powerup_body_forward | at most 0.3 V | 0.604 V (missed) | fs_cold | 0.445 V | 0.495 V (fs_cold) |
+| swing | at least 2.0 Vppd | 3.08 Vppd | fs_hot | 3.72 Vppd | 3.58 Vppd (ss_hot) |
+| stress | at most 1.95 V | 1.765 V | ff_cold | 1.544 V | 1.898 V (ff_cold) |
+| gain | at least 14 dB | 16.89 dB | fs_hot | 19.55 dB | 16.9 dB (fs_hot) |
+| bandwidth | at least 2.5 GHz | 2.596 GHz | ss_hot | 3.21 GHz | 2.63 GHz (ss_hot) |
+| supply | at most 70 mA | 67.99 mA | fs_hot | 51.4 mA | 64.7 mA (ff_cold) |
+| powerup_stress | at most 1.95 V | 1.869 V | sf_hot | 1.783 V | 1.859 V (sf_hot) |
+| pullup_density | at most 500 uA/um | 399 uA/um | ss_cold | 263 uA/um | 422 uA/um (ff_cold) |
+| body_forward | at most 0.3 V | 0.026 V | sf_cold | 0.013 V | 0.027 V (ff_cold) |
+| powerup_body_forward | at most 0.3 V | 0.495 V (missed) | fs_cold | 0.374 V | 0.496 V (fs_cold) |
 
 The powerup_body_forward row misses in the power-down case where VDD falls in
 10 ns. The isolated p-well of the bias replica M10R and the substrate side of
-one device lag the falling rail. It stands in the pending list, and the new
-layout made it worse by 0.11 V, which we have not looked into. The supply row
-has the least margin, 0.9 mA at fs_hot, 1.1 mA less than on the earlier
-layout.
+one device lag the falling rail. It stands in the pending list. The supply row
+has the least margin, 2 mA at fs_hot. The sparser taps cost 1.2% of bandwidth
+at ss_hot (2.628 GHz before them, same ac bench).
 
 ## Fixed-gate level
 
