@@ -128,7 +128,7 @@ The tiles draw a 5 um finger as two of 2.5 um and a 7 um finger as two of 3.5 um
 
 ## Open
 
-- Sizing e meets the gain and bandwidth rows at ss_hot and fs_hot on the extraction of de083cd. No other corner and no prbs run was made. The prbs time grows with the resistor count, which is 27,719 for sizing e (24,660 on layout2) and 17,324 for the first cut (15,577 on main).
+- Sizing e meets the gain and bandwidth rows at ss_hot and fs_hot on the extraction of de083cd. The other corners, prbs and powerup are in the note Sizing e at every corner on the extraction, where the gain at sf_hot, the pull-up density at ff_cold and the powerup body row miss. The prbs time grows with the resistor count, which is 27,719 for sizing e (24,660 on layout2) and 17,324 for the first cut (15,577 on main).
 - The first cut loses 0.020 GHz at ss_hot against main. The vss return between M11 and M12 is the largest part of its wiring resistance that we found.
 - The extracted devices are in other model bins than the schematic's (see above).
 - The note Driver benches, Extraction size gives figures for a p-well pitch of 1.0 um. They were not remeasured at 0.4 um.
