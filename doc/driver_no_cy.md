@@ -40,7 +40,7 @@ the corner named.
 | 2 | studies/no_cy_sizer | sizer variants: longer M9/M10, a lower Y impedance, denser output stage; best e (R_Y floor 3 mA, tail margin loosened to 0.04 V) | 2.258 GHz, 13.99 dB | stress 1.733 V at sf_cold, pull-up 569 uA/um at ff_cold |
 | 3 | studies/no_cy_degeneration | source degeneration of 20 ohm with 4.9 pF across it | 2.525 GHz, 13.39 dB | fs_hot 13.10 dB, stress 1.703 V at sf_cold |
 | 4 | studies/no_cy_layout | layout: pull-ups beside M13 and M14, X tracks held to their current, CN beside X; sizing e | 2.505 GHz, 13.92 dB | fs_hot 2.684 GHz, 13.83 dB |
-| 4b | studies/no_cy_layout | attempt 4 plus two contact columns on the sources of M7, M8, M11 and M12, a wider VSS track and p-well taps every 0.4 um; sizing e | 2.528 GHz, 14.24 dB | fs_hot 2.722 GHz, 14.17 dB; other corners, prbs and the tail margin (0.04 V) not held or not run |
+| 4b | studies/no_cy_layout | attempt 4 plus two contact columns on the sources of M7, M8, M11 and M12, a wider VSS track and p-well taps every 0.4 um; sizing e | 2.528 GHz, 14.24 dB | bandwidth holds at all eleven corners, gain misses at sf_hot (13.73 dB), pull-up 574.5 uA/um at ff_cold, tail 0.014 V above VDSAT at fs_hot, prbs at ss_hot took 1,770 s and at fs_hot passed signoff's 30-minute limit |
 | 5 | studies/no_cy_design | sizer on the product specification with the allowance recalibrated on the layout of attempt 4; closest D (steering 0.95, R_Y floor 3 mA, delay-ratio bound 2.5), which the sizer still refuses on gain at ff_hot and bandwidth | 2.226 GHz, 15.53 dB | fs_hot 2.395 GHz, ff_hot 2.412 GHz |
 
 Attempts 1, 2 and 4 keep the tail only 0.04 V above VDSAT at ss_hot and
