@@ -86,6 +86,32 @@ layout change alike. signoff run of commit 8b1925e with the fault in
 |mean| + 3 sigma over the 30 samples at tt (against -2.17 mV without the
 fault), outside +-4 mV, so the fault is caught on the schematic.
 
+## Layout, not in the product yet
+
+A first layout is kept as a patch (studies/fc_ota_layout/layout.patch): a
+pfet tile in its own n-well with an n-tap ring at vcore, the input pair as
+one row of 22 two-finger units in the order `abbaabbaabb aabbaabbaab` with
+end dummies and a closed p-tap ring (the centroids 0.42 um apart, because 11
+units a side cannot share one centroid in a single row), every other device
+its own tile placed by the driver's annealing and routing, and one Magic run
+per cell. The driver's GDS stays the same under it. With it, drc, lvs and
+pex of fc_ota pass in signoff, and on the extraction (run of its commit
+dfc4bac on two cores) dc_gain reads 77.03 dB at ss_hot (77.03 to 80.41 dB)
+and the offset 2.55 mV as |mean| + 3 sigma at tt (mean 0.37 mV, sigma
+0.727 mV). The fault ota_finger_removed, rebuilt with the layout, read
+-4.08 mV, caught by 0.08 mV.
+
+It is not in the product for two reasons. The signoff run of fc_ota took
+about 37 minutes on two cores, which CI cannot afford beside the driver.
+And the loops bench gives the integrator no DC path at its outputs: on the
+schematic the offset is exactly zero, so the outputs sit at vcm, but the
+extraction's offset (0.5 mV) saturates them (1.114 V and 0.224 V at tt), and
+pm_dm and pm_cm read no value at seven corners. The bench needs a DC servo
+at the outputs, as the openloop bench has.
+
+LVS reads `m` only: the netlist passes LVS because every fc_ota instance
+carries `m=N` beside `mult=N`, and a copy with `mult=N` alone failed LVS.
+
 ## Open
 
 - Layout (common-centroid input pair, interdigitated cascodes and sources), drc, lvs and pex. LVS has not yet seen the `mult` property.
