@@ -110,18 +110,18 @@ ones that `make` writes to `build/cells`.
 `signoff/pending` and the time of every stage, and fails once it has run
 past 55 minutes.
 
-On a clean clone of commit 1c10fc6 with an empty HOME, pinned to two cores
+On a clean clone of commit 8a333e4 with an empty HOME, pinned to two cores
 (`taskset -c 0,1 bash .ci/run`) while the other six cores of the machine
-ran other simulations, it took 1,596 s (2026-12-20):
+ran other simulations, it took 1,565 s (2026-12-20):
 
 | stage | seconds |
 |---|---|
-| packages | 4 |
-| build | 10 |
-| gmid | 84 |
-| test | 111 |
-| signoff csc_driver (spec 771, faults 614) | 1,386 |
-| signoff fc_ota | 1 |
+| packages | 5 |
+| build | 13 |
+| gmid | 83 |
+| test | 74 |
+| signoff csc_driver (spec 724, faults 646) | 1,370 |
+| signoff fc_ota (schematic, with its fault) | 20 |
 
 signoff shares its cores among the faults that it runs side by side, so
 `.ci/run` passes it `-j` of the core count times the number of faults.
