@@ -26,5 +26,22 @@ check_near pfet_unscaled {ota::vth_sigma $matching pfet 5 2.0 21} [expr {5.856e-
 check_near nfet_geometry_factor {ota::vth_sigma $matching nfet 5 2.0 22} \
     [expr {3.356e-3 / sqrt(220.0) * (0.008 * 4 + 0.992) * (0.035 * 1.4 + 0.965) * (0.001 * 5.6 + 0.999)}] 1e-12
 
+# SIZING
+# Reads the tables that `make gmid` builds; without them these cases fail.
+set sized [ota::read_specification [file join $root sizer specs fc_ota.tcl]]
+set fingers [ota::size $sized]
+check tail_to_reference {expr {[dict get $fingers MT] / double([dict get $fingers MB])}} 6.0
+check sink_to_reference {expr {[dict get $fingers MN] / double([dict get $fingers MB])}} 1.5714285714285714
+check_near input_gmid {
+    set point [ota::operating $sized input tt [dict get $fingers M1] 30e-6 0.8 0.6]
+    expr {[dict get $point gm] / [dict get $point ID]}
+} 20.0 1.0
+# by hand at VDS 0.8 V and VSB 0.6 V, where the sizer iterates the tail
+# node; a tenth of the width apart at most
+check_near input_width_by_hand {
+    lassign [ota::density $sized input tt 0.8 0.6] density
+    expr {30e-6 / ($density * 5.0)}
+} [dict get $fingers M1] 2.5
+
 puts "$passed passed, $failed failed"
 exit [expr {$failed > 0}]
