@@ -22,41 +22,9 @@ proc ota::read_specification {path} {
     variable method_keys
     variable roles
     variable biased_roles
-    if {![file isfile $path] || ![file readable $path]} {
-        error "$path: no specification file"
-    }
-    set handle [open $path]
-    set text [read $handle]
-    close $handle
-    set child [interp create -safe]
-    try {
-        if {[catch {$child eval $text} message]} {
-            error "$path: $message"
-        }
-        foreach name {specification method} {
-            if {![$child eval [list info exists $name]]} {
-                error "$path: sets no variable $name"
-            }
-        }
-        set specification [$child eval {set specification}]
-        set method [$child eval {set method}]
-    } finally {
-        interp delete $child
-    }
-
+    lassign [sizes::read_specification $path $specification_keys $method_keys] specification method
     foreach {name value keys} [list specification $specification $specification_keys method $method $method_keys] {
-        if {![string is list $value] || [llength $value] % 2} {
-            error "$path: $name is not a list of names and values"
-        }
-        foreach key [dict keys $value] {
-            if {$key ni $keys} {
-                error "$path: unknown $name key '$key'"
-            }
-        }
         foreach key $keys {
-            if {![dict exists $value $key]} {
-                error "$path: $name has no $key"
-            }
             if {$key ni {corners design_corner devices} && ![string is double -strict [dict get $value $key]]} {
                 error "$path: $name $key '[dict get $value $key]' is not a number"
             }

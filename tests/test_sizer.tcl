@@ -60,7 +60,7 @@ check_error sizer_spec_unknown_key {
     puts $handle "[text_of [case sizer_spec.tcl]]\ndict set method colour blue"
     close $handle
     sizer::read_specification $path
-} {unknown method entry 'colour'}
+} {unknown method key 'colour'}
 check_error sizer_spec_not_number {sizer::read_specification [spec_with bad_swing {swing_vppd 3.0x}]} {specification swing_vppd '3.0x' is not a non-negative number}
 check_error sizer_spec_stress_above_kit {sizer::read_specification [spec_with loose_stress {stress_v 1.96}]} {stress_v 1.96 V is above the kit's 1.95 V}
 check_error sizer_spec_command {sizer::read_specification [case sizer_spec_command.tcl]} {invalid command name "exec"}
