@@ -4,9 +4,7 @@ MAGIC_RC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CELLS = csc_driver fc_ota
 NETLISTS = $(CELLS:%=cells/%.spice)
 BUILT_NETLISTS = $(CELLS:%=build/cells/%.spice)
-# fc_ota has no layout yet, and layout/build.tcl draws the driver only.
-LAID_OUT = csc_driver
-LAYOUTS = $(LAID_OUT:%=build/layout/%.gds)
+LAYOUTS = $(CELLS:%=build/layout/%.gds)
 
 SIZER = sizer/csc_driver.tcl sizer/driver.tcl sizer/devices.tcl sizer/smallsignal.tcl sizer/sizes.tcl \
 	sizer/specs/csc_driver.tcl kit/limits.tcl kit/widths.tcl gmid/lookup.tcl
@@ -34,7 +32,7 @@ layout: $(LAYOUTS)
 build/layout/%.gds: sizes/%.tcl sizer/sizes.tcl $(wildcard layout/*.tcl) | kit
 	tclsh sizer/sizes.tcl $<
 	mkdir -p build/layout
-	magic -dnull -noconsole -rcfile $(MAGIC_RC) layout/build.tcl </dev/null
+	LAYOUT_CELL=$* magic -dnull -noconsole -rcfile $(MAGIC_RC) layout/build.tcl </dev/null
 
 # The sizer writes the sizing file, its report and the y_node_fixed patch
 # from the gm/ID tables, so `make gmid` comes first. `make sizes` renews the

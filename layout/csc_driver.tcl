@@ -12,12 +12,13 @@ namespace eval layout {
     # M9 sources; Z and Z' lie in the same channel, under M13 and M14; the
     # outputs, Y, Y' and the tail meet in the channel above. The annealing
     # places all other devices in rows over these.
-    variable floorplan {
+    variable driver_floorplan {
         {M11 0 MD 0 RX 1 RXB 1 MDB 0 M12 0}
         {M13 0 CY 0 CNB 1 M10 0 M7 1 M8 1 M9 0 CN 1 CYB 0 M14 0}
         {RPN.1 0 RPN.2 0 RY 0 RS 1 M5 1 M6 1 RSB 1 RYB 0 RPP.2 0 RPP.1 0}
     }
-    variable signal_nets {x xb y yb}
+    variable driver_signal_nets {x xb y yb}
+    variable floorplan {}
 }
 
 proc layout::overlaps {a b space} {
@@ -677,8 +678,20 @@ proc layout::track_part {plan channel net side} {
     error "no track of $net in channel $channel for a strap facing $side"
 }
 
-# ASSEMBLY
 proc layout::csc_driver {sizes} {
+    variable floorplan
+    variable signal_nets
+    variable driver_floorplan
+    variable driver_signal_nets
+    set floorplan $driver_floorplan
+    set signal_nets $driver_signal_nets
+    assemble $sizes
+}
+
+# ASSEMBLY
+# Tiles of every device, placed in rows by the floorplan in force and the
+# annealing, then routed in the channels; each port is labelled on a track.
+proc layout::assemble {sizes} {
     variable origin
     variable flip
     variable dry

@@ -10,6 +10,10 @@ namespace eval layout {
     variable bar_height 0.33
     variable pc_gap 0.23
     variable diff_space 0.27
+
+    # diffusion and its contact, set by the tile for an nfet or a pfet
+    variable diffusion ndiff
+    variable diff_contact ndc
 }
 
 # S/D strip at x, met1 from y0 to y1
@@ -17,6 +21,7 @@ proc layout::sd_strip {x width {y0 0} {y1 {}}} {
     variable sd
     variable contact_gap
     variable strip_m1
+    variable diff_contact
     if {$y1 eq ""} {
         set y1 $width
     }
@@ -26,7 +31,7 @@ proc layout::sd_strip {x width {y0 0} {y1 {}}} {
     rect li $cx0 -0.02 $cx1 [expr {$width + 0.02}]
     rect m1 [expr {$mid - $strip_m1 / 2.0}] [expr {min(0.0, $y0)}] \
         [expr {$mid + $strip_m1 / 2.0}] [expr {max($width, $y1)}]
-    rect ndc $cx0 0.06 $cx1 [expr {$width - 0.06}]
+    rect $diff_contact $cx0 0.06 $cx1 [expr {$width - 0.06}]
     rect mcon $cx0 0.06 $cx1 [expr {$width - 0.06}]
 }
 
@@ -47,7 +52,8 @@ proc layout::finger {x width length} {
     variable sd
     variable poly_overhang
     variable bar_gap
-    rect ndiff $x 0 [expr {$x + $length + $sd}] $width
+    variable diffusion
+    rect $diffusion $x 0 [expr {$x + $length + $sd}] $width
     rect poly $x -$poly_overhang [expr {$x + $length}] [expr {$width + $bar_gap}]
 }
 
@@ -62,13 +68,15 @@ proc layout::dummy_finger {x width length} {
     variable bar_gap
     variable bar_height
     variable pc_gap
+    variable diffusion
+    variable diff_contact
     set right [expr {$x + 2 * $sd + $length}]
     set gate [expr {$x + $sd + $length / 2.0}]
     set pad [expr {max($length / 2.0, 0.165)}]
     set pcy0 [expr {$width + $pc_gap}]
     set pcy1 [expr {$pcy0 + 0.17}]
 
-    rect ndiff $x 0 $right $width
+    rect $diffusion $x 0 $right $width
     rect poly [expr {$x + $sd}] -$poly_overhang [expr {$x + $sd + $length}] \
         [expr {$width + $bar_gap}]
     rect poly [expr {$gate - $pad}] [expr {$width + $bar_gap}] [expr {$gate + $pad}] \
@@ -79,8 +87,8 @@ proc layout::dummy_finger {x width length} {
     rect li $lx0 -0.02 [expr {$x + $sd - $contact_gap}] $pcy1
     rect li [expr {$right - $sd + $contact_gap}] -0.02 $lx1 $pcy1
     rect li $lx0 $pcy0 $lx1 $pcy1
-    rect ndc $lx0 0.06 [expr {$x + $sd - $contact_gap}] [expr {$width - 0.06}]
-    rect ndc [expr {$right - $sd + $contact_gap}] 0.06 $lx1 [expr {$width - 0.06}]
+    rect $diff_contact $lx0 0.06 [expr {$x + $sd - $contact_gap}] [expr {$width - 0.06}]
+    rect $diff_contact [expr {$right - $sd + $contact_gap}] 0.06 $lx1 [expr {$width - 0.06}]
     rect pc [expr {$gate - 0.085}] $pcy0 [expr {$gate + 0.085}] $pcy1
     return [list $lx0 $lx1]
 }

@@ -40,8 +40,9 @@ proc layout::gds_structures {path} {
 
 # The new GDS and .mag views replace the old ones only after the GDS has
 # been read back and holds the cell. The GDS goes last because make judges
-# the build by it.
-proc layout::install {staging out cell} {
+# the build by it. Stale views are removed, except those named after one
+# of the other cells, which have their own builds.
+proc layout::install {staging out cell {others {}}} {
     set gds [file join $staging $cell.gds]
     set names [gds_structures $gds]
     if {$cell ni $names} {
@@ -54,7 +55,8 @@ proc layout::install {staging out cell} {
 
     set kept [list $cell.gds {*}[lmap view $views {file tail $view}]]
     foreach old [glob -nocomplain -directory $out *.mag *.gds] {
-        if {[file tail $old] ni $kept} {
+        set name [file rootname [file tail $old]]
+        if {[file tail $old] ni $kept && ($name eq $cell || $name ni $others)} {
             file delete $old
         }
     }

@@ -29,6 +29,10 @@ namespace eval layout {
     variable nwell_outside 0.45
     variable pwell_gap 0.5
     variable halo_iso 2.7
+
+    # A pfet's n-well laps its n-tap ring, and two wells keep 1.27 um apart.
+    variable nwell_surround 0.2
+    variable halo_pfet 0.7
 }
 
 proc layout::net_current {net current} {
@@ -127,12 +131,13 @@ proc layout::gate_island {x length row bary0 pcy0} {
         [expr {$centre + $half + 0.08}] [expr {$pcy1 + 0.04}]
 }
 
-# NFET TILE
-# A row of gate fingers with an end dummy at each side and a closed p-tap
-# ring. Sources are strapped on met2 over the lower half of the diffusion,
-# drains over the upper half, gates on met2 above the gate bar. An
-# isolated device also gets its p-well, the n-well ring and deep n-well.
-proc layout::nfet_tile {device} {
+# MOS TILE
+# A row of gate fingers with an end dummy at each side and a closed tap
+# ring, p-tap for an nfet and n-tap in its own n-well for a pfet. Sources
+# are strapped on met2 over the lower half of the diffusion, drains over
+# the upper half, gates on met2 above the gate bar. An isolated nfet also
+# gets its p-well, the n-well ring and deep n-well.
+proc layout::mos_tile {device} {
     variable finger_most
     variable sd
     variable strip_m1
@@ -153,6 +158,25 @@ proc layout::nfet_tile {device} {
     variable halo_iso
     variable well_pitch
     variable substrate_pitch
+    variable diffusion
+    variable diff_contact
+    variable nwell_surround
+    variable halo_pfet
+
+    set pfet [expr {[dict get $device kind] eq "pfet"}]
+    # A poly contact keeps 0.235 um from p+ diffusion against 0.23 from n+,
+    # and the bar grows with it to keep its lap of the contact.
+    if {$pfet} {
+        set diffusion pdiff
+        set diff_contact pdc
+        set pc_gap 0.24
+        set bar_height 0.35
+    } else {
+        set diffusion ndiff
+        set diff_contact ndc
+        set pc_gap 0.23
+        set bar_height 0.33
+    }
 
     set width [expr {double([dict get $device width])}]
     set length [expr {double([dict get $device length])}]
@@ -179,7 +203,7 @@ proc layout::nfet_tile {device} {
     set gy1 [expr {$gy0 + $bus_least}]
 
     # fingers
-    rect ndiff 0 0 $sd $width
+    rect $diffusion 0 0 $sd $width
     for {set j 0} {$j < $fingers} {incr j} {
         finger [expr {$sd + $j * ($sd + $length)}] $width $length
     }
@@ -225,7 +249,7 @@ proc layout::nfet_tile {device} {
                    [expr {$right + $dummy + $ring_gap}] [expr {$gy1 + $ring_gap}]]
     set isolated [expr {[dict get $device kind] eq "nfet_iso"}]
     set pitch [expr {$isolated ? $well_pitch : $substrate_pitch}]
-    set outer [guard_ring p {*}$inner $pitch 1]
+    set outer [guard_ring [expr {$pfet ? "n" : "p"}] {*}$inner $pitch 1]
     rect li [lindex $inner 0] $pcy0 [lindex $left_li 1] $pcy1
     rect li [lindex $right_li 0] $pcy0 [lindex $inner 2] $pcy1
 
@@ -242,6 +266,12 @@ proc layout::nfet_tile {device} {
     lappend pins [gate_pin [dict get $device gate] $gx0 $gy0 $gx1 $gy1 $drain_pin]
     lappend pins [ring_pin $body $inner $pitch 1]
 
+    if {$pfet} {
+        lassign $outer ox0 oy0 ox1 oy1
+        rect nwell [expr {$ox0 - $nwell_surround}] [expr {$oy0 - $nwell_surround}] \
+            [expr {$ox1 + $nwell_surround}] [expr {$oy1 + $nwell_surround}]
+        return [dict create pins $pins halo $halo_pfet]
+    }
     if {!$isolated} {
         return [dict create pins $pins halo $halo_plain]
     }
@@ -344,8 +374,11 @@ proc layout::resistor_tile {device} {
 
 proc layout::tile {device} {
     switch [dict get $device kind] {
-        nfet - nfet_iso {
-            return [nfet_tile $device]
+        nfet - nfet_iso - pfet {
+            return [mos_tile $device]
+        }
+        pair {
+            return [pair_tile $device]
         }
         res_high_po {
             return [resistor_tile $device]
@@ -357,4 +390,187 @@ proc layout::tile {device} {
             error "no tile for device kind [dict get $device kind]"
         }
     }
+}
+
+# PAIR ORDER
+# Units of two fingers around one drain strip for two devices of n units
+# each, as a string of a and b. The first half runs ABBA. For even n the
+# second half mirrors it, so both centroids lie at the middle of the row.
+# For odd n no order of one row can do that, and the second half mirrors
+# the first with a and b swapped, which leaves the centroids 1/n of a unit
+# apart, the least possible.
+proc layout::pair_order {count} {
+    set half {}
+    for {set i 0} {$i < $count} {incr i} {
+        append half [string index abba [expr {$i % 4}]]
+    }
+    if {$count % 2 == 0} {
+        return $half[string reverse $half]
+    }
+    return $half[string reverse [string map {a b b a} $half]]
+}
+
+proc layout::pair_tile_check {a b} {
+    foreach key {kind width length fingers source body} {
+        if {[dict get $a $key] ne [dict get $b $key]} {
+            error "the pair differs in $key: [dict get $a $key] and [dict get $b $key]"
+        }
+    }
+    if {[dict get $a kind] ne "nfet"} {
+        error "a pair of [dict get $a kind] devices is not drawn"
+    }
+    if {[dict get $a fingers] % 2} {
+        error "a pair device of [dict get $a fingers] fingers is not drawn; units take two fingers"
+    }
+}
+
+# COMMON-CENTROID PAIR TILE
+# Two nfets of equal size with a common source, drawn in one row in the
+# pair order with an end dummy at each side and a closed p-tap ring. Each
+# unit's gate island lies over its drain strip, so units of a and b stand
+# side by side. The source strap lies over the lower half of the
+# diffusion, the drain straps of a and b one over the other above it, and
+# the gate straps of a and b over the gate bar; a's gate strap is reached
+# at the left end and b's at the right end.
+proc layout::pair_tile {device} {
+    variable sd
+    variable strip_m1
+    variable bar_gap
+    variable bar_height
+    variable pc_gap
+    variable diff_space
+    variable poly_overhang
+    variable jgate
+    variable bus_gap
+    variable bus_least
+    variable ring_gap
+    variable halo_plain
+    variable substrate_pitch
+    variable diffusion
+    variable diff_contact
+
+    set a [dict get $device a]
+    set b [dict get $device b]
+    pair_tile_check $a $b
+    set diffusion ndiff
+    set diff_contact ndc
+    set pc_gap 0.23
+    set bar_height 0.33
+
+    set width [expr {double([dict get $a width])}]
+    set length [expr {double([dict get $a length])}]
+    set count [expr {[dict get $a fingers] / 2}]
+    set order [pair_order $count]
+    set fingers [expr {4 * $count}]
+    set row [row_width $length $fingers]
+    set current [expr {$jgate * $width * 2 * $count * 0.15 / $length}]
+    set mid [expr {$width / 2.0}]
+    set room [expr {$mid - $bus_gap / 2.0}]
+    set drains [dict create a [dict get $a drain] b [dict get $b drain]]
+    set gates [dict create a [dict get $a gate] b [dict get $b gate]]
+
+    # buses
+    set source_current [net_current [dict get $a source] [expr {2.0 * $current}]]
+    set drain_current [net_current [dict get $a drain] $current]
+    lassign [bus_plan $source_current $row $room] source_drops source_bus
+    lassign [bus_plan $drain_current $row $room] drain_drops drain_bus
+    set sy1 [expr {$mid - $bus_gap / 2.0}]
+    set sy0 [expr {$sy1 - $source_bus}]
+    set straps [dict create]
+    dict set straps a [list [expr {$mid + $bus_gap / 2.0}] [expr {$mid + $bus_gap / 2.0 + $drain_bus}]]
+    set y [expr {[lindex [dict get $straps a] 1] + 0.3}]
+    dict set straps b [list $y [expr {$y + $drain_bus}]]
+    if {$y + $drain_bus > $width} {
+        error "the drain straps of the pair do not fit in $width um"
+    }
+    set gy [expr {max($width + 0.5, $y + $drain_bus + $bus_gap)}]
+    set gate_straps [dict create a [list $gy [expr {$gy + $bus_least}]]]
+    set gy [expr {$gy + $bus_least + 0.3}]
+    dict set gate_straps b [list $gy [expr {$gy + $bus_least}]]
+    set top [expr {$gy + $bus_least}]
+
+    # fingers
+    rect ndiff 0 0 $sd $width
+    for {set j 0} {$j < $fingers} {incr j} {
+        finger [expr {$sd + $j * ($sd + $length)}] $width $length
+    }
+
+    # gate islands, one a unit
+    set bary0 [expr {$width + $bar_gap}]
+    set pcy0 [expr {$width + $pc_gap}]
+    set pcy1 [expr {$pcy0 + 0.17}]
+    for {set i 1} {$i < $fingers} {incr i 2} {
+        gate_island [expr {$i * ($sd + $length)}] $length $row $bary0 $pcy0
+    }
+
+    # straps
+    rect m2 0 $sy0 $row $sy1
+    foreach side {a b} {
+        rect m2 0 {*}[lindex [dict get $straps $side] 0] $row [lindex [dict get $straps $side] 1]
+    }
+    set half [expr {$strip_m1 / 2.0}]
+    for {set i 0} {$i <= $fingers} {incr i} {
+        set x [expr {$i * ($sd + $length)}]
+        set centre [sd_centre $i $length]
+        if {$i % 2 == 0} {
+            sd_strip $x $width $sy0 $width
+            via via1 [expr {$centre - $half}] $sy0 [expr {$centre + $half}] $sy1 0 {0 0.03}
+            continue
+        }
+        set side [string index $order [expr {$i / 2}]]
+        lassign [dict get $straps $side] dy0 dy1
+        sd_strip $x $width 0 $dy1
+        via via1 [expr {$centre - $half}] $dy0 [expr {$centre + $half}] $dy1 0 {0 0.03}
+        lassign [dict get $gate_straps $side] gy0 gy1
+        rect m1 [expr {$centre - $half}] [expr {$width + 0.17}] [expr {$centre + $half}] $gy1
+        rect mcon [expr {$centre - 0.085}] $pcy0 [expr {$centre + 0.085}] $pcy1
+        via via1 [expr {$centre - $half}] $gy0 [expr {$centre + $half}] $gy1 0 {0 0.03}
+    }
+
+    # dummies
+    set dummy [expr {2 * $sd + $length}]
+    set left [expr {-$diff_space - $dummy}]
+    set right [expr {$row + $diff_space}]
+    set left_li [dummy_finger $left $width $length]
+    set right_li [dummy_finger $right $width $length]
+
+    # guard ring
+    set inner [list [expr {$left - $ring_gap}] \
+                   [expr {min(-$poly_overhang, $sy0) - $ring_gap}] \
+                   [expr {$right + $dummy + $ring_gap}] [expr {$top + $ring_gap}]]
+    guard_ring p {*}$inner $substrate_pitch 1
+    rect li [lindex $inner 0] $pcy0 [lindex $left_li 1] $pcy1
+    rect li [lindex $right_li 0] $pcy0 [lindex $inner 2] $pcy1
+
+    # pins
+    set gx0 [expr {[lindex $inner 0] + 0.1}]
+    set gx1 [expr {[lindex $inner 2] - 0.1}]
+    set pins {}
+    lappend pins [pin [dict get $a source] down 0 $sy0 $row $sy1 $source_current $source_drops]
+    set slots {}
+    set widest 0.0
+    foreach side {a b} shift {0.25 0.75} {
+        set drain [pin [dict get $drains $side] up 0 {*}[lindex [dict get $straps $side] 0] \
+                       $row [lindex [dict get $straps $side] 1] $drain_current $drain_drops]
+        set places {}
+        for {set k 0} {$k < $drain_drops} {incr k} {
+            lappend places [expr {($k + $shift) * $row / $drain_drops}]
+        }
+        dict set drain slots $places
+        lappend pins $drain
+        lappend slots {*}$places
+        set widest [expr {max($widest, [dict get $drain width])}]
+    }
+    set span [dict create slots [lsort -real $slots] width $widest]
+    foreach side {a b} end {0 end} {
+        lassign [dict get $gate_straps $side] gy0 gy1
+        rect m2 $gx0 $gy0 $gx1 $gy1
+        set gate [gate_pin [dict get $gates $side] $gx0 $gy0 $gx1 $gy1 $span]
+        set drop [expr {min([dict get $gate width], 2.0)}]
+        dict set gate width $drop
+        dict set gate slots [expr {$end eq "end" ? $gx1 - $drop / 2.0 : $gx0 + $drop / 2.0}]
+        lappend pins $gate
+    }
+    lappend pins [ring_pin [dict get $a body] $inner $substrate_pitch 1]
+    return [dict create pins $pins halo $halo_plain]
 }

@@ -142,6 +142,16 @@ set out [layout_folders empty_mag $good ""]
 check_error install_empty_mag {layout::install [file join $out new] $out csc_driver} {no \.mag view of csc_driver}
 check install_empty_mag_keeps_old {kept $out} [list "old gds\n" "old mag\n"]
 
+# Views of the other cells stay, stale ones go.
+set out [layout_folders other_cells $good]
+write_file [file join $out fc_ota.gds] "other gds\n"
+write_file [file join $out fc_ota.mag] "other mag\n"
+check install_keeps_other_cells {
+    layout::install [file join $out new] $out csc_driver {csc_driver fc_ota}
+    list [read_bytes [file join $out csc_driver.mag]] [read_bytes [file join $out fc_ota.gds]] \
+        [read_bytes [file join $out fc_ota.mag]] [file exists [file join $out stale.mag]] [file exists [file join $out stale.gds]]
+} [list "new mag\n" "other gds\n" "other mag\n" 0 0]
+
 # MAKE IN A COPY
 # A stand-in magic records that it was started and fails, so each sized
 # below is seen to come before Magic. The stand-in kit has only the rc file.
@@ -204,7 +214,7 @@ proc changed {copy paths} {
 
 proc leftovers {copy} {
     set list {}
-    foreach pattern {*.part */*.part */*/*.part build/layout/new magic_started} {
+    foreach pattern {*.part */*.part */*/*.part build/layout/new* magic_started} {
         lappend list {*}[glob -nocomplain -directory $copy $pattern]
     }
     return $list
@@ -282,26 +292,53 @@ set pdk_root [expr {[info exists env(PDK_ROOT)] ? $env(PDK_ROOT) : "unset"}]
 lassign [run_make $copy $pdk_root layout] status output
 check real_layout_built {
     list $status [layout::gds_structures [file join $copy build layout csc_driver.gds]] \
-        [regexp {^magic\ntech sky130A\n} [read_bytes [file join $copy build layout csc_driver.mag]]] [file exists [file join $copy build layout new]]
-} {0 csc_driver 1 0}
+        [regexp {^magic\ntech sky130A\n} [read_bytes [file join $copy build layout csc_driver.mag]]] \
+        [layout::gds_structures [file join $copy build layout fc_ota.gds]] \
+        [regexp {^magic\ntech sky130A\n} [read_bytes [file join $copy build layout fc_ota.mag]]] \
+        [glob -nocomplain -directory [file join $copy build layout] new*]
+} {0 csc_driver 1 fc_ota 1 {}}
 if {$status} {
     puts "real_layout: make said: $output"
 }
 
-# Magic without the kit's rc file runs with its own default technology.
-set built [list [read_bytes [file join $copy build layout csc_driver.gds]] [read_bytes [file join $copy build layout csc_driver.mag]]]
-check real_layout_refuses_other_technology {
+# Magic in the copy with the given cell ("" leaves LAYOUT_CELL unset) and
+# rc file; returns the exit status and the output.
+proc build_in {copy cell rcfile} {
+    set settings [list -u LAYOUT_CELL]
+    if {$cell ne ""} {
+        lappend settings LAYOUT_CELL=$cell
+    }
     set here [pwd]
     cd $copy
     set status 0
     try {
-        set output [exec magic -dnull -noconsole -rcfile /dev/null layout/build.tcl </dev/null 2>@1]
+        set output [exec env {*}$settings magic -dnull -noconsole -rcfile $rcfile layout/build.tcl </dev/null 2>@1]
     } trap CHILDSTATUS {output options} {
         set status [lindex [dict get $options -errorcode] 2]
     } finally {
         cd $here
     }
+    return [list $status $output]
+}
+
+# Magic without the kit's rc file runs with its own default technology.
+set built [list [read_bytes [file join $copy build layout csc_driver.gds]] [read_bytes [file join $copy build layout csc_driver.mag]]]
+set rcfile [expr {$pdk_root eq "unset" ? "/nonexistent" : [file join $pdk_root sky130A libs.tech magic sky130A.magicrc]}]
+check real_layout_refuses_other_technology {
+    lassign [build_in $copy csc_driver /dev/null] status output
     list $status [regexp {layout build failed: Magic runs with the technology '[^']*', not sky130A} $output] \
+        [expr {[kept [file join $copy build layout]] eq $built}]
+} {1 1 1}
+
+check real_layout_needs_cell {
+    lassign [build_in $copy "" $rcfile] status output
+    list $status [regexp {layout build failed: LAYOUT_CELL names no cell} $output] \
+        [expr {[kept [file join $copy build layout]] eq $built}]
+} {1 1 1}
+
+check real_layout_unknown_cell {
+    lassign [build_in $copy nokit $rcfile] status output
+    list $status [regexp {layout build failed: .*nokit\.tcl} $output] \
         [expr {[kept [file join $copy build layout]] eq $built}]
 } {1 1 1}
 
