@@ -131,6 +131,42 @@ proc ota::fingers_for {current density width} {
     return [expr {max(1, int(round($current / ($density * $width))))}]
 }
 
+# MATCHED PAIRS
+# The layout draws a matched pair in units of two fingers, and the input
+# pair in two rows of units with equal counts a side, so a pair device gets
+# an even count and the input pair a multiple of four.
+proc ota::even_fingers {count} {
+    return [expr {max(2, 2 * int(round($count / 2.0)))}]
+}
+
+proc ota::quad_fingers {count} {
+    return [expr {max(4, 4 * int(round($count / 4.0)))}]
+}
+
+# The reference of a mirror is moved by up to two fingers from the count
+# that its density asks, nearest first and upward first, until every
+# mirrored pair (ratio times the reference) comes within 2% of an even count.
+proc ota::mirror_reference {count ratios} {
+    foreach step {0 1 -1 2 -2} {
+        set reference [expr {$count + $step}]
+        if {$reference < 1} {
+            continue
+        }
+        set fits 1
+        foreach ratio $ratios {
+            set mirrored [expr {$ratio * $reference}]
+            set even [expr {2 * round($mirrored / 2.0)}]
+            if {$even < 2 || abs($mirrored - $even) > 0.02 * $mirrored} {
+                set fits 0
+            }
+        }
+        if {$fits} {
+            return $reference
+        }
+    }
+    error "no reference within two fingers of $count gives even mirrored pairs at ratios $ratios"
+}
+
 # MISMATCH
 
 # Pelgrom coefficients of VTH in V um from the kit's matching constants,
@@ -188,7 +224,8 @@ proc ota::size {input} {
 
     # Mirrors from ibias
     lassign [density $input mirror $corner $sink_vds 0] density_mirror
-    set reference [fingers_for $ibias $density_mirror [dict get $width mirror]]
+    set reference [mirror_reference [fingers_for $ibias $density_mirror [dict get $width mirror]] \
+        [list [expr {$i_cascode / $ibias}]]]
     set unit [expr {$ibias / $reference}]
     set fingers [dict create MB $reference]
     foreach {name current} [list MT [expr {2 * $i_in}] MN $i_cascode MTC $i_cmfb_tail MBP $ibias MBPC $ibias] {
@@ -197,11 +234,13 @@ proc ota::size {input} {
 
     # Top sources and their diodes
     lassign [density $input top $corner $top_vsd 0] density_top
-    dict set fingers MPB [fingers_for $ibias $density_top [dict get $width top]]
+    dict set fingers MPB [mirror_reference [fingers_for $ibias $density_top [dict get $width top]] \
+        [list [expr {$i_top / $ibias}]]]
     dict set fingers MP [expr {max(1, int(round($i_top * [dict get $fingers MPB] / $ibias)))}]
     dict set fingers MPBN [dict get $fingers MPB]
     lassign [density $input top_cmfb $corner $top_vsd 0] density_share
-    dict set fingers MPD [fingers_for $i_cmfb_tail $density_share [dict get $width top_cmfb]]
+    dict set fingers MPD [mirror_reference [fingers_for $i_cmfb_tail $density_share [dict get $width top_cmfb]] \
+        [list [expr {$i_share / $i_cmfb_tail}]]]
     dict set fingers MPF [expr {max(1, int(round($i_share * [dict get $fingers MPD] / $i_cmfb_tail)))}]
 
     # Input pair, with the tail node where its VGS puts it
@@ -210,13 +249,13 @@ proc ota::size {input} {
         lassign [density $input input $corner [expr {$fold - $tail_node}] $tail_node] density_input vgs_input
         set tail_node [expr {[dict get $spec input_cm] - $vgs_input}]
     }
-    dict set fingers M1 [fingers_for $i_in $density_input [dict get $width input]]
+    dict set fingers M1 [quad_fingers [expr {$i_in / ($density_input * [dict get $width input])}]]
 
     # Cascodes
     lassign [density $input pcascode $corner [expr {$fold - $out_cm}] $top_vsd] density_pc vgs_pc
-    dict set fingers MPC [fingers_for $i_cascode $density_pc [dict get $width pcascode]]
+    dict set fingers MPC [even_fingers [expr {$i_cascode / ($density_pc * [dict get $width pcascode])}]]
     lassign [density $input ncascode $corner [expr {$out_cm - $sink_vds}] $sink_vds] density_nc vgs_nc
-    dict set fingers MNC [fingers_for $i_cascode $density_nc [dict get $width ncascode]]
+    dict set fingers MNC [even_fingers [expr {$i_cascode / ($density_nc * [dict get $width ncascode])}]]
 
     # Common-mode sense pairs
     set cmfb_tail_node 0.2
@@ -224,7 +263,7 @@ proc ota::size {input} {
         lassign [density $input cmfb $corner 0.5 $cmfb_tail_node] density_cmfb vgs_cmfb
         set cmfb_tail_node [expr {$out_cm - $vgs_cmfb}]
     }
-    dict set fingers MC [fingers_for [expr {$i_cmfb_tail / 2}] $density_cmfb [dict get $width cmfb]]
+    dict set fingers MC [even_fingers [expr {$i_cmfb_tail / 2 / ($density_cmfb * [dict get $width cmfb])}]]
 
     # Cascode gate diodes, sized so that their VGS puts the fold and sink
     # nodes at the chosen levels at the design corner

@@ -26,12 +26,29 @@ check_near pfet_unscaled {ota::vth_sigma $matching pfet 5 2.0 21} [expr {5.856e-
 check_near nfet_geometry_factor {ota::vth_sigma $matching nfet 5 2.0 22} \
     [expr {3.356e-3 / sqrt(220.0) * (0.008 * 4 + 0.992) * (0.035 * 1.4 + 0.965) * (0.001 * 5.6 + 0.999)}] 1e-12
 
+# MATCHED PAIRS
+check even_down {ota::even_fingers 10.9} 10
+check even_up {ota::even_fingers 11.1} 12
+check even_least {ota::even_fingers 0.4} 2
+check quad_down {ota::quad_fingers 21.9} 20
+check quad_up {ota::quad_fingers 22.1} 24
+check reference_kept {ota::mirror_reference 8 {1.5}} 8
+check reference_up_first {ota::mirror_reference 7 {1.5}} 8
+check reference_down {ota::mirror_reference 7 {2.0 0.6666666666666666}} 6
+check reference_both_ratios {ota::mirror_reference 6 {3.5 1.0}} 8
+check reference_two_away {ota::mirror_reference 7 {0.5}} 8
+check reference_within_tolerance {ota::mirror_reference 10 {1.019}} 10
+check_error reference_past_tolerance {ota::mirror_reference 10 {1.021}} {no reference within two fingers of 10}
+check_error reference_none {ota::mirror_reference 1 {0.3}} {no reference within two fingers of 1 gives even mirrored pairs}
+
 # SIZING
 # Reads the tables that `make gmid` builds; without them these cases fail.
 set sized [ota::read_specification [file join $root sizer specs fc_ota.tcl]]
 set fingers [ota::size $sized]
 check tail_to_reference {expr {[dict get $fingers MT] / double([dict get $fingers MB])}} 6.0
-check sink_to_reference {expr {[dict get $fingers MN] / double([dict get $fingers MB])}} 1.5714285714285714
+check pairs_even {lmap name {MN MP MPF MPC MNC MC} {expr {[dict get $fingers $name] % 2}}} {0 0 0 0 0 0}
+check input_pair_fourfold {expr {[dict get $fingers M1] % 4}} 0
+check sink_to_reference {expr {[dict get $fingers MN] / double([dict get $fingers MB])}} 1.5
 check_near input_gmid {
     set point [ota::operating $sized input tt [dict get $fingers M1] 30e-6 0.8 0.6]
     expr {[dict get $point gm] / [dict get $point ID]}
