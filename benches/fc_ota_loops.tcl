@@ -17,6 +17,12 @@ namespace eval loops {
 # the output drives (f): the network, the loads and the OTA's own sense pins,
 # so the probe breaks the differential loop and the common-mode feedback
 # loop at once. A copy injects either voltage in them or current into f.
+#
+# The integrator has no DC path of its own, so any offset drives its outputs
+# to the rails. A servo (1 GOhm, 1 F) moves the far ends of R_int apart
+# until the outputs meet, as the offset loop's divider does in the driver;
+# at 10 Hz, the lowest frequency of the sweep, it is open by a factor of
+# about 1e10.
 proc loops::copy {name inject_p inject_n kind} {
     variable r_int
     variable c_int
@@ -24,8 +30,14 @@ proc loops::copy {name inject_p inject_n kind} {
     set lines [list "* COPY $name" \
         "Iref_$name vcore ibias_$name 10u" \
         "X$name vcore 0 ip_$name in_$name op_$name on_$name vcm ibias_$name fp_$name fn_$name fc_ota" \
-        "XRp_$name cmi ip_$name 0 $r_int" \
-        "XRn_$name cmi in_$name 0 $r_int" \
+        "Eerror_$name error_$name 0 op_$name on_$name 1" \
+        "Rservo_$name error_$name servo_$name 1e9" \
+        "Cservo_$name servo_$name 0 1" \
+        "Esp_$name sp_$name cmi servo_$name 0 -0.5" \
+        "Esn_$name sn_$name cmi servo_$name 0 0.5" \
+        ".nodeset v(op_$name)=0.9 v(on_$name)=0.9 v(fp_$name)=0.9 v(fn_$name)=0.9 v(servo_$name)=0" \
+        "XRp_$name sp_$name ip_$name 0 $r_int" \
+        "XRn_$name sn_$name in_$name 0 $r_int" \
         "XCp_$name ip_$name fn_$name $c_int" \
         "XCn_$name in_$name fp_$name $c_int" \
         "Cgp_$name fp_$name 0 $c_gate" \
@@ -48,7 +60,7 @@ proc loops::deck {environment table} {
         "Vvcore vcore 0 {vcore}" "Vvcm vcm 0 0.9" "Vcmi cmi 0 1.2" "" \
         [copy dv 0.5 -0.5 voltage] [copy di 0.5 -0.5 current] \
         [copy cv 1 1 voltage] [copy ci 1 1 current] "" \
-        ".ac $sweep" ".control" "set num_threads=1" "run" \
+        ".ac $sweep" ".control" "set num_threads=1" {*}[settled_check {dv di cv ci}] "run" \
         "let tv_dm = -(v(op_dv) - v(on_dv)) / (v(fp_dv) - v(fn_dv))" \
         "let ti_dm = (i(vp_di) - i(vn_di)) / (1 - (i(vp_di) - i(vn_di)))" \
         "let tv_cm = -(v(op_cv) + v(on_cv)) / (v(fp_cv) + v(fn_cv))" \
@@ -60,6 +72,20 @@ proc loops::deck {environment table} {
         "wrdata $table dm_re dm_im cm_re cm_im" "rusage time" \
         ".endc" ".end"]
     return [join $lines \n]\n
+}
+
+# The loop gains are void unless every copy's outputs sit within 50 mV of
+# vcm and of each other.
+proc loops::settled_check {copies} {
+    set lines [list "op"]
+    foreach name $copies {
+        lappend lines "let cm_error_$name = abs((v(op_$name) + v(on_$name)) / 2 - 0.9)" \
+            "let dm_error_$name = abs(v(op_$name) - v(on_$name))" \
+            "if cm_error_$name > 0.05 | dm_error_$name > 0.05" \
+            "  echo loops: the outputs of copy $name are more than 50 mV from vcm or apart" \
+            "  quit 1" "end"
+    }
+    return $lines
 }
 
 proc loops::run {} {

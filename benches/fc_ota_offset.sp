@@ -18,6 +18,9 @@ Xdut vcore 0 inp inn outp outn vcm ibias outp outn fc_ota
 Clp outp 0 50f
 Cln outn 0 50f
 
+* Newton starts with the outputs at vcm, as in the openloop bench.
+.nodeset v(outp)=0.9 v(outn)=0.9
+
 .control
 op
 let vos_in_mv = 1000 * (v(outp) - v(outn))

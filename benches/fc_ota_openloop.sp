@@ -24,6 +24,12 @@ Clp outp 0 50f
 Cln outn 0 50f
 Eout od 0 outp outn 1
 
+* Newton starts with the outputs at vcm. From zero the extraction's
+* operating point falls back to gmin stepping, which takes 20 times the
+* iterations; the bias nodes are left free, since their levels move with
+* the corner.
+.nodeset v(outp)=0.9 v(outn)=0.9 v(servo)=0
+
 .ac dec 10 0.1 10
 
 .control
