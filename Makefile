@@ -75,7 +75,8 @@ prbs_fixture:
 # the run is not taken for a full characterisation.
 characterise:
 	tclsh studies/dc_sweep/dc_sweep.tcl
-	@echo "not built: offset over 200 mismatch samples"
+	signoff sim signoff/fc_ota.toml offset --samples 200 --out build/characterise/fc_ota_offset
+	@echo "not built: driver offset over 200 mismatch samples with the offset loop closed"
 	@echo "not built: long PRBS runs"
 	@echo "not built: prbs at 1.0 and 1.6 Vppd input"
 

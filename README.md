@@ -15,7 +15,7 @@ Driver Using Cascade Swing Compensation in 90 nm CMOS", Section II-B.
     make test       # Tcl tests of the build, netlist writer, measurements and studies, numpy cross-checks
     make netlists   # rewrite the committed netlists in cells/ after a sizing change
     make prbs_fixture  # rebuild the prbs waveform fixture of the tests (schematic, tt)
-    make characterise  # DC sweep of the driver at every corner, into build/characterise
+    make characterise  # DC sweep of the driver at every corner and fc_ota's offset over 200 samples, into build/characterise
     make agreement  # sizer predictions against ngspice at every corner, into build/agreement
 
 The netlist and layout steps check the whole sizing file first. A fault
