@@ -7,7 +7,7 @@ proc build_layout {root cell} {
         return -code error -errorcode {LAYOUT INPUT} \
             "Magic runs with the technology '[tech name]', not sky130A; check PDK_ROOT and the rc file"
     }
-    foreach part {via_stack finger guard_ring resistor capacitor tile csc_driver fc_ota install} {
+    foreach part {via_stack finger guard_ring resistor capacitor tile matched csc_driver fc_ota install} {
         source [file join $root layout $part.tcl]
     }
     if {[dict get $sizes cell] ne $cell} {

@@ -16,6 +16,8 @@ namespace eval layout {
     variable finger_most 4.0
 
     variable drop_limit 8.0
+    # widest drop onto a gate strap, none when empty
+    variable gate_drop_most {}
     variable bus_least 0.4
     # Source and drain drops end face to face across this gap, and wide
     # met3 needs 0.4 um.
@@ -97,11 +99,15 @@ proc layout::pin {net side x0 y0 x1 y1 current drops} {
 proc layout::gate_pin {net x0 y0 x1 y1 drain} {
     variable space_m3
     variable bus_least
+    variable gate_drop_most
     set pin [pin $net up $x0 $y0 $x1 $y1 0 1]
     set half [expr {[dict get $drain width] / 2.0 + $space_m3 + 0.005}]
     set left [expr {[lindex [dict get $drain slots] 0] - $half - $x0}]
     set right [expr {$x1 - [lindex [dict get $drain slots] end] - $half}]
     set width [expr {floor(min($left, $right) * 200.0) / 200.0}]
+    if {$gate_drop_most ne ""} {
+        set width [expr {min($width, $gate_drop_most)}]
+    }
     if {$width < $bus_least} {
         return $pin
     }
@@ -380,6 +386,12 @@ proc layout::tile {device} {
         pair {
             return [pair_tile $device]
         }
+        interdigit {
+            return [interdigit_tile $device]
+        }
+        cascode {
+            return [cascode_tile $device]
+        }
         res_high_po {
             return [resistor_tile $device]
         }
@@ -408,169 +420,4 @@ proc layout::pair_order {count} {
         return $half[string reverse $half]
     }
     return $half[string reverse [string map {a b b a} $half]]
-}
-
-proc layout::pair_tile_check {a b} {
-    foreach key {kind width length fingers source body} {
-        if {[dict get $a $key] ne [dict get $b $key]} {
-            error "the pair differs in $key: [dict get $a $key] and [dict get $b $key]"
-        }
-    }
-    if {[dict get $a kind] ne "nfet"} {
-        error "a pair of [dict get $a kind] devices is not drawn"
-    }
-    if {[dict get $a fingers] % 2} {
-        error "a pair device of [dict get $a fingers] fingers is not drawn; units take two fingers"
-    }
-}
-
-# COMMON-CENTROID PAIR TILE
-# Two nfets of equal size with a common source, drawn in one row in the
-# pair order with an end dummy at each side and a closed p-tap ring. Each
-# unit's gate island lies over its drain strip, so units of a and b stand
-# side by side. The source strap lies over the lower half of the
-# diffusion, the drain straps of a and b one over the other above it, and
-# the gate straps of a and b over the gate bar; a's gate strap is reached
-# at the left end and b's at the right end.
-proc layout::pair_tile {device} {
-    variable sd
-    variable strip_m1
-    variable bar_gap
-    variable bar_height
-    variable pc_gap
-    variable diff_space
-    variable poly_overhang
-    variable jgate
-    variable bus_gap
-    variable bus_least
-    variable ring_gap
-    variable halo_plain
-    variable substrate_pitch
-    variable diffusion
-    variable diff_contact
-
-    set a [dict get $device a]
-    set b [dict get $device b]
-    pair_tile_check $a $b
-    set diffusion ndiff
-    set diff_contact ndc
-    set pc_gap 0.23
-    set bar_height 0.33
-
-    set width [expr {double([dict get $a width])}]
-    set length [expr {double([dict get $a length])}]
-    set count [expr {[dict get $a fingers] / 2}]
-    set order [pair_order $count]
-    set fingers [expr {4 * $count}]
-    set row [row_width $length $fingers]
-    set current [expr {$jgate * $width * 2 * $count * 0.15 / $length}]
-    set mid [expr {$width / 2.0}]
-    set room [expr {$mid - $bus_gap / 2.0}]
-    set drains [dict create a [dict get $a drain] b [dict get $b drain]]
-    set gates [dict create a [dict get $a gate] b [dict get $b gate]]
-
-    # buses
-    set source_current [net_current [dict get $a source] [expr {2.0 * $current}]]
-    set drain_current [net_current [dict get $a drain] $current]
-    lassign [bus_plan $source_current $row $room] source_drops source_bus
-    lassign [bus_plan $drain_current $row $room] drain_drops drain_bus
-    set sy1 [expr {$mid - $bus_gap / 2.0}]
-    set sy0 [expr {$sy1 - $source_bus}]
-    set straps [dict create]
-    dict set straps a [list [expr {$mid + $bus_gap / 2.0}] [expr {$mid + $bus_gap / 2.0 + $drain_bus}]]
-    set y [expr {[lindex [dict get $straps a] 1] + 0.3}]
-    dict set straps b [list $y [expr {$y + $drain_bus}]]
-    if {$y + $drain_bus > $width} {
-        error "the drain straps of the pair do not fit in $width um"
-    }
-    set gy [expr {max($width + 0.5, $y + $drain_bus + $bus_gap)}]
-    set gate_straps [dict create a [list $gy [expr {$gy + $bus_least}]]]
-    set gy [expr {$gy + $bus_least + 0.3}]
-    dict set gate_straps b [list $gy [expr {$gy + $bus_least}]]
-    set top [expr {$gy + $bus_least}]
-
-    # fingers
-    rect ndiff 0 0 $sd $width
-    for {set j 0} {$j < $fingers} {incr j} {
-        finger [expr {$sd + $j * ($sd + $length)}] $width $length
-    }
-
-    # gate islands, one a unit
-    set bary0 [expr {$width + $bar_gap}]
-    set pcy0 [expr {$width + $pc_gap}]
-    set pcy1 [expr {$pcy0 + 0.17}]
-    for {set i 1} {$i < $fingers} {incr i 2} {
-        gate_island [expr {$i * ($sd + $length)}] $length $row $bary0 $pcy0
-    }
-
-    # straps
-    rect m2 0 $sy0 $row $sy1
-    foreach side {a b} {
-        rect m2 0 {*}[lindex [dict get $straps $side] 0] $row [lindex [dict get $straps $side] 1]
-    }
-    set half [expr {$strip_m1 / 2.0}]
-    for {set i 0} {$i <= $fingers} {incr i} {
-        set x [expr {$i * ($sd + $length)}]
-        set centre [sd_centre $i $length]
-        if {$i % 2 == 0} {
-            sd_strip $x $width $sy0 $width
-            via via1 [expr {$centre - $half}] $sy0 [expr {$centre + $half}] $sy1 0 {0 0.03}
-            continue
-        }
-        set side [string index $order [expr {$i / 2}]]
-        lassign [dict get $straps $side] dy0 dy1
-        sd_strip $x $width 0 $dy1
-        via via1 [expr {$centre - $half}] $dy0 [expr {$centre + $half}] $dy1 0 {0 0.03}
-        lassign [dict get $gate_straps $side] gy0 gy1
-        rect m1 [expr {$centre - $half}] [expr {$width + 0.17}] [expr {$centre + $half}] $gy1
-        rect mcon [expr {$centre - 0.085}] $pcy0 [expr {$centre + 0.085}] $pcy1
-        via via1 [expr {$centre - $half}] $gy0 [expr {$centre + $half}] $gy1 0 {0 0.03}
-    }
-
-    # dummies
-    set dummy [expr {2 * $sd + $length}]
-    set left [expr {-$diff_space - $dummy}]
-    set right [expr {$row + $diff_space}]
-    set left_li [dummy_finger $left $width $length]
-    set right_li [dummy_finger $right $width $length]
-
-    # guard ring
-    set inner [list [expr {$left - $ring_gap}] \
-                   [expr {min(-$poly_overhang, $sy0) - $ring_gap}] \
-                   [expr {$right + $dummy + $ring_gap}] [expr {$top + $ring_gap}]]
-    guard_ring p {*}$inner $substrate_pitch 1
-    rect li [lindex $inner 0] $pcy0 [lindex $left_li 1] $pcy1
-    rect li [lindex $right_li 0] $pcy0 [lindex $inner 2] $pcy1
-
-    # pins
-    set gx0 [expr {[lindex $inner 0] + 0.1}]
-    set gx1 [expr {[lindex $inner 2] - 0.1}]
-    set pins {}
-    lappend pins [pin [dict get $a source] down 0 $sy0 $row $sy1 $source_current $source_drops]
-    set slots {}
-    set widest 0.0
-    foreach side {a b} shift {0.25 0.75} {
-        set drain [pin [dict get $drains $side] up 0 {*}[lindex [dict get $straps $side] 0] \
-                       $row [lindex [dict get $straps $side] 1] $drain_current $drain_drops]
-        set places {}
-        for {set k 0} {$k < $drain_drops} {incr k} {
-            lappend places [expr {($k + $shift) * $row / $drain_drops}]
-        }
-        dict set drain slots $places
-        lappend pins $drain
-        lappend slots {*}$places
-        set widest [expr {max($widest, [dict get $drain width])}]
-    }
-    set span [dict create slots [lsort -real $slots] width $widest]
-    foreach side {a b} end {0 end} {
-        lassign [dict get $gate_straps $side] gy0 gy1
-        rect m2 $gx0 $gy0 $gx1 $gy1
-        set gate [gate_pin [dict get $gates $side] $gx0 $gy0 $gx1 $gy1 $span]
-        set drop [expr {min([dict get $gate width], 2.0)}]
-        dict set gate width $drop
-        dict set gate slots [expr {$end eq "end" ? $gx1 - $drop / 2.0 : $gx0 + $drop / 2.0}]
-        lappend pins $gate
-    }
-    lappend pins [ring_pin [dict get $a body] $inner $substrate_pitch 1]
-    return [dict create pins $pins halo $halo_plain]
 }
