@@ -3,6 +3,8 @@ namespace eval layout {
     variable row_gap 0.4
     # m2 between straps stacked over or under a row
     variable strap_gap 0.3
+    # units in one interdigitated row before the tile folds into two rows
+    variable interdigit_row_most 32
 }
 
 # UNIT ORDERS
@@ -25,6 +27,18 @@ proc layout::interdigit_order {fingers} {
     return [string repeat ab [expr {$fingers / 2}]]
 }
 
+# One ABAB row, or for a long row of an even count of units a side, two
+# rows of half the units, the second with a and b swapped.
+proc layout::interdigit_rows {fingers} {
+    variable interdigit_row_most
+    set order [interdigit_order $fingers]
+    if {[string length $order] <= $interdigit_row_most || $fingers % 4} {
+        return [list $order]
+    }
+    set first [interdigit_order [expr {$fingers / 2}]]
+    return [list $first [string map {a b b a} $first]]
+}
+
 proc layout::matched_check {a b keys} {
     foreach key $keys {
         if {[dict get $a $key] ne [dict get $b $key]} {
@@ -34,6 +48,22 @@ proc layout::matched_check {a b keys} {
     if {[dict get $a kind] ni {nfet pfet}} {
         error "a pair of [dict get $a kind] devices is not drawn"
     }
+}
+
+# FINGER SPLIT
+# A device wider than finger_most a finger is drawn as narrower fingers in
+# parallel, as mos_tile draws it. The interdigitated and cascode pairs must
+# follow, because their mirror references (MPB, MPD, MPBC) are mos_tile
+# devices, and a 5 um pfet finger falls in another model bin than a 2.5 um
+# one. Drawn at 5 um against references at 2.5 um, the OTA's outputs sat
+# at 0.11 V in the openloop bench instead of at vcm.
+proc layout::split_fingers {device} {
+    variable finger_most
+    set width [expr {double([dict get $device width])}]
+    set split [expr {int(ceil($width / $finger_most - 1e-6))}]
+    dict set device width [expr {$width / $split}]
+    dict set device fingers [expr {[dict get $device fingers] * $split}]
+    return $device
 }
 
 # diffusion, contacts and gate bar for a device kind
@@ -281,23 +311,14 @@ proc layout::ring_tile {device pins inner} {
     return [dict create pins $pins halo $halo_pfet]
 }
 
-# COMMON-CENTROID PAIR TILE
-# Two nfets of equal size with a common source, in two shared-source rows
-# of the pair_rows orders. The second row is mirrored over the first, so
-# the gate straps of both rows meet in the middle of the tile. The first
-# row faces down and the second up, and each drain or gate net is joined
-# in the channels.
-proc layout::pair_tile {device} {
+# MIRRORED ROWS
+# Two shared-source rows in the given orders. The second row is mirrored
+# over the first, so the gate straps of both rows meet in the middle of
+# the tile. The first row faces down and the second up, and each drain or
+# gate net is joined in the channels.
+proc layout::mirrored_rows {a b first second} {
     variable ring_gap
     variable row_gap
-    set a [dict get $device a]
-    set b [dict get $device b]
-    pair_tile_check $a $b
-    if {[dict get $a fingers] % 2} {
-        error "a pair device of [dict get $a fingers] fingers is not drawn; units take two fingers"
-    }
-    lassign [pair_rows [expr {[dict get $a fingers] / 2}]] first second
-
     set lower [pair_row $a $b $first down]
     set height [grid [expr {2.0 * [dict get $lower top] + $row_gap}]]
     set upper [mirrored_at $height {pair_row $a $b $second down}]
@@ -311,6 +332,20 @@ proc layout::pair_tile {device} {
     return [ring_tile $a $pins $inner]
 }
 
+# COMMON-CENTROID PAIR TILE
+# Two nfets of equal size with a common source, in mirrored rows of the
+# pair_rows orders. The input pair mirrors no reference and keeps the
+# sizer's finger width, as in the schematic.
+proc layout::pair_tile {device} {
+    set a [dict get $device a]
+    set b [dict get $device b]
+    pair_tile_check $a $b
+    if {[dict get $a fingers] % 2} {
+        error "a pair device of [dict get $a fingers] fingers is not drawn; units take two fingers"
+    }
+    mirrored_rows $a $b {*}[pair_rows [expr {[dict get $a fingers] / 2}]]
+}
+
 proc layout::pair_tile_check {a b} {
     matched_check $a $b {kind width length fingers source body}
     if {[dict get $a kind] ne "nfet"} {
@@ -319,14 +354,20 @@ proc layout::pair_tile_check {a b} {
 }
 
 # INTERDIGITATED TILE
-# Two devices of equal size with a common source, in one shared-source row
-# in ABAB order. Drains and gates face up.
+# Two devices of equal size with a common source, in the interdigit_rows
+# orders: one row whose drains and gates face up, or two mirrored rows.
 proc layout::interdigit_tile {device} {
     variable ring_gap
     set a [dict get $device a]
     set b [dict get $device b]
     matched_check $a $b {kind width length fingers source body}
-    set row [pair_row $a $b [interdigit_order [dict get $a fingers]] up]
+    set a [split_fingers $a]
+    set b [split_fingers $b]
+    set rows [interdigit_rows [dict get $a fingers]]
+    if {[llength $rows] == 2} {
+        return [mirrored_rows $a $b {*}$rows]
+    }
+    set row [pair_row $a $b [lindex $rows 0] up]
     set inner [list [dict get $row x0] [expr {[dict get $row bottom] - $ring_gap}] \
                    [dict get $row x1] [expr {[dict get $row top] + $ring_gap}]]
     return [ring_tile $a [dict get $row pins] $inner]
@@ -357,6 +398,8 @@ proc layout::cascode_tile {device} {
     set a [dict get $device a]
     set b [dict get $device b]
     matched_check $a $b {kind width length fingers gate body}
+    set a [split_fingers $a]
+    set b [split_fingers $b]
     set order [interdigit_order [dict get $a fingers]]
     use_kind [dict get $a kind]
     set width [expr {double([dict get $a width])}]

@@ -75,6 +75,15 @@ check_error pair_rows_missing {layout::pair_rows {}} {cannot fill two balanced r
 check interdigit_two {layout::interdigit_order 2} ab
 check interdigit_six {layout::interdigit_order 6} ababab
 check interdigit_six_centroid {centroid_offset [list [layout::interdigit_order 6]]} {1.0000 0.0000}
+check interdigit_rows_short {layout::interdigit_rows 12} abababababab
+check interdigit_rows_at_most {string length [lindex [layout::interdigit_rows 32] 0]} 32
+check interdigit_rows_long {
+    lmap row [layout::interdigit_rows 56] {string range $row 0 3}
+} {abab baba}
+check interdigit_rows_long_centroid {centroid_offset [layout::interdigit_rows 56]} {0.0000 0.0000}
+check interdigit_rows_just_past {llength [layout::interdigit_rows 36]} 2
+check interdigit_rows_odd_half {llength [layout::interdigit_rows 34]} 1
+check_error interdigit_rows_odd {layout::interdigit_rows 35} {35 fingers is not drawn}
 check_error interdigit_odd {layout::interdigit_order 5} {5 fingers is not drawn; units take two fingers}
 check_error interdigit_one {layout::interdigit_order 1} {1 fingers is not drawn}
 check_error interdigit_garbled {layout::interdigit_order six} {six fingers is not drawn}
@@ -144,23 +153,28 @@ check_error pair_tile_odd_fingers {pair [device fingers 21] [device fingers 21]}
 check_error pair_tile_unbalanced {pair [device fingers 18] [device fingers 18]} {9 units a side cannot fill two balanced rows}
 check_error pair_tile_missing_width {pair [dict remove [device] width] [device]} {key "width" not known}
 
-# A shared gate takes one strap reached at both ends; a narrow row takes
-# its straps under the diffusion and faces down.
+# A shared gate takes one strap reached at both ends. A row too narrow for
+# its drain straps, such as 5 um pfet fingers split in two, takes its
+# straps under the diffusion and faces down. The 56 split fingers of
+# MP1/MP2 fold into two rows.
 proc pfet {args} {
     dict replace {kind pfet drain f1 gate bp source vcore body vcore width 5 length 2.0 fingers 28} {*}$args
 }
 check interdigit_tile_pins {
     set tile [interdigit [pfet] [pfet drain f2]]
     list [pin_nets $tile] [dict get $tile halo]
-} {{{vcore down 1} {f1 up 1} {f2 up 1} {bp up 2} {vcore down 1}} 0.7}
+} {{{vcore down 1} {f1 down 1} {f2 down 1} {bp down 2} {vcore up 1} {f1 up 1} {f2 up 1} {bp up 2} {vcore down 1}} 0.7}
+check interdigit_tile_one_row {
+    pin_nets [interdigit [pfet fingers 6 gate cmfb] [pfet fingers 6 gate cmfb drain f2]]
+} {{vcore down 1} {f1 down 1} {f2 down 1} {cmfb down 2} {vcore down 1}}
 check interdigit_tile_narrow {
     pin_nets [interdigit [device width 2 gate ibias source vss drain s1 fingers 12] \
                   [device width 2 gate ibias source vss drain s2 fingers 12]]
 } {{vss down 1} {s1 down 1} {s2 down 1} {ibias down 2} {vss down 1}}
 check interdigit_tile_own_gates {
-    pin_nets [interdigit [device fingers 6] [device fingers 6 drain f2 gate inn]]
+    pin_nets [interdigit [device width 4 fingers 6] [device width 4 fingers 6 drain f2 gate inn]]
 } {{tail down 1} {f1 up 1} {f2 up 1} {inp up 1} {inn up 1} {vss down 1}}
-check_error interdigit_tile_odd {interdigit [pfet fingers 7] [pfet fingers 7 drain f2]} {7 fingers is not drawn}
+check_error interdigit_tile_odd {interdigit [pfet width 2 fingers 7] [pfet width 2 fingers 7 drain f2]} {7 fingers is not drawn}
 check_error interdigit_tile_unequal_length {interdigit [pfet] [pfet length 0.5]} {differs in length: 2.0 and 0.5}
 check_error interdigit_tile_unequal_length_swapped {interdigit [pfet length 0.5] [pfet]} {differs in length: 0.5 and 2.0}
 check_error interdigit_tile_unequal_source {interdigit [pfet] [pfet source f1]} {differs in source: vcore and f1}
@@ -177,14 +191,25 @@ check cascode_tile_narrow_nfet {
                   [cascode_device kind nfet width 2 gate bnc source s2 drain outp body vss fingers 2]]
 } {{outn down 1} {s1 up 1} {outp down 1} {s2 up 1} {bnc up 2} {vss down 1}}
 
-# Units stand one diffusion space apart, so the row is six units and five
-# spaces wide, with a dummy, the ring and the n-well at each end.
+# Fingers of 5 um are drawn as two of 2.5 um, as mos_tile draws them.
+check interdigit_tile_split {
+    set layout::extent {}
+    set narrow [layout::interdigit_tile [dict create kind interdigit a [pfet width 2.5 fingers 56] \
+                                             b [pfet width 2.5 fingers 56 drain f2]]]
+    set narrow_extent $layout::extent
+    interdigit [pfet] [pfet drain f2]
+    expr {$layout::extent eq $narrow_extent}
+} 1
+
+# Units stand one diffusion space apart, so the row of twelve units of
+# 2.5 um fingers is twelve units and eleven spaces wide, with a dummy, the
+# ring and the n-well at each end.
 check_near cascode_tile_width {
     set tile [cascode [cascode_device] [cascode_device drain outp source f2]]
     lassign $layout::extent x0 - x1
     expr {$x1 - $x0}
-} [expr {6 * (3 * 0.33 + 2 * 0.5) + 5 * 0.27 + 2 * (0.27 + 2 * 0.33 + 0.5 + 0.4 + 0.5 + 0.2)}] 0.011
-check_error cascode_tile_odd {cascode [cascode_device fingers 3] [cascode_device fingers 3 source f2]} {3 fingers is not drawn}
+} [expr {12 * (3 * 0.33 + 2 * 0.5) + 11 * 0.27 + 2 * (0.27 + 2 * 0.33 + 0.5 + 0.4 + 0.5 + 0.2)}] 0.011
+check_error cascode_tile_odd {cascode [cascode_device width 2 fingers 3] [cascode_device width 2 fingers 3 source f2]} {3 fingers is not drawn}
 check_error cascode_tile_unequal_gate {cascode [cascode_device] [cascode_device gate bp]} {differs in gate: bpc and bp}
 check_error cascode_tile_unequal_gate_swapped {cascode [cascode_device gate bp] [cascode_device]} {differs in gate: bp and bpc}
 check_error cascode_tile_resistor {cascode [cascode_device kind res_high_po] [cascode_device kind res_high_po]} {pair of res_high_po devices is not drawn}
