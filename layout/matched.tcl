@@ -52,11 +52,11 @@ proc layout::matched_check {a b keys} {
 
 # FINGER SPLIT
 # A device wider than finger_most a finger is drawn as narrower fingers in
-# parallel, as mos_tile draws it. The interdigitated and cascode pairs must
-# follow, because their mirror references (MPB, MPD, MPBC) are mos_tile
-# devices, and a 5 um pfet finger falls in another model bin than a 2.5 um
-# one. Drawn at 5 um against references at 2.5 um, the OTA's outputs sat
-# at 0.11 V in the openloop bench instead of at vcm.
+# parallel, as mos_tile draws it. The interdigitated and cascode pairs
+# follow, because the mirror references of MP1/MP2 and MPF1/MPF2 (MPB and
+# MPD) are mos_tile devices, and a 5 um pfet finger falls in another model
+# bin than a 2.5 um one. Drawn at 5 um against references at 2.5 um, the
+# OTA's outputs sat at 0.11 V in the openloop bench instead of at vcm.
 proc layout::split_fingers {device} {
     variable finger_most
     set width [expr {double([dict get $device width])}]

@@ -86,34 +86,50 @@ layout change alike. signoff run of commit 8b1925e with the fault in
 |mean| + 3 sigma over the 30 samples at tt (against -2.17 mV without the
 fault), outside +-4 mV, so the fault is caught on the schematic.
 
-## Layout, not in the product yet
+## Layout
 
-A first layout is kept as a patch (studies/fc_ota_layout/layout.patch): a
-pfet tile in its own n-well with an n-tap ring at vcore, the input pair as
-one row of 22 two-finger units in the order `abbaabbaabb aabbaabbaab` with
-end dummies and a closed p-tap ring (the centroids 0.42 um apart, because 11
-units a side cannot share one centroid in a single row), every other device
-its own tile placed by the driver's annealing and routing, and one Magic run
-per cell. The driver's GDS stays the same under it. With it, drc, lvs and
-pex of fc_ota pass in signoff, and on the extraction (run of its commit
-dfc4bac on two cores) dc_gain reads 77.03 dB at ss_hot (77.03 to 80.41 dB)
-and the offset 2.55 mV as |mean| + 3 sigma at tt (mean 0.37 mV, sigma
-0.727 mV). The fault ota_finger_removed, rebuilt with the layout, read
--4.08 mV, caught by 0.08 mV.
+The layout is drawn by `layout/fc_ota.tcl` from `sizes/fc_ota.tcl` with the driver's tilers, placer and router, in a Magic run of its own, and `make all` writes `build/layout/fc_ota.gds`. Each matched pair is one tile. The other devices are plain tiles, and the annealing places every tile in rows with routing channels between them.
 
-It is not in the product for two reasons. The signoff run of fc_ota took
-about 37 minutes on two cores, which CI cannot afford beside the driver.
-And the loops bench gives the integrator no DC path at its outputs: on the
-schematic the offset is exactly zero, so the outputs sit at vcm, but the
-extraction's offset (0.5 mV) saturates them (1.114 V and 0.224 V at tt), and
-pm_dm and pm_cm read no value at seven corners. The bench needs a DC servo
-at the outputs, as the openloop bench has.
+A unit is two fingers around a drain strip. Every row of units has an end dummy at each end, and every tile has a closed guard ring: a p-tap ring at vss for nfets, and an n-tap ring at vcore in the tile's own n-well for pfets.
 
-LVS reads `m` only: the netlist passes LVS because every fc_ota instance
-carries `m=N` beside `mult=N`, and a copy with `mult=N` alone failed LVS.
+| devices | tile | unit order, a being the first device |
+|---|---|---|
+| M1, M2 | two rows, the upper mirrored over the lower | `abbaabbaab`, then `baabbaabba` |
+| MP1, MP2 | two rows, the upper mirrored over the lower | `abab...ab` (28 units), then `baba...ba` |
+| MPF1, MPF2 | one row | `abababababab` |
+| MN1, MN2 | one row | `abababababab` |
+| MPC1, MPC2 | one row of separate diffusions | `abababababab` |
+| MNC1, MNC2 | one row of separate diffusions | `ab` |
+
+The input pair has 10 units a side, so each row holds 5 of a and 5 of b in the ABBA order of one row, and the second row swaps a and b. The centroids of M1 and M2 then coincide in x and in y. The two rows face each other with their gate straps, so the lower row's straps are reached from the channel below and the upper row's from the channel above. A pair with an odd count of units a side cannot fill two balanced rows, and the build stops with an error.
+
+The current sources and the sinks share source strips between neighbouring units. MPC1/MPC2 and MNC1/MNC2 have their own sources (f1 and f2, s1 and s2), so the diffusion is broken between units: each unit stands on its own diffusion, 0.27 um from the next. Their drain straps lie under the row, and their source straps lie over the gate strap, reached on met1 from the source strips. An interdigitated pair with an odd finger count is refused. A row longer than 32 units with an even count of units a side is folded into two mirrored rows, which only MP1/MP2 need.
+
+Pfet fingers of 5 um are drawn as two fingers of 2.5 um, as the plain tiles draw the mirror references MPB and MPD, because the two widths fall in different model bins. On the layout of commit 27e0d6c, which drew the interdigitated pairs at 5 um, the openloop bench at tt failed its common-mode check, with the outputs at 0.11 V instead of vcm. The input pair mirrors no reference and keeps its 5 um fingers, as in the schematic.
+
+A pair whose two devices differ, such as under the fault `ota_finger_removed`, is drawn as two plain tiles, so that lvs and the benches still judge it. With the fault patch applied at commit 158f7a3, `make netlists layout` drew M1 and M2 apart, and drc, lvs and pex passed.
+
+### Extraction size
+
+Every tap cut of a ring and every via2 cut of a wide gate drop becomes a node of the extracted netlist. The OTA's rings therefore take a tap cut every 24 um (the driver's take one every 2 um), and its gate drops are held to 2 um wide. The body currents of the OTA are leakage only, and its gates draw no DC current.
+
+We counted the resistors of the extracted netlist by the net of their first node. Both runs were `make all` followed by `signoff run signoff/fc_ota.toml --only drc,lvs,pex`, and all three checks passed in both.
+
+| commit | wiring | resistors | vss | vcore | bp | ibias | other nets | area |
+|---|---|---|---|---|---|---|---|---|
+| d8e7105, before | 2337 fF | 26,180 | 14,841 | 6,599 | 1,689 | 1,244 | 1,807 | 30,328 um2 |
+| 158f7a3 | 2281 fF | 6,030 | 2,230 | 1,480 | 425 | 388 | 1,507 | 29,279 um2 |
+
+ngspice reads the netlist of commit 158f7a3 in 7.4 s against 9.8 s before, timed once each on one core with the openloop bench's circuit and no analysis. Most of what remains is the 458 transistor instances, one a finger, because the same netlist without any resistor or capacitor still took 5.5 s. The schematic, with one instance a device, reads in 0.44 s.
+
+On the extraction of commit 158f7a3, `signoff sim signoff/fc_ota.toml openloop --corner tt --out build/try_openloop` gave a DC gain of 78.97 dB. The spec benches have not been run on this layout here.
+
+The driver's GDS is built by the same code and is unchanged apart from its dates. `signoff run signoff/csc_driver.toml --only drc,lvs,pex` passed at commits d8e7105 and 158f7a3 with the same wiring, 2347 fF and 15,577 resistors.
+
+LVS reads `m` only: the netlist passes LVS because every fc_ota instance carries `m=N` beside `mult=N`, and a copy with `mult=N` alone failed LVS.
 
 ## Open
 
-- Layout (common-centroid input pair, interdigitated cascodes and sources), drc, lvs and pex. LVS has not yet seen the `mult` property.
+- The spec benches on the extraction of the layout described under Layout. LVS has not yet seen the `mult` property.
 - The fault is judged on the schematic only, as the rows are.
 - Offset over 200 samples in `make characterise`.
