@@ -1,7 +1,8 @@
 #!/usr/bin/env tclsh
 # Usage: tclsh studies/fc_ota_loops/broken_loop.tcl RUN_FOLDER
 # RUN_FOLDER is a loops run of signoff sim at one corner (header.spice and
-# cells.spice in it); the deck and its table are written there too.
+# cells.spice in it, the run's spice folder three levels up); the deck and
+# its table are written there too.
 
 set root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
 source [file join $root benches bench.tcl]
@@ -18,6 +19,16 @@ foreach name {header.spice cells.spice} {
         exit 1
     }
 }
+
+# The kit's models need ngspice's hsa mode, so ngspice reads the start-up
+# file of the same signoff run. Without it the openloop gain of the first
+# layout's extraction read 77.41 dB at ff_hot against 79.03 dB.
+set init [file normalize [file join $folder .. .. .. spice]]
+if {![file isfile [file join $init .spiceinit]]} {
+    puts stderr "$init has no .spiceinit of the signoff run"
+    exit 1
+}
+set env(SPICE_USERINIT_DIR) $init
 
 proc run_deck {folder name title lines expression} {
     set deck [join [concat [list "* $title" ".include \"[file join $folder header.spice]\"" \
