@@ -23,6 +23,10 @@ namespace eval loops {
 # until the outputs meet, as the offset loop's divider does in the driver;
 # at 10 Hz, the lowest frequency of the sweep, it is open by a factor of
 # about 1e10.
+#
+# Newton starts with the OTA's output pins at vcm. A nodeset on the probe's
+# far side as well sent the extraction's operating point into gmin stepping
+# (25,583 iterations against 12 at tt).
 proc loops::copy {name inject_p inject_n kind} {
     variable r_int
     variable c_int
@@ -35,7 +39,7 @@ proc loops::copy {name inject_p inject_n kind} {
         "Cservo_$name servo_$name 0 1" \
         "Esp_$name sp_$name cmi servo_$name 0 -0.5" \
         "Esn_$name sn_$name cmi servo_$name 0 0.5" \
-        ".nodeset v(op_$name)=0.9 v(on_$name)=0.9 v(fp_$name)=0.9 v(fn_$name)=0.9 v(servo_$name)=0" \
+        ".nodeset v(op_$name)=0.9 v(on_$name)=0.9 v(servo_$name)=0" \
         "XRp_$name sp_$name ip_$name 0 $r_int" \
         "XRn_$name sn_$name in_$name 0 $r_int" \
         "XCp_$name ip_$name fn_$name $c_int" \
