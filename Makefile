@@ -42,7 +42,11 @@ sizes:
 	tclsh sizer/csc_driver.tcl -out sizes/csc_driver.tcl -report doc/driver_sizing.md
 	tclsh tests/faults/y_node_fixed.tcl sizes/csc_driver.tcl tests/faults/y_node_fixed.patch
 
-built_sizes: build/sizes/csc_driver.tcl
+built_sizes: build/sizes/csc_driver.tcl build/sizes/fc_ota.tcl
+
+build/sizes/fc_ota.tcl: sizer/fc_ota.tcl sizer/sizes.tcl sizer/specs/fc_ota.tcl gmid/lookup.tcl gmid/corners.tcl signoff/fc_ota.limits.toml
+	mkdir -p build/sizes
+	tclsh sizer/fc_ota.tcl -out $@
 
 build/sizes/csc_driver.tcl: $(SIZER) tests/faults/y_node_fixed.tcl
 	mkdir -p build/sizes build/faults

@@ -11,7 +11,7 @@ Driver Using Cascade Swing Compensation in 90 nm CMOS", Section II-B.
 
     make            # netlists (into build/cells) and layouts from the sizing files
     make gmid       # gm/ID tables at every drawn width and corner, and passive tables, into build/gmid
-    make sizes      # size the driver from sizer/specs/csc_driver.tcl into sizes/ and doc/ (refused today)
+    make sizes      # size fc_ota and the driver from sizer/specs/ into sizes/ and doc/ (the driver is refused today)
     make test       # Tcl tests of the build, netlist writer, measurements and studies, numpy cross-checks
     make netlists   # rewrite the committed netlists in cells/ after a sizing change
     make prbs_fixture  # rebuild the prbs waveform fixture of the tests (schematic, tt)

@@ -1,6 +1,6 @@
 # Folded-cascode OTA
 
-`fc_ota` is the integrator amplifier of the driver's offset-correction loop. It is a fully differential folded cascode on vcore (1.8 V) with an nfet input pair at 1.2 V common mode and outputs held at the `vcm` reference (0.9 V, the level of the correction pair's gates) by a common-mode feedback loop. Only nfet_01v8, pfet_01v8 (body at vcore) and MIM capacitors are used. The cell is judged on the schematic so far, because its layout is not drawn.
+`fc_ota` is the integrator amplifier of the driver's offset-correction loop. It is a fully differential folded cascode on vcore (1.8 V) with an nfet input pair at 1.2 V common mode and outputs held at the `vcm` reference (0.9 V, the level of the correction pair's gates) by a common-mode feedback loop. Only nfet_01v8, pfet_01v8 (body at vcore) and MIM capacitors are used. Its rows are judged on the RC extraction of its layout at all eleven corners.
 
 ## Circuit
 
@@ -20,71 +20,85 @@ The common-mode loop senses the outputs with two nfet pairs (MCA1/MCA2 and MCB1/
 
 ## Sizing
 
-`sizer/fc_ota.tcl` reads `sizer/specs/fc_ota.tcl` (currents and, per device role, gm/ID, finger width and length) and the gm/ID tables in build/gmid, quantises every device to whole fingers of a table width, and writes `sizes/fc_ota.tcl`. `make netlists` writes `cells/fc_ota.spice` from it. The sizer also writes the predicted DC gain and node levels at every corner and the input-referred offset sigma at tt. It writes nothing when the least predicted gain is below `gain_db`, and `tests/test_fc_ota_sizer.tcl` covers the reading of the specification and the matching constants (the sizing itself needs the full tables and has no test). A run takes about a minute on one core. The offset sigma comes from the kit's VTH matching constants (3.356 mV um for the nfet and 5.856 mV um for the pfet, divided by sqrt(W L m), and for the nfet scaled by the model's geometry factor). Current factor mismatch is not in the models, so it is not predicted.
+`sizer/fc_ota.tcl` reads `sizer/specs/fc_ota.tcl` (currents and, per device role, gm/ID, finger width and length) and the gm/ID tables in build/gmid, quantises every device to whole fingers of a table width, and writes `sizes/fc_ota.tcl`. `make netlists` writes `cells/fc_ota.spice` from it. The sizer also writes the predicted DC gain and node levels at every corner and the input-referred offset sigma at tt. It writes nothing when the least predicted gain is below `gain_db`. `tests/test_fc_ota_sizer.tcl` covers the reading of the specification, the matching constants, the rounding of the pairs and the choice of the mirror references, and with the full tables the mirror ratios and the input pair against a hand calculation. A run takes about a minute on one core. The offset sigma comes from the kit's VTH matching constants (3.356 mV um for the nfet and 5.856 mV um for the pfet, divided by sqrt(W L m), and for the nfet scaled by the model's geometry factor). Current factor mismatch is not in the models, so it is not predicted.
 
 | role | devices | fingers x W / L (um) | gm/ID (1/V) | current (uA) |
 |---|---|---|---|---|
-| input pair | M1, M2 | 22 x 5 / 2.0 | 20 | 30 |
-| top source | MP1, MP2 | 21 x 5 / 2.0 | 12 | 35 |
+| input pair | M1, M2 | 20 x 5 / 2.0 | 20 | 30 |
+| top source | MP1, MP2 | 28 x 5 / 2.0 | 12 | 35 |
 | CMFB share | MPF1, MPF2 | 6 x 5 / 2.0 | 12 | 10 |
 | pfet cascode | MPC1, MPC2 | 6 x 5 / 0.5 | 15 | 15 |
-| nfet cascode | MNC1, MNC2 | 3 x 2 / 0.5 | 15 | 15 |
-| sink | MN1, MN2 | 11 x 2 / 2.0 | 15 | 15 |
-| tail | MT | 42 x 2 / 2.0 | 15 | 60 |
-| CMFB sense | MCA1 to MCB2 | 11 x 2 / 2.0 | 20 | 5 |
+| nfet cascode | MNC1, MNC2 | 2 x 2 / 0.5 | 15 | 15 |
+| sink | MN1, MN2 | 12 x 2 / 2.0 | 15 | 15 |
+| tail | MT | 48 x 2 / 2.0 | 15 | 60 |
+| CMFB sense | MCA1 to MCB2 | 12 x 2 / 2.0 | 20 | 5 |
+
+The gm/ID column is the sizer's aim for each role. The layout draws a matched pair in units of two fingers and the input pair in two rows with as many units of each side in every row, so the sizer rounds every pair to an even count of fingers and the input pair to a multiple of four. A mirror's reference is moved by up to two fingers, nearest first, until every pair that it feeds comes within 2% of an even count. This gives MB 8 fingers for the 12-finger sinks and MPB 8 for the 28-finger top sources, where the densities asked for 7 and 6.
 
 Two hazards are handled in the netlist and the sizer:
 
 - ngspice's `m` copies an instance together with its mismatch sample, so a device of N fingers would carry the mismatch of one finger. For fc_ota the netlist writer also passes `mult=N`, which the kit divides into the mismatch. In a quick look at tt over 12 seeds (nfet, 5 / 1 um at VGS 0.8 V), the drain current spread over -2.2% to +2.2% with `m=4` alone, -2.6% to +2.6% for one finger, and -1.3% to +1.3% with `m=4 mult=4`.
 - The pfet tables hold VSB = 0 only, so the pfet cascodes are predicted without body effect. The fold node then sits lower than predicted, and the 0.4 V of top-source VSD holds that margin.
 
-The predicted offset sigma is 0.650 mV (input pair 0.334, top sources 0.403, CMFB share 0.215, sinks 0.321 mV). The predicted gain is compared with the openloop bench under Results.
+The predicted offset sigma is 0.642 mV (input pair 0.350, top sources 0.399, CMFB share 0.185, sinks 0.311 mV). The predicted gain is compared with the openloop bench under Results.
 
 ## Benches
 
 | bench | figure | how |
 |---|---|---|
 | openloop | dc_gain_db | ideal DC servo (1 GOhm, 1 F) from the differential output back to the inputs, so the outputs sit at vcm; gain at 1 Hz |
-| loops | pm_dm_deg, pm_cm_deg | integrator of the offset loop (R_int 100 kOhm res_high_po, C_int 5 pF MIM, 50 fF per output for the correction pair), loop gain by Middlebrook's double injection at the output pins |
+| loops | pm_dm_deg, pm_cm_deg | integrator of the offset loop (R_int 100 kOhm res_high_po, C_int 5 pF MIM, 50 fF per output for the correction pair) with a DC servo, loop gain by Middlebrook's double injection at the output pins |
 | offset | vos_in_mv | inputs at 1.2 V plus the negated differential output, so v(outp) - v(outn) equals the offset in series with inp times A/(1 + A) |
+
+The integrator has no DC path of its own, so the extraction's offset drove the outputs of the first layout to 1.11 V and 0.22 V, and the phase margins read no value at seven corners. Each copy in the loops bench therefore has a servo (1 GOhm, 1 F) from its differential output to the far ends of R_int, which holds the outputs together at DC and is open by a factor of about 1e10 at 10 Hz, the lowest frequency of the sweep. The bench fails unless every copy's outputs sit within 50 mV of vcm and of each other, and `tests/test_fc_ota_loops.tcl` runs that check in ngspice just inside and just past 50 mV, both ways round.
 
 The loops bench runs four copies of the integrator in one AC analysis: differential and common-mode voltage injection, and differential and common-mode current injection. It forms T = (T_v T_i - 1)/(T_v + T_i + 2) for each loop. `benches/loopgain.tcl` takes the phase margin at the crossing of unity from above with the least margin, with the phase unwrapped from the lowest frequency, and `tests/test_loopgain.tcl` covers it.
 
-The probe was cross-checked at tt by `studies/fc_ota_loops/broken_loop.tcl`, run on a copy of the loops folder of the signoff run of commit 08f2178. It breaks the differential loop at the OTA's gates and the common-mode loop at the sense gates (1 GH to keep DC, 1 GF to drive the gates), and loads the broken node with a second OTA's gates. The common-mode break leaves the path through C_int and the input pair closed, which the probe at the outputs opens.
+The probe was cross-checked at tt on the schematic by `studies/fc_ota_loops/broken_loop.tcl`, run on the folder of `signoff sim signoff/fc_ota.toml loops --schematic --corner tt` at commit 4195682, with the servo in the bench. It breaks the differential loop at the OTA's gates and the common-mode loop at the sense gates (1 GH to keep DC, 1 GF to drive the gates), and loads the broken node with a second OTA's gates. The common-mode break leaves the path through C_int and the input pair closed, which the probe at the outputs opens.
 
 | loop | probe | broken loop | difference |
 |---|---|---|---|
-| differential | 81.41 deg at 23.5 MHz | 81.41 deg at 23.5 MHz | below 0.01 deg |
-| common mode | 79.71 deg at 5.41 MHz | 80.43 deg at 5.27 MHz | 0.73 deg |
+| differential | 81.22 deg at 23.95 MHz | 81.21 deg at 23.95 MHz | below 0.01 deg |
+| common mode | 78.31 deg at 5.57 MHz | 78.86 deg at 5.40 MHz | 0.55 deg |
+
+Every bench starts Newton with the outputs at vcm (`.nodeset`), and signoff gives ngspice the KLU solver for fc_ota. From zero the extraction's operating point fell back to gmin stepping at four corners, which took about 45 s a run against 9 s. A nodeset on the bias nodes at their tt levels failed at the cold corners, and one on the probe's far side as well failed in the loops bench, so only the outputs are set. KLU ran the loops bench of the first layout at tt in 37 s against 113 s with ngspice's default solver, with phase margins equal within 1e-5 deg.
 
 ## Results
 
-From `signoff run signoff/fc_ota.toml` at commit 08f2178, on cores 6 and 7, which ended in SIGNOFF OPEN with only the four pending rows failing because no layout exists. The whole run took 12.8 s.
+From `signoff run -j 2 signoff/fc_ota.toml` at commit b3ac998, pinned to cores 0 and 1 with the pending rows of the OTA still listed, so the run ended in SIGNOFF FAIL only because nothing failed under them. drc, lvs and pex passed, and every figure below is from the RC extraction. The whole run took 220 s (spec 167 s, fault 52 s).
 
 | row | limit | worst | where | range over the corners |
 |---|---|---|---|---|
-| dc_gain | at least 60 dB | 76.85 dB | ff_hot | 76.85 to 79.61 dB |
-| pm_dm | at least 55 deg | 80.37 deg | ss_cold | 80.37 to 82.60 deg |
-| pm_cm | at least 55 deg | 77.93 deg | ff_cold | 77.93 to 82.09 deg |
-| offset | within +-4 mV | -2.17 mV | tt, 30 samples | mean -0.18 mV, sigma 0.663 mV |
+| dc_gain | at least 60 dB | 76.83 dB | ss_hot | 76.83 to 79.88 dB |
+| pm_dm | at least 55 deg | 71.49 deg | ss_cold | 71.49 to 74.00 deg |
+| pm_cm | at least 55 deg | 76.30 deg | ff_cold | 76.30 to 79.91 deg |
+| offset | within +-4 mV | -2.08 mV | tt, 30 samples | mean -0.11 mV, sigma 0.657 mV |
+
+`signoff sim -j 4 signoff/fc_ota.toml offset --samples 200` on the same extraction (the offset step of `make characterise`) gave a mean of -0.004 mV and a sigma of 0.636 mV, so |mean| + 3 sigma is 1.91 mV. The samples ranged from -1.54 to 1.36 mV. The sizer predicted a sigma of 0.642 mV.
+
+The extraction lowers pm_dm by about 9 deg against the schematic (80.10 to 82.47 deg over the corners in `signoff sim --schematic` at the same commit), because the wiring adds capacitance at the fold nodes. The common-mode margin moves by less than 1 deg.
 
 The sizer's gain prediction against the openloop bench, in dB:
 
 | corner | tt | tt_cold | tt_hot | ss_cold | ss_hot | ff_cold | ff_hot | sf_cold | sf_hot | fs_cold | fs_hot |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| predicted | 78.73 | 79.52 | 76.56 | 80.25 | 77.26 | 78.77 | 75.96 | 79.48 | 76.49 | 79.48 | 76.67 |
-| bench | 78.92 | 79.09 | 77.25 | 79.61 | 77.66 | 78.58 | 76.85 | 78.99 | 77.19 | 79.18 | 77.30 |
+| predicted | 78.59 | 78.78 | 75.90 | 79.37 | 76.42 | 78.22 | 75.42 | 78.72 | 75.80 | 78.68 | 75.95 |
+| schematic | 78.74 | 78.92 | 77.05 | 79.46 | 77.48 | 78.38 | 76.62 | 78.84 | 76.99 | 78.99 | 77.11 |
+| extraction | 78.96 | 79.10 | 77.50 | 78.63 | 76.83 | 79.88 | 78.57 | 78.98 | 77.42 | 79.20 | 77.57 |
 
-Unity loop gain is at 23.5 MHz (differential) and 5.4 MHz (common mode) at tt. The measured offset sigma is within 2% of the prediction. |mean| + 3 sigma is 2.17 mV against the 2 mV design target, and the mean of 30 samples is mostly sampling spread.
+The prediction holds the schematic within 1.2 dB and stays below it at every corner. On the extraction the ff corners read 1.5 dB to 2.0 dB above the schematic and the ss corners 0.6 dB to 0.8 dB below it. The 5 um pfet fingers are drawn as two of 2.5 um (see Layout), so the extraction simulates them in another model bin than the schematic and the tables. We take that for the cause, but no run with whole pfet fingers was made.
+
+Unity loop gain is at 20.7 MHz (differential) and 5.0 MHz (common mode) at tt on the extraction.
 
 ## Fault
 
 `ota_finger_removed` (tests/faults/ota_finger_removed.patch) takes one of
-the 22 fingers of M1 out of the sizing file, so the schematic and the later
-layout change alike. signoff run of commit 8b1925e with the fault in
-`signoff/fc_ota.toml`, on cores 6 and 7: the offset row reads -4.48 mV as
-|mean| + 3 sigma over the 30 samples at tt (against -2.17 mV without the
-fault), outside +-4 mV, so the fault is caught on the schematic.
+the 20 fingers of M1 out of the sizing file, so the schematic and the
+layout change alike, and the pair is then drawn as two plain tiles. In the
+signoff run of commit b3ac998 the fault was rebuilt with the layout, and
+the offset row read -4.66 mV as |mean| + 3 sigma over the 30 samples at tt
+on its extraction (against -2.08 mV without the fault), outside +-4 mV, so
+the fault is caught.
 
 ## Layout
 
@@ -122,7 +136,7 @@ We counted the resistors of the extracted netlist by the net of their first node
 
 ngspice reads the netlist of commit 158f7a3 in 7.4 s against 9.8 s before, timed once each on one core with the openloop bench's circuit and no analysis. Most of what remains is the 458 transistor instances, one a finger, because the same netlist without any resistor or capacitor still took 5.5 s. The schematic, with one instance a device, reads in 0.44 s.
 
-On the extraction of commit 158f7a3, `signoff sim signoff/fc_ota.toml openloop --corner tt --out build/try_openloop` gave a DC gain of 78.97 dB. The spec benches have not been run on this layout here.
+On the extraction of commit 158f7a3, `signoff sim signoff/fc_ota.toml openloop --corner tt --out build/try_openloop` gave a DC gain of 78.97 dB.
 
 The driver's GDS is built by the same code and is unchanged apart from its dates. `signoff run signoff/csc_driver.toml --only drc,lvs,pex` passed at commits d8e7105 and 158f7a3 with the same wiring, 2347 fF and 15,577 resistors.
 
@@ -130,6 +144,6 @@ LVS reads `m` only: the netlist passes LVS because every fc_ota instance carries
 
 ## Open
 
-- The spec benches on the extraction of the layout described under Layout. LVS has not yet seen the `mult` property.
-- The fault is judged on the schematic only, as the rows are.
-- Offset over 200 samples in `make characterise`.
+- The sizer's gain and offset predictions are compared with the benches only in this note; no test checks them.
+- The CMFB sense pairs MCA1/MCA2 and MCB1/MCB2 are plain tiles.
+- The layout audit of guard rings and end dummies is not written.
