@@ -89,7 +89,7 @@ run by signoff, not by the project's own scripts.
 |---|---|
 | kit/ | device limits with their sources; the finger widths the sizer draws |
 | gmid/ | gm/ID table sweeps at every drawn width and corner of the locked specification, and their lookup |
-| sizer/ | the driver's sizer (method, DC solver, small-signal model, bounds), its specification, sizing-file check, netlist writer |
+| sizer/ | the sizers of the driver (method, DC solver, small-signal model, bounds) and of fc_ota, their specifications, sizing-file check, netlist writer |
 | sizes/ | one sizing file per cell, read by the netlist writer and the layout |
 | cells/ | generated netlists |
 | benches/ | ngspice decks and Tcl command benches |
@@ -105,8 +105,9 @@ ones that `make` writes to `build/cells`.
 
 ## CI
 
-`.ci/run` installs what it uses and runs `make test`, then `signoff run` on
-`signoff/csc_driver.toml` and `signoff/fc_ota.toml`. It prints
+`.ci/run` installs what it uses, builds the netlists, layouts and gm/ID
+tables, sizes fc_ota again into `build/sizes` and runs `make test`, then
+`signoff run` on `signoff/csc_driver.toml` and `signoff/fc_ota.toml`. It prints
 `signoff/pending` and the time of every stage, and fails once it has run
 past 55 minutes.
 
