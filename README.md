@@ -67,7 +67,7 @@ each with the reason it is still open.
 | Magic | layout build (`layout/*.tcl`) |
 | tclsh 8.6 | netlist writer, gm/ID sweeps and lookup, command benches, tests |
 | python3 with numpy | cross-checks of the measurements |
-| GNU make, rsync | build; copying the locked limits |
+| GNU make, rsync, patch | build; copying the locked limits; the test that every planted fault still applies |
 
 The sky130A PDK must be installed under `$PDK_ROOT`. Netgen and KLayout are
 run by signoff, not by the project's own scripts.
