@@ -111,18 +111,19 @@ tables, sizes fc_ota again into `build/sizes` and runs `make test`, then
 `signoff/pending` and the time of every stage, and fails once it has run
 past 55 minutes.
 
-On a clean clone of commit 8a333e4 with an empty HOME, pinned to two cores
-(`taskset -c 0,1 bash .ci/run`) while the other six cores of the machine
-ran other simulations, it took 1,565 s (2026-12-20):
+On a clean clone of commit ff8a170 with an empty HOME, pinned to two cores
+(`taskset -c 0,1 bash .ci/run`) while the machine ran nothing else heavy, it
+took 1,935 s (2026-12-20):
 
 | stage | seconds |
 |---|---|
-| packages | 5 |
-| build | 13 |
-| gmid | 83 |
-| test | 74 |
-| signoff csc_driver (spec 724, faults 646) | 1,370 |
-| signoff fc_ota (schematic, with its fault) | 20 |
+| packages | 3 |
+| build | 24 |
+| gmid | 80 |
+| sizes (fc_ota) | 55 |
+| test | 105 |
+| signoff csc_driver (spec 788, faults 683) | 1,472 |
+| signoff fc_ota (extraction, spec 143, fault 53) | 196 |
 
 signoff shares its cores among the faults that it runs side by side, so
 `.ci/run` passes it `-j` of the core count times the number of faults.
