@@ -57,6 +57,25 @@ proc layout::finger {x width length} {
     rect poly $x -$poly_overhang [expr {$x + $length}] [expr {$width + $bar_gap}]
 }
 
+# Diffusion and gate fingers of a row, from x 0
+proc layout::finger_row {width length fingers} {
+    variable sd
+    variable diffusion
+    rect $diffusion 0 0 $sd $width
+    for {set j 0} {$j < $fingers} {incr j} {
+        finger [expr {$sd + $j * ($sd + $length)}] $width $length
+    }
+}
+
+# Poly contact over the strip at centre, raised on met1 to the gate strap
+proc layout::gate_riser {centre width pcy0 pcy1 gy0 gy1} {
+    variable strip_m1
+    set half [expr {$strip_m1 / 2.0}]
+    rect m1 [expr {$centre - $half}] [expr {$width + 0.17}] [expr {$centre + $half}] $gy1
+    rect mcon [expr {$centre - 0.085}] $pcy0 [expr {$centre + 0.085}] $pcy1
+    via via1 [expr {$centre - $half}] $gy0 [expr {$centre + $half}] $gy1 0 {0 0.03}
+}
+
 # END DUMMY
 # A gate on its own diffusion island, left edge at x. Gate, drain and source
 # meet on li at the height of the gate bar; the tile runs that li on to the

@@ -229,10 +229,7 @@ proc layout::pair_row {a b order side} {
     set top [expr {$gy + $bus_least}]
 
     # fingers
-    rect $diffusion 0 0 $sd $width
-    for {set j 0} {$j < $fingers} {incr j} {
-        finger [expr {$sd + $j * ($sd + $length)}] $width $length
-    }
+    finger_row $width $length $fingers
 
     # gate islands, one a unit
     set bary0 [expr {$width + $bar_gap}]
@@ -261,9 +258,7 @@ proc layout::pair_row {a b order side} {
         sd_strip $x $width $dy0 $dy1
         via via1 [expr {$centre - $half}] $dy0 [expr {$centre + $half}] $dy1 0 {0 0.03}
         lassign [dict get $gate_straps $part] gy0 gy1
-        rect m1 [expr {$centre - $half}] [expr {$width + 0.17}] [expr {$centre + $half}] $gy1
-        rect mcon [expr {$centre - 0.085}] $pcy0 [expr {$centre + 0.085}] $pcy1
-        via via1 [expr {$centre - $half}] $gy0 [expr {$centre + $half}] $gy1 0 {0 0.03}
+        gate_riser $centre $width $pcy0 $pcy1 $gy0 $gy1
     }
 
     lassign [row_span $row $length] x0 x1
@@ -459,9 +454,7 @@ proc layout::cascode_tile {device} {
         lassign [dict get $drain_straps $part] dy0 dy1
         sd_strip $strip $width $dy0 $width
         via via1 [expr {$centre - $half}] $dy0 [expr {$centre + $half}] $dy1 0 {0 0.03}
-        rect m1 [expr {$centre - $half}] [expr {$width + 0.17}] [expr {$centre + $half}] $gy1
-        rect mcon [expr {$centre - 0.085}] $pcy0 [expr {$centre + 0.085}] $pcy1
-        via via1 [expr {$centre - $half}] $gy0 [expr {$centre + $half}] $gy1 0 {0 0.03}
+        gate_riser $centre $width $pcy0 $pcy1 $gy0 $gy1
     }
 
     lassign [row_span $row $length] x0 x1

@@ -209,10 +209,7 @@ proc layout::mos_tile {device} {
     set gy1 [expr {$gy0 + $bus_least}]
 
     # fingers
-    rect $diffusion 0 0 $sd $width
-    for {set j 0} {$j < $fingers} {incr j} {
-        finger [expr {$sd + $j * ($sd + $length)}] $width $length
-    }
+    finger_row $width $length $fingers
 
     # gate bar
     set bary0 [expr {$width + $bar_gap}]
@@ -232,10 +229,7 @@ proc layout::mos_tile {device} {
         if {$i % 2 == 0} {
             sd_strip $x $width $sy0 $width
             via via1 [expr {$centre - $half}] $sy0 [expr {$centre + $half}] $sy1 0 {0 0.03}
-            rect m1 [expr {$centre - $half}] [expr {$width + 0.17}] \
-                [expr {$centre + $half}] $gy1
-            rect mcon [expr {$centre - 0.085}] $pcy0 [expr {$centre + 0.085}] $pcy1
-            via via1 [expr {$centre - $half}] $gy0 [expr {$centre + $half}] $gy1 0 {0 0.03}
+            gate_riser $centre $width $pcy0 $pcy1 $gy0 $gy1
         } else {
             sd_strip $x $width 0 $dy1
             via via1 [expr {$centre - $half}] $dy0 [expr {$centre + $half}] $dy1 0 {0 0.03}

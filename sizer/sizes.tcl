@@ -18,17 +18,23 @@ namespace eval sizes {
 
 # READING
 
+# Whole text of an input file, refused when it is missing
+proc sizes::file_text {path what} {
+    if {![file isfile $path] || ![file readable $path]} {
+        error "$path: no $what file"
+    }
+    set handle [open $path]
+    set text [read $handle]
+    close $handle
+    return $text
+}
+
 # The sizing file is run one command at a time in a safe interpreter, so
 # that a Tcl error carries the line it came from and the file can do no
 # more than set variables. The line is taken by a catch inside the child,
 # because the error options seen by the parent give the parent's own line.
 proc sizes::read_file {path} {
-    if {![file isfile $path] || ![file readable $path]} {
-        error "$path: no sizing file"
-    }
-    set handle [open $path]
-    set text [read $handle]
-    close $handle
+    set text [file_text $path sizing]
 
     set child [interp create -safe]
     $child eval {namespace eval reader {}}
@@ -129,12 +135,7 @@ proc sizes::structure_error {path text word message} {
 # A sizer's specification file is run in a safe interpreter and may only set
 # the dicts specification and method, each with exactly the keys given.
 proc sizes::read_specification {path specification_keys method_keys} {
-    if {![file isfile $path] || ![file readable $path]} {
-        error "$path: no specification file"
-    }
-    set handle [open $path]
-    set text [read $handle]
-    close $handle
+    set text [file_text $path specification]
     set child [interp create -safe]
     try {
         if {[catch {$child eval $text} message]} {

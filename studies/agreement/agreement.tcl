@@ -22,12 +22,7 @@ namespace eval agreement {
 # The predictions, read like the sizes in a safe interpreter that can do no
 # more than set variables
 proc agreement::read_prediction {path} {
-    if {![file readable $path]} {
-        error "$path: no sizing file"
-    }
-    set handle [open $path]
-    set text [read $handle]
-    close $handle
+    set text [sizes::file_text $path sizing]
     set child [interp create -safe]
     try {
         if {[catch {$child eval $text} message]} {
